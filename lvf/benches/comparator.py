@@ -1,0 +1,259 @@
+"""Benches of the comparator: decisions/delay/power at 200 MS/s, and offset by Monte Carlo.
+
+Every figure is obtained twice: by ngspice's .meas (the reported figure) and by Python
+reading the raw waveform or by a second method (the check). The benches read corners,
+supply, temperature, clock, overdrive and load from lvf.spec; nothing here retypes them.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, netlist, sim, spec
+from ..errors import SimError
+
+N_WARM = 1  # periods before the first counted decision (start-up from the operating point)
+N_DECISIONS = 16  # counted decisions, alternating +, -, ...: 8 of each sign
+T_SAMPLE_BEFORE_FALL = 0.1e-9  # decisions are read this long before the clock falls
+T_STEP = 10e-12  # transient step and maximum step
+
+
+@dataclass
+class Decisions:
+    corner: str
+    view: str
+    vd: list  # differential input of each period (V)
+    decided: list  # +1 / -1 / 0 (invalid) from .meas, counted periods only
+    tcq: list  # clock-to-output delay of each counted decision from .meas (s), nan if none
+    power: float  # W, from .meas AVG of the supply current
+    # independent checks, from the raw waveform read in Python
+    decided_py: list = field(default_factory=list)
+    tcq_py: list = field(default_factory=list)
+    power_py: float = math.nan  # W, from the supply charge integrated in Python
+    power_q: float = math.nan  # W, from .meas INTEG of the supply current
+    rundir: Path = None
+
+    @property
+    def expected(self):
+        return [1 if v > 0 else -1 for v in self.vd[N_WARM:]]
+
+    @property
+    def wrong(self) -> int:
+        return sum(1 for d, e in zip(self.decided, self.expected) if d != e)
+
+    @property
+    def wrong_py(self) -> int:
+        return sum(1 for d, e in zip(self.decided_py, self.expected) if d != e)
+
+    @property
+    def tcq_max(self) -> float:
+        """Delay of the slowest decision; nan (fails) when any decision has no output edge."""
+        return math.nan if any(math.isnan(t) for t in self.tcq) else max(self.tcq)
+
+    @property
+    def tcq_max_py(self) -> float:
+        return math.nan if any(math.isnan(t) for t in self.tcq_py) else max(self.tcq_py)
+
+    @property
+    def n_pos(self):
+        return sum(1 for e in self.expected if e > 0)
+
+    @property
+    def n_neg(self):
+        return sum(1 for e in self.expected if e < 0)
+
+
+def _ports(netlist_path, cell):
+    sub = netlist.read_subckt(netlist_path, cell)
+    return sub.ports
+
+
+def _pattern(overdrive):
+    vd = [-overdrive] * N_WARM
+    for k in range(N_DECISIONS):
+        vd.append(overdrive if k % 2 == 0 else -overdrive)
+    return vd
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> Decisions:
+    """Run the decisions bench at one corner; return .meas figures and Python checks."""
+    c = spec.corner(corner) if isinstance(corner, str) else corner
+    rundir = Path(rundir)
+    T = spec.period()
+    t_edge = spec.condition("t_edge")
+    vcm = spec.condition("vcm_cmp")
+    if overdrive is None:
+        overdrive = spec.condition("overdrive_lsb") * spec.lsb()
+    vd = _pattern(overdrive)
+    n = len(vd)
+    t_d = 2 * t_edge  # inputs change this long after the clock fell (start of track)
+    pts_p, pts_n = [(0.0, vcm + vd[0] / 2)], [(0.0, vcm - vd[0] / 2)]
+    for k in range(1, n):
+        t0 = k * T + t_d
+        pts_p += [(t0, vcm + vd[k - 1] / 2), (t0 + t_edge, vcm + vd[k] / 2)]
+        pts_n += [(t0, vcm - vd[k - 1] / 2), (t0 + t_edge, vcm - vd[k] / 2)]
+    t_sample = [(k + 1) * T - T_SAMPLE_BEFORE_FALL for k in range(n)]
+    t_track = [k * T for k in range(n)]
+    expect = [f"{p}{k}" for k in range(N_WARM, n) for p in ("dp", "dn")] + ["iavg", "qsup"]
+    deck = sim.render(
+        "cmp_decisions.cir.j2",
+        title=f"lvf {cell} decisions {c.name} {view}", corner=c.name, models=c.models,
+        model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
+        dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, f_clk=1 / T,
+        t_period=T, t_half=T / 2, t_edge=t_edge, pwl_inp=_pwl(pts_p), pwl_inn=_pwl(pts_n),
+        c_out=spec.condition("c_out"), t_step=T_STEP, t_stop=n * T, n_warm=N_WARM,
+        n_periods=n, t_sample=t_sample, t_track=t_track, vd=vd, t_power_from=N_WARM * T,
+        raw="bench.raw", expect=expect,
+    )
+    res = sim.run(deck, rundir)
+    vh = c.vdd / 2
+    decided, tcq = [], []
+    for k in range(N_WARM, n):
+        dp, dn = res[f"dp{k}"], res[f"dn{k}"]
+        decided.append(1 if (dp > vh and dn < vh) else (-1 if (dn > vh and dp < vh) else 0))
+        tcq.append(res.get(f"tcq{k}", math.nan))
+    window = (n - N_WARM) * T
+    out = Decisions(corner=c.name, view=view, vd=vd, decided=decided, tcq=tcq,
+                    power=-res["iavg"] * c.vdd, power_q=-res["qsup"] * c.vdd / window,
+                    rundir=rundir)
+    _check_from_raw(out, rundir / "bench.raw", c.vdd, T, N_WARM * T, n * T)
+    return out
+
+
+def _check_from_raw(out: Decisions, raw, vdd, T, t_from, t_to):
+    """Independent figures from the waveform: decisions by which output crossed first in
+    each latch phase, delays from interpolated crossings, power from the integrated charge."""
+    w = sim.read_raw(raw)
+    t = w["time"]
+    vh = vdd / 2
+    clk_rise = sim.crossings(t, w["v(clk)"], vh, rising=True)
+    dec, dl = [], []
+    for k in range(N_WARM, N_WARM + len(out.decided)):
+        lo, hi = k * T, (k + 1) * T
+        edges = clk_rise[(clk_rise > lo) & (clk_rise < hi)]
+        if len(edges) != 1:
+            raise SimError(f"{raw}: expected one clock edge in period {k}, found {len(edges)}")
+        e = edges[0]
+        fp = sim.crossings(t, w["v(outp)"], vh, rising=True, after=e)
+        fn = sim.crossings(t, w["v(outn)"], vh, rising=True, after=e)
+        fp = fp[fp < hi][:1]
+        fn = fn[fn < hi][:1]
+        if len(fp) and (not len(fn) or fp[0] < fn[0]):
+            first, sign = fp[0], 1
+        elif len(fn):
+            first, sign = fn[0], -1
+        else:
+            first, sign = math.nan, 0
+        # a valid decision leaves exactly one output high at the end of the latch phase
+        i_end = np.searchsorted(t, hi - T_SAMPLE_BEFORE_FALL)
+        hp, hn = w["v(outp)"][i_end] > vh, w["v(outn)"][i_end] > vh
+        if sign == 1 and not (hp and not hn) or sign == -1 and not (hn and not hp):
+            sign = 0
+        dec.append(sign)
+        dl.append(first - e)
+    m = (t >= t_from) & (t <= t_to)
+    q = np.trapezoid(w["i(vdd)"][m], t[m])
+    out.decided_py = dec
+    out.tcq_py = dl
+    out.power_py = -q * vdd / (t[m][-1] - t[m][0])
+
+
+@dataclass
+class Offsets:
+    corner: str
+    seed: int
+    n_mc: int
+    v_range: float
+    bisect: list  # offsets by bisection (V); +-inf where outside the search range
+    ramp: list  # offsets by the slow ramp (V); +-inf where outside the ramp
+    ramp_step: float  # ramp change per period (V): the ramp's resolution
+    rundir: Path = None
+
+    @staticmethod
+    def _sigma(v):
+        a = np.array(v, dtype=float)
+        return float(np.std(a, ddof=1)) if len(a) > 1 and np.all(np.isfinite(a)) else math.inf
+
+    @property
+    def sigma(self):
+        return self._sigma(self.bisect)
+
+    @property
+    def sigma_ramp(self):
+        return self._sigma(self.ramp)
+
+    @property
+    def worst(self):
+        return float(np.max(np.abs(self.bisect)))
+
+    @property
+    def worst_ramp(self):
+        return float(np.max(np.abs(self.ramp)))
+
+    @property
+    def mean(self):
+        return float(np.mean(self.bisect))
+
+
+N_BISECT = 12
+N_BIS_PERIODS = 2
+N_RAMP = 64
+
+
+def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=0.08) -> Offsets:
+    """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp."""
+    if n_mc < 2:
+        raise SimError("the offset Monte Carlo needs at least 2 draws")
+    c = spec.corner(corner)
+    rundir = Path(rundir)
+    T = spec.period()
+    t_edge = spec.condition("t_edge")
+    t_ramp = N_RAMP * T
+    deck = sim.render(
+        "cmp_offset.cir.j2",
+        title=f"lvf {cell} offset {c.name} seed {seed}", corner=c.name, mc_models=c.mc_models,
+        model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
+        dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, t_period=T, t_half=T / 2,
+        t_edge=t_edge, vcm=spec.condition("vcm_cmp"), c_out=spec.condition("c_out"),
+        seed=seed, n_mc=n_mc, n_bisect=N_BISECT, n_bis_periods=N_BIS_PERIODS,
+        t_bis=N_BIS_PERIODS * T, t_bis_sample=N_BIS_PERIODS * T - T_SAMPLE_BEFORE_FALL,
+        v_range=v_range, n_ramp=N_RAMP, t_ramp=t_ramp, t_step=T_STEP,
+        expect=[f"bis{k}" for k in range(n_mc)],
+    )
+    res = sim.run(deck, rundir)
+    resolution = 2 * v_range / 2 ** N_BISECT
+    bis, ramp = [], []
+    for k in range(n_mc):
+        v = res[f"bis{k}"]
+        if v > v_range - 2 * resolution:
+            v = math.inf
+        elif v < -v_range + 2 * resolution:
+            v = -math.inf
+        bis.append(v)
+        tf = res.get(f"tfirst{k}")
+        ramp.append(_ramp_offset(tf, T, t_ramp, v_range))
+    return Offsets(corner=c.name, seed=seed, n_mc=n_mc, v_range=v_range, bisect=bis,
+                   ramp=ramp, ramp_step=2 * v_range * T / t_ramp, rundir=rundir)
+
+
+def _ramp_offset(t_first, T, t_ramp, v_range):
+    """Offset from the time of the first positive decision on the ramp: the input at that
+    decision's sampling edge and at the one before bracket the offset; take the middle."""
+    if t_first is None or math.isnan(t_first):
+        return math.inf  # never decided positive: offset above the ramp's end
+    k = math.floor(t_first / T)
+    t_edge = k * T + T / 2  # the clock edge that started this latch phase
+    if t_edge > t_first:
+        t_edge -= T
+    if t_edge - T < 0:
+        return -math.inf  # positive from the first decision: offset below the ramp's start
+
+    def vd(t):
+        return v_range * (-1 + 2 * t / t_ramp)
+
+    return (vd(t_edge) + vd(t_edge - T)) / 2

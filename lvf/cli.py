@@ -1,0 +1,122 @@
+"""The `lvf` command.
+
+  lvf signoff comparator [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
+  lvf spec               the specification table, corners and conditions
+  lvf unmet              the binding rows not yet met
+
+Exit codes: 0 every gate met, 1 a figure misses its limit, 2 an error (bad input,
+missing kit or tool, a simulation that failed or did not converge).
+"""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import __version__, spec
+from .errors import LvfError
+
+SIGNOFF_CELLS = ("comparator",)
+FAULTS = ("poly_spacing", "short", "open", "reset_open")
+
+
+def _parser():
+    p = argparse.ArgumentParser(
+        prog="lvf",
+        description="lvf: a teaching and sign-off kit for a foreground-calibrated flash ADC on SKY130.",
+        epilog="Exit codes: 0 all gates met, 1 a specification miss, 2 an error.",
+    )
+    p.add_argument("--version", action="version", version=f"lvf {__version__}")
+    sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
+
+    s = sub.add_parser("signoff", help="build GDS, DRC, LVS, extraction and re-simulation of a cell",
+                       description="Sign a cell off: benches on the schematic at every corner, "
+                                   "the offset Monte Carlo, layout, Magic and KLayout DRC, the NPC "
+                                   "check, netgen LVS, parasitic extraction and re-simulation.")
+    s.add_argument("cell", help=f"cell to sign off ({', '.join(SIGNOFF_CELLS)})")
+    s.add_argument("--gds", metavar="FILE", help="sign off this layout stream instead of the generated one")
+    s.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
+    s.add_argument("--mc", type=int, default=5, metavar="N", help="Monte Carlo draws for the offset (default 5)")
+    s.add_argument("--seed", type=int, default=11, metavar="S", help="Monte Carlo seed (default 11)")
+    s.add_argument("--jobs", type=int, default=None, metavar="N", help="parallel ngspice runs (default: cores, at most 4)")
+    s.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
+    s.add_argument("--pex", choices=("c", "rc"), default="rc", help="parasitics for the re-simulation (default rc)")
+    s.add_argument("--fault", choices=FAULTS, default=None,
+                   help="plant a layout fault in the generated layout (to see a gate fail)")
+
+    sub.add_parser("spec", help="print the specification table, corners and conditions")
+    sub.add_parser("unmet", help="print the binding rows not yet met")
+    return p
+
+
+def main(argv=None) -> int:
+    args = _parser().parse_args(argv)
+    try:
+        if args.cmd == "signoff":
+            return _signoff(args)
+        if args.cmd == "spec":
+            print(format_spec())
+            return 0
+        if args.cmd == "unmet":
+            print(spec.format_unmet())
+            return 0
+        _parser().print_help()
+        return 2
+    except LvfError as e:
+        print(f"lvf: error: {e}", file=sys.stderr)
+        return e.exit_code
+    except KeyboardInterrupt:
+        print("lvf: interrupted", file=sys.stderr)
+        return 2
+
+
+def _signoff(args) -> int:
+    if args.cell not in SIGNOFF_CELLS:
+        raise LvfError(f"unknown cell {args.cell!r} (known: {', '.join(SIGNOFF_CELLS)})")
+    if args.mc < 2:
+        raise LvfError("--mc needs at least 2 draws")
+    if args.jobs is not None and args.jobs < 1:
+        raise LvfError("--jobs must be at least 1")
+    if args.gds and args.fault:
+        raise LvfError("--fault plants a fault in the generated layout; it cannot go with --gds")
+    corners = spec.parse_corners(args.corners)
+    from .signoff import flow
+
+    build = Path(args.build) / args.cell
+    if args.gds:
+        flow.check_gds(args.gds, args.cell)  # a bad stream stops here, before any simulation
+    t0 = time.monotonic()
+    rep = flow.signoff_comparator(build, corners, n_mc=args.mc, seed=args.seed, gds=args.gds,
+                                  jobs=args.jobs, pex_mode=args.pex, fault=args.fault)
+    total = time.monotonic() - t0
+    print(f"sign-off of {args.cell}: corners {', '.join(c.name for c in corners)}; "
+          f"offset Monte Carlo {args.mc} draws, seed {args.seed}; run folders in {build}")
+    print(rep.table())
+    times = ", ".join(f"{k} {v:.0f} s" for k, v in rep.times.items())
+    print(f"run time {total:.0f} s ({times})")
+    verdict = {0: "PASS", 1: "FAIL (a binding figure misses its limit)", 2: "ERROR"}[rep.exit_code]
+    print(f"sign-off {args.cell}: {verdict}")
+    print(spec.format_unmet())
+    (build / "signoff.txt").write_text(rep.table() + "\n")
+    return rep.exit_code
+
+
+def format_spec() -> str:
+    lines = ["Specification (lvf/data/spec.csv): limit in force, brief's figure beside it where it differs"]
+    for r in spec.rows().values():
+        lines.append(f"  {r.id:<18} {r.kind:<8} {r.block:<10} {r.figure} [{r.unit}] {r.limit_text()}"
+                     f"  corners {' '.join(r.corners)}; bench {r.bench}")
+        if r.reason:
+            lines.append(f"  {'':<18} reason: {r.reason}")
+    lines.append("Corners (lvf/data/corners.csv):")
+    for c in spec.corners().values():
+        lines.append(f"  {c.name}: models {c.models} / {c.mc_models}, {c.vdd:g} V, {c.temp:g} C, "
+                     f"extraction {c.rc_style}: {c.reason}")
+    lines.append("Conditions (lvf/data/conditions.csv):")
+    for k, v in spec.conditions().items():
+        lines.append(f"  {k} = {v:g}")
+    lines.append(f"  LSB = {spec.lsb() * 1e3:g} mV")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

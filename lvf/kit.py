@@ -1,0 +1,65 @@
+"""Where the SKY130 kit and the tools live. Every path to the kit is found here.
+
+A missing kit or tool raises KitError ('nokit: ...'); nothing falls back silently.
+"""
+import os
+import shutil
+from pathlib import Path
+
+from .errors import KitError
+
+PDK_DEFAULT = "sky130A"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("nokit: PDK_ROOT is not set (it should point at the folder holding sky130A)")
+    return Path(root)
+
+
+def pdk_name() -> str:
+    return os.environ.get("PDK", PDK_DEFAULT)
+
+
+def pdk_dir() -> Path:
+    d = pdk_root() / pdk_name()
+    if not d.is_dir():
+        raise KitError(f"nokit: process kit {d} not found")
+    return d
+
+
+def _kit_file(*parts) -> Path:
+    p = pdk_dir().joinpath(*parts)
+    if not p.exists():
+        raise KitError(f"nokit: {p} not found in the process kit")
+    return p
+
+
+def model_lib() -> Path:
+    """The combined ngspice model library (several times faster to load than libs.tech/ngspice's)."""
+    return _kit_file("libs.tech", "combined", "sky130.lib.spice")
+
+
+def magic_rc() -> Path:
+    return _kit_file("libs.tech", "magic", f"{pdk_name()}.magicrc")
+
+
+def magic_tech() -> Path:
+    return _kit_file("libs.tech", "magic", f"{pdk_name()}.tech")
+
+
+def netgen_setup() -> Path:
+    return _kit_file("libs.tech", "netgen", f"{pdk_name()}_setup.tcl")
+
+
+def klayout_mr_deck() -> Path:
+    return _kit_file("libs.tech", "klayout", "drc", f"{pdk_name()}_mr.drc")
+
+
+def tool(name: str) -> str:
+    """Absolute path of a tool on PATH, or KitError."""
+    p = shutil.which(name)
+    if not p:
+        raise KitError(f"nokit: tool '{name}' not found on PATH")
+    return p

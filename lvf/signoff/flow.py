@@ -1,0 +1,258 @@
+"""Sign-off of a cell: benches on the schematic, layout, DRC, LVS, extraction, re-simulation.
+
+Every step has the same shape: inputs, a run folder under build/<cell>/, and lines of
+PASS / FAIL / ERROR with the figure beside its limit from lvf.spec.  Exit code: 0 when
+every binding line passes, 1 when a binding figure misses its limit, 2 on an error.
+Stretch rows are measured and printed and gate nothing.
+"""
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import netlist, spec
+from ..benches import comparator as cbench
+from ..errors import LvfError
+
+CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
+
+
+@dataclass
+class Line:
+    step: str
+    corner: str
+    view: str
+    figure: str
+    value: float | None
+    unit: str
+    limit: str
+    status: str  # PASS, FAIL, ERROR, INFO (stretch rows and reference figures)
+    note: str = ""
+    row: str = ""
+
+    def shown(self):
+        if self.value is None:
+            return "-"
+        if isinstance(self.value, float) and (math.isnan(self.value) or math.isinf(self.value)):
+            return "none" if math.isnan(self.value) else ("> range" if self.value > 0 else "< range")
+        v = self.value
+        return f"{v:.4g}" if isinstance(v, float) else str(v)
+
+
+@dataclass
+class Report:
+    cell: str
+    lines: list = field(default_factory=list)
+    times: dict = field(default_factory=dict)
+
+    def add_row(self, rid, value, corner="-", view="-", step=None, note="", scale=1.0):
+        """A line for spec row rid: value is in SI units of the bench; scale converts to the
+        row's unit (for example 1e9 for s -> ns)."""
+        r = spec.row(rid)
+        v = None if value is None else value * scale
+        ok = r.passes(v)
+        status = ("PASS" if ok else "FAIL") if r.kind == "binding" else ("INFO" if ok else "INFO miss")
+        self.lines.append(Line(step or r.bench, corner, view, r.figure, v, r.unit,
+                               r.limit_text(), status, note, rid))
+        return ok
+
+    def add_error(self, step, message, corner="-", view="-"):
+        self.lines.append(Line(step, corner, view, "", None, "", "", "ERROR", message))
+
+    def add_info(self, step, figure, value, unit, corner="-", view="-", note=""):
+        self.lines.append(Line(step, corner, view, figure, value, unit, "", "INFO", note))
+
+    @property
+    def exit_code(self):
+        if any(l.status == "ERROR" for l in self.lines):
+            return 2
+        if any(l.status == "FAIL" for l in self.lines):
+            return 1
+        return 0
+
+    def table(self) -> str:
+        head = ("step", "corner", "view", "figure", "value", "unit", "limit", "result")
+        rows = [head] + [(l.step, l.corner, l.view, l.figure[:52], l.shown(), l.unit, l.limit,
+                          l.status + (f"  {l.note}" if l.note else "")) for l in self.lines]
+        widths = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
+        out = []
+        for i, r in enumerate(rows):
+            out.append("  ".join(c.ljust(w) for c, w in zip(r[:-1], widths)) + "  " + r[-1])
+            if i == 0:
+                out.append("-" * (sum(widths) + 2 * len(widths) + 6))
+        return "\n".join(out)
+
+
+def _timed(report, name, fn, *a, **k):
+    t0 = time.monotonic()
+    try:
+        return fn(*a, **k)
+    finally:
+        report.times[name] = report.times.get(name, 0.0) + time.monotonic() - t0
+
+
+def default_jobs():
+    return max(1, min(os.cpu_count() or 1, 4))
+
+
+def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=None,
+                       pex_mode="rc", schematic=None, fault=None) -> Report:
+    """Sign the comparator off. gds: a student's layout stream to use instead of the
+    generated one. fault: a planted layout fault of the generator (for demonstrations)."""
+    from ..layout import comparator as gen
+    from . import drc, extract, lvs
+
+    cell = "comparator"
+    build = Path(build).resolve()
+    build.mkdir(parents=True, exist_ok=True)
+    schematic = Path(schematic or CELLS_DIR / "comparator.spice").resolve()
+    rep = Report(cell)
+    jobs = jobs or default_jobs()
+
+    sub = netlist.read_subckt(schematic, cell)
+    netlist.check_devices(sub)
+    if gds is not None:
+        gds = check_gds(gds, cell)
+
+    def bench_decisions(net, c, view):
+        return cbench.decisions(net, cell, c, build / f"{view}_{c.name}", view=view)
+
+    # 1. schematic benches: decisions at every corner and the offset Monte Carlo, in parallel
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        t0 = time.monotonic()
+        futs = {c.name: pool.submit(bench_decisions, schematic, c, "sch") for c in corners}
+        fmc = pool.submit(cbench.offset_mc, schematic, cell, build / "offset_mc", n_mc, seed)
+        # 2. layout (generated or given) while the benches run
+        layout_gds = None
+        try:
+            if gds is None:
+                info = _timed(rep, "layout", gen.build, schematic, build / "layout" / f"{cell}.gds",
+                              fault=fault)
+                layout_gds = Path(info["gds"])
+            else:
+                layout_gds = gds
+            rep.add_row("cmp_area", _timed(rep, "layout", area_um2, layout_gds, cell),
+                        step="layout")
+        except LvfError as e:
+            rep.add_error("layout", str(e))
+        sch = {}
+        for c in corners:
+            try:
+                sch[c.name] = futs[c.name].result()
+            except LvfError as e:
+                rep.add_error("cmp_decisions", str(e), c.name, "sch")
+        try:
+            mc = fmc.result()
+        except LvfError as e:
+            mc = None
+            rep.add_error("cmp_offset", str(e), "tt", "sch")
+        rep.times["schematic benches"] = time.monotonic() - t0
+    for c in corners:
+        if c.name in sch:
+            _decision_lines(rep, sch[c.name], "sch")
+    if mc is not None:
+        note = f"{mc.n_mc} draws, seed {mc.seed}, ramp check {mc.sigma_ramp * 1e3:.2f} mV"
+        rep.add_row("cmp_offset_sigma", mc.sigma, "tt_mm", "sch", scale=1e3, note=note)
+        rep.add_row("cmp_offset_worst", mc.worst, "tt_mm", "sch", scale=1e3,
+                    note=f"mean {mc.mean * 1e3:+.2f} mV")
+
+    if layout_gds is None:
+        rep.add_error("drc/lvs/pex", "not run: no layout")
+        return rep
+
+    # 3. DRC (Magic full, KLayout mr deck) and the project's NPC check
+    try:
+        d = _timed(rep, "drc", drc.magic_drc, layout_gds, cell, build / "drc_magic")
+        rep.add_row("cmp_drc_magic", d.count, step="drc_magic", note=_rules(d))
+    except LvfError as e:
+        rep.add_error("drc_magic", str(e))
+    try:
+        d = _timed(rep, "drc", drc.klayout_drc, layout_gds, cell, build / "drc_klayout")
+        rep.add_row("cmp_drc_klayout", d.count, step="drc_klayout", note=_rules(d))
+    except LvfError as e:
+        rep.add_error("drc_klayout", str(e))
+    try:
+        d = _timed(rep, "drc", drc.npc_check, layout_gds, cell, build / "npc_check")
+        rep.add_row("cmp_npc", d.count, step="layout_check", note=_rules(d))
+    except LvfError as e:
+        rep.add_error("layout_check", str(e))
+
+    # 4. LVS against the schematic the benches simulate
+    try:
+        ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, cell, build / "lvs")
+        res = _timed(rep, "lvs", lvs.netgen_lvs, ext, cell, schematic, cell, build / "lvs")
+        rep.add_row("cmp_lvs", res.faults, step="lvs", note=res.summary)
+    except LvfError as e:
+        rep.add_error("lvs", str(e))
+
+    # 5. parasitic extraction at each corner's RC style, then the decisions bench again
+    def pex_and_bench(c):
+        net = extract.extract_pex(layout_gds, cell, build / f"pex_{c.name}", c.rc_style, pex_mode)
+        ports = netlist.read_subckt(net, cell).ports
+        if sorted(p.lower() for p in ports) != sorted(p.lower() for p in sub.ports):
+            raise LvfError(f"extracted ports {ports} differ from the schematic's {sub.ports}")
+        return bench_decisions(net, c, "pex")
+
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {c.name: pool.submit(pex_and_bench, c) for c in corners}
+        for c in corners:
+            try:
+                r = futs[c.name].result()
+                _decision_lines(rep, r, f"pex {pex_mode}", ref=sch.get(c.name))
+            except LvfError as e:
+                rep.add_error("pex", str(e), c.name, f"pex {pex_mode}")
+    rep.times["extraction + re-simulation"] = time.monotonic() - t0
+    return rep
+
+
+def _rules(d):
+    if not d.rules:
+        return ""
+    return ", ".join(f"{k}: {v}" for k, v in sorted(d.rules.items())[:4])
+
+
+def _decision_lines(rep, r, view, ref=None):
+    T = spec.period()
+
+    def beside(x, unit_scale, fmt):
+        return "" if ref is None else f"sch {fmt.format(x * unit_scale)}"
+
+    rep.add_row("cmp_wrong", r.wrong, r.corner, view,
+                note=f"{r.n_pos} +, {r.n_neg} - decisions at +-{spec.condition('overdrive_lsb'):g} LSB"
+                + ("" if ref is None else f"; sch {ref.wrong}"))
+    share = r.tcq_max / T if not math.isnan(r.tcq_max) else math.nan
+    rep.add_row("cmp_tcq", r.tcq_max, r.corner, view, scale=1e9,
+                note=f"{share * 100:.1f} % of the period" + ("" if ref is None else
+                                                               f"; sch {ref.tcq_max * 1e9:.3f} ns"))
+    rep.add_row("cmp_power", r.power, r.corner, view, scale=1e6,
+                note="" if ref is None else f"sch {ref.power * 1e6:.2f} uW")
+
+
+def check_gds(path, cell) -> Path:
+    """A layout stream a student brings: must exist, be readable and hold the cell."""
+    import klayout.db as kdb
+
+    p = Path(path)
+    if not p.is_file():
+        raise LvfError(f"GDS file {p} not found")
+    try:
+        layout = kdb.Layout()
+        layout.read(str(p))
+    except Exception as e:  # klayout raises RuntimeError with a long message
+        raise LvfError(f"cannot read {p} as a layout stream: {str(e).splitlines()[0]}") from None
+    if not layout.has_cell(cell):
+        raise LvfError(f"{p} holds no cell named {cell!r}")
+    return p.resolve()
+
+
+def area_um2(gds, cell) -> float:
+    """Bounding-box area of a cell in a layout stream, in um2."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    box = layout.cell(cell).dbbox()
+    return box.width() * box.height()

@@ -1,0 +1,184 @@
+"""The specification as data: rows, corners, conditions and the unmet list.
+
+Everything that gates is read from lvf/data/*.csv; nothing else in the project retypes a
+limit or a corner.  A row has the brief's figure beside the limit in force; a limit that
+differs from the brief's figure must carry a reason and stay within a factor of 2.
+"""
+import csv
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import LvfError
+
+DATA = Path(__file__).parent / "data"
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    block: str
+    figure: str
+    unit: str
+    sense: str  # 'max' or 'min'
+    brief: float | None  # the brief's figure, None where the brief gives none
+    limit: float
+    reason: str
+    kind: str  # 'binding' or 'stretch'
+    corners: tuple
+    bench: str
+    views: tuple
+
+    def passes(self, value) -> bool:
+        """True when value meets the limit. NaN or None never passes."""
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            return False
+        if self.sense == "max":
+            return value <= self.limit
+        return value >= self.limit
+
+    def limit_text(self) -> str:
+        op = "<=" if self.sense == "max" else ">="
+        txt = f"{op} {self.limit:g}"
+        if self.brief is None:
+            txt += " (brief: none)"
+        elif self.brief != self.limit:
+            txt += f" (brief: {self.brief:g})"
+        return txt
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    models: str  # section of the kit's combined model library
+    mc_models: str  # section with mismatch
+    vdd: float
+    temp: float
+    rc_style: str  # Magic extraction style used for the re-simulation at this corner
+    reason: str
+
+
+def _read(name):
+    with open(DATA / f"{name}.csv", newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def _num(s):
+    s = s.strip()
+    return None if s == "" else float(s)
+
+
+@lru_cache(maxsize=None)
+def rows() -> dict:
+    out = {}
+    for r in _read("spec"):
+        row = Row(
+            id=r["id"], block=r["block"], figure=r["figure"], unit=r["unit"],
+            sense=r["sense"], brief=_num(r["brief"]), limit=float(r["limit"]),
+            reason=r["reason"], kind=r["kind"], corners=tuple(r["corners"].split()),
+            bench=r["bench"], views=tuple(r["views"].split()),
+        )
+        if row.id in out:
+            raise LvfError(f"spec.csv: row {row.id} appears twice")
+        out[row.id] = row
+    validate(out)
+    return out
+
+
+def validate(table: dict) -> None:
+    """Refuse a table that breaks the rules for limits (raises LvfError)."""
+    known = set(corners())
+    for row in table.values():
+        if row.sense not in ("max", "min"):
+            raise LvfError(f"spec.csv: row {row.id}: sense must be max or min, not {row.sense!r}")
+        if row.kind not in ("binding", "stretch"):
+            raise LvfError(f"spec.csv: row {row.id}: kind must be binding or stretch")
+        for c in row.corners:
+            if c not in known:
+                raise LvfError(f"spec.csv: row {row.id}: unknown corner {c!r}")
+        if row.brief is not None and row.brief != row.limit:
+            if not row.reason:
+                raise LvfError(f"spec.csv: row {row.id}: a revised limit needs a reason")
+            if row.brief == 0 or not (0.5 <= row.limit / row.brief <= 2.0):
+                raise LvfError(f"spec.csv: row {row.id}: a limit may move by a factor of 2 at most")
+        if row.brief is None and not row.reason:
+            raise LvfError(f"spec.csv: row {row.id}: a limit the brief does not give needs a reason")
+
+
+def row(rid: str) -> Row:
+    t = rows()
+    if rid not in t:
+        raise LvfError(f"unknown spec row {rid!r}")
+    return t[rid]
+
+
+@lru_cache(maxsize=None)
+def corners() -> dict:
+    out = {}
+    for r in _read("corners"):
+        out[r["name"]] = Corner(
+            name=r["name"], models=r["models"], mc_models=r["mc_models"],
+            vdd=float(r["vdd"]), temp=float(r["temp"]), rc_style=r["rc_style"],
+            reason=r["reason"],
+        )
+    return out
+
+
+def corner(name: str) -> Corner:
+    table = corners()
+    if name not in table:
+        raise LvfError(f"unknown corner {name!r} (known: {', '.join(table)})")
+    return table[name]
+
+
+def parse_corners(text: str) -> list:
+    """'tt,ss,ff' -> [Corner, ...]; an unknown or empty name is an error, never a default."""
+    names = [c.strip() for c in text.split(",")]
+    if not names or any(not n for n in names):
+        raise LvfError(f"bad corner list {text!r}")
+    return [corner(n) for n in names]
+
+
+@lru_cache(maxsize=None)
+def conditions() -> dict:
+    return {r["name"]: float(r["value"]) for r in _read("conditions")}
+
+
+def condition(name: str) -> float:
+    c = conditions()
+    if name not in c:
+        raise LvfError(f"unknown condition {name!r}")
+    return c[name]
+
+
+def lsb() -> float:
+    """The provisional LSB in volts (differential full scale / 2^n_bits)."""
+    return condition("fs_diff") / 2 ** int(condition("n_bits"))
+
+
+def period() -> float:
+    return 1.0 / condition("f_clk")
+
+
+@lru_cache(maxsize=None)
+def unmet() -> dict:
+    """The one list of binding rows not yet met: id -> why."""
+    out = {}
+    table = rows()
+    for r in _read("unmet"):
+        if r["id"] not in table:
+            raise LvfError(f"unmet.csv: {r['id']!r} is not a spec row")
+        if table[r["id"]].kind != "binding":
+            raise LvfError(f"unmet.csv: {r['id']!r} is not binding; stretch rows gate nothing")
+        out[r["id"]] = r["why"]
+    return out
+
+
+def format_unmet() -> str:
+    lst = unmet()
+    lines = [f"UNMET: {len(lst)} binding row(s) not yet met (no release while this list holds a row)"]
+    for rid, why in lst.items():
+        r = row(rid)
+        lines.append(f"  {rid:<18} {r.figure} {r.limit_text()} {r.unit}: {why}")
+    return "\n".join(lines)

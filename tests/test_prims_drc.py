@@ -1,0 +1,313 @@
+"""The project's primitives pass Magic drc(full), the kit's KLayout mr deck and the NPC check, and the
+checks catch planted faults: a poly spacing cut, a poly licon without NPC, and refused sizes.
+
+Run output goes to build/test_prims/ (git-ignored).
+"""
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from lvf import kit
+from lvf.errors import KitError
+from lvf.layout import prims, tech
+from lvf.signoff import drc
+
+BUILD = Path(__file__).resolve().parents[1] / "build" / "test_prims"
+
+# (W total, L, nf, met1, gate_side): W 0.42 .. 4 um, L 0.35 .. 1 um, nf 1 .. 4
+SIZES = [
+    (0.42, 0.35, 1, False, "top"),
+    (1.0, 0.35, 2, True, "top"),
+    (1.26, 0.35, 3, False, "bottom"),
+    (2.0, 0.5, 2, True, "bottom"),
+    (0.84, 0.6, 2, False, "top"),
+    (4.0, 1.0, 4, True, "top"),
+    (1.5, 0.35, 1, True, "top"),
+]
+GAP = 1000        # dbu between device boxes in a row
+POLY_CUT = 200    # dbu: the planted poly spacing, below poly.2 (0.21 um)
+
+
+@pytest.fixture(scope="module")
+def kitfiles():
+    """The kit decks and tools the checks need; without them the tests fail with 'nokit: ...'."""
+    try:
+        return {"rc": kit.magic_rc(), "deck": kit.klayout_mr_deck(),
+                "magic": kit.tool("magic"), "klayout": kit.tool("klayout")}
+    except KitError as e:
+        msg = str(e)
+    pytest.fail(msg, pytrace=False)
+
+
+def _row(top, devs, y0):
+    """Place devices left to right with their diffusion bottoms at y0; returns placed ports and x extent."""
+    x, placed = 0, []
+    for d in devs:
+        bb = d.cell.bbox()
+        ports = prims.place(top, d, kdb.Trans(x - bb.left, y0))
+        placed.append((d, ports, kdb.Trans(x - bb.left, y0)))
+        x += bb.width() + GAP
+    return placed, x - GAP
+
+
+def _series_stack(top, x0, y0, gap):
+    """nfet_lvt pair in series, W 1 um, L 0.35 um: outer S/D contacted, the shared node between the
+    gates uncontacted, so the gate spacing is limited by poly.2 alone."""
+    ly = top.layout()
+    L = lambda n: tech.layer(ly, n)  # noqa: E731
+    lg, w = tech.rule("poly.1b"), 1000
+    sd = tech.rule("licon.5c") + tech.rule("licon.1") + tech.rule("licon.11")
+    g1 = kdb.Box(x0 + sd, y0, x0 + sd + lg, y0 + w)
+    g2 = kdb.Box(g1.right + gap, y0, g1.right + gap + lg, y0 + w)
+    diff = kdb.Box(x0, y0, g2.right + sd, y0 + w)
+    top.shapes(L("diff")).insert(diff)
+    for g in (g1, g2):
+        top.shapes(L("poly")).insert(g.enlarged(0, tech.rule("poly.8")))
+    for x in (x0 + tech.rule("licon.5c"), g2.right + tech.rule("licon.11")):
+        top.shapes(L("li1")).insert(kdb.Box(x, y0 - 5, x + 170, y0 + w + 5))
+        for y in (75, 415, 755):       # three licons, li.5 = 0.08 at both ends of the li strip
+            top.shapes(L("licon")).insert(kdb.Box(x, y0 + y, x + 170, y0 + y + 170))
+    top.shapes(L("nsdm")).insert(diff.enlarged(tech.rule("nsd.5a"), tech.rule("nsd.5a")))
+    top.shapes(L("lvtn")).insert(diff.enlarged(tech.rule("lvtn.4b"), tech.rule("lvtn.4b")))
+    return diff.enlarged(0, tech.rule("poly.8"))
+
+
+def build(fault=None):
+    """The test array: an nfet row over a p-tap strip, a pfet row in one nwell under an n-tap strip,
+    contact/via stacks with pins, and a hand-drawn series stack. fault='poly' draws the stack's
+    gates POLY_CUT apart; fault='npc' removes the NPC of the one stand-alone poly contact."""
+    ly = tech.new_layout()
+    name = "test_prims" + (f"_{fault}" if fault else "")
+    top = ly.create_cell(name)
+    L = lambda n: tech.layer(ly, n)  # noqa: E731
+
+    nfets = [prims.nfet(ly, w, l, nf, met1=m, gate_side=g) for (w, l, nf, m, g) in SIZES]
+    pfets = [prims.pfet(ly, w, l, nf, met1=m, gate_side=g) for (w, l, nf, m, g) in SIZES]
+
+    # nfet row with diffusions at y = 0, p-tap strip below
+    nrow, width = _row(top, nfets, 0)
+    n_bottom = min(d.cell.bbox().bottom for d in nfets)
+    n_top = max(d.cell.bbox().top for d in nfets)
+    tap_len = width - width % tech.GRID
+    ptap = prims.ptap(ly, tech.um(tap_len), met1=True)
+    ptap_y = n_bottom - 600 - ptap.cell.bbox().top
+    ptap_ports = prims.place(top, ptap, kdb.Trans(0, ptap_y))
+
+    # pfet row inside one nwell, n-tap strip above it
+    nw_bottom = n_top + 1500
+    _, pwidth = _row(top, pfets, nw_bottom + 1000)
+    p_top = nw_bottom + 1000 + max(d.cell.bbox().top for d in pfets)
+    ntap = prims.ntap(ly, tech.um(tap_len), met1=True)
+    ntap_y = p_top + 600 - ntap.cell.bbox().bottom
+    ntap_ports = prims.place(top, ntap, kdb.Trans(0, ntap_y))
+    top.shapes(L("nwell")).insert(kdb.Box(-1000, nw_bottom, max(width, pwidth) + 1000,
+                                          ntap_y + ntap.cell.bbox().top + 500))
+
+    # contacts and via stacks in a strip under the p-tap
+    y = ptap_y - 2500
+    stacks = {}
+    stacks["li1-met1"] = prims.via_stack(top, kdb.Box(0, y, 500, y + 500), "li1", "met1")
+    stacks["met1-met2"] = prims.via_stack(top, kdb.Box(1500, y, 1760, y + 320), "met1", "met2")
+    stacks["li1-met3"] = prims.via_stack(top, kdb.Box(3000, y, 4000, y + 1000), "li1", "met3")
+    stacks["met2-met3"] = prims.via_stack(top, kdb.Box(5000, y, 5330, y + 370), "met2", "met3")
+    pad = kdb.Box(7000, y, 7270, y + 330)
+    top.shapes(L("poly")).insert(pad)
+    stacks["poly"] = prims.contact(top, pad, "poly")
+    dbox = kdb.Box(9000, y, 9500, y + 600)
+    top.shapes(L("diff")).insert(dbox)
+    top.shapes(L("nsdm")).insert(dbox.enlarged(tech.rule("nsd.5a"), tech.rule("nsd.5a")))
+    stacks["diff"] = prims.contact(top, dbox, "diff")
+    tbox = kdb.Box(13500, y, 13910, y + 290)
+    top.shapes(L("tap")).insert(tbox)
+    top.shapes(L("psdm")).insert(tbox.enlarged(tech.rule("psd.5a"), tech.rule("psd.5a")))
+    stacks["tap"] = prims.contact(top, tbox, "tap")
+
+    # pins: a met1 gate, the li1 substrate tap, the met1 n-tap, a met3 stack top
+    _, ports0, _ = nrow[1]
+    prims.pin(top, "met1", ports0["g"][1][1], "G1")
+    prims.pin(top, "li1", ptap_ports["b"][0][1], "VSUB")
+    prims.pin(top, "met1", ntap_ports["b"][1][1], "VPWR")
+    prims.pin(top, "met3", stacks["li1-met3"]["met3"], "OUT")
+
+    # a two-gate series stack drawn by hand: gates poly.2 apart in the clean array, POLY_CUT apart
+    # in the 'poly' fault
+    stack = _series_stack(top, 11000, y, POLY_CUT if fault == "poly" else tech.rule("poly.2"))
+    if fault == "npc":
+        shapes = top.shapes(L("npc"))
+        victims = [s for s in shapes.each() if s.box == stacks["poly"]["npc"]]
+        assert len(victims) == 1
+        shapes.erase(victims[0])
+
+    gds = prims.write_flat_gds(top, BUILD / f"{name}.gds")
+    return {"gds": gds, "cell": name, "nfets": nfets, "pfets": pfets, "stacks": stacks, "stack": stack}
+
+
+def _inside(marker_box_um, box_dbu):
+    x0, y0, x1, y1 = (round(v / tech.DBU_UM) for v in marker_box_um)
+    return box_dbu.contains(kdb.Point(x0, y0)) and box_dbu.contains(kdb.Point(x1, y1))
+
+
+@pytest.fixture(scope="module")
+def array():
+    return build()
+
+
+@pytest.fixture(scope="module")
+def clean(kitfiles, array):
+    return array
+
+
+# ------------------------------------------------------------------ sign-off of the clean array
+
+def test_clean_array_magic_drc_full(clean):
+    r = drc.magic_drc(clean["gds"], clean["cell"], BUILD / "magic_clean")
+    assert r.ok, r.summary()
+    assert r.count == 0 and r.rules == {}
+    assert Path(r.script).is_file() and Path(r.report).is_file()
+    assert "drc style drc(full)" in Path(r.script).read_text()
+
+
+def test_clean_array_klayout_mr_deck(clean):
+    r = drc.klayout_drc(clean["gds"], clean["cell"], BUILD / "klayout_clean")
+    assert r.ok, r.summary()
+    assert r.count == 0
+    assert Path(r.report).is_file()
+
+
+def test_clean_array_npc(array):
+    r = drc.npc_check(array["gds"], array["cell"], BUILD / "npc_clean")
+    assert r.ok, r.summary()
+    # the array really has poly licons to check: one row per device and the stand-alone contact
+    ly = kdb.Layout()
+    ly.read(array["gds"])
+    top = ly.cell(array["cell"])
+    licon = kdb.Region(top.begin_shapes_rec(ly.find_layer(66, 44)))
+    poly = kdb.Region(top.begin_shapes_rec(ly.find_layer(66, 20)))
+    assert licon.overlapping(poly).count() >= 2 * len(SIZES) + 1
+
+
+def test_gds_is_flat_and_holds_the_devices(array):
+    ly = kdb.Layout()
+    ly.read(array["gds"])
+    assert [c.name for c in ly.top_cells()] == [array["cell"]]
+    assert ly.cells() == 1
+    top = ly.cell(array["cell"])
+    diff = kdb.Region(top.begin_shapes_rec(ly.find_layer(65, 20)))
+    poly = kdb.Region(top.begin_shapes_rec(ly.find_layer(66, 20)))
+    gates = diff & poly
+    assert gates.count() == 2 * sum(nf for (_, _, nf, _, _) in SIZES) + 2    # + the series stack
+    texts = {t.text_string for t in top.shapes(ly.find_layer(68, 16)).each() if t.is_text()}
+    assert texts == {"G1", "VPWR"}
+
+
+# ------------------------------------------------------------------ primitives' own promises
+
+def test_device_names_ports_and_geometry(array):
+    for d, (w, l, nf, m, g) in zip(array["nfets"], SIZES):
+        ly = d.cell.layout()
+        assert len([b for (ln, b) in d.ports["s"] + d.ports["d"] if ln == "li1"]) == nf + 1
+        assert len(d.geom["gates"]) == nf
+        assert all(gb.width() == tech.dbu(l) and gb.height() == tech.dbu(w) // nf for gb in d.geom["gates"])
+        layers_expected = {"li1", "met1"} if m else {"li1"}
+        for role in ("g", "s", "d"):
+            assert {ln for (ln, _) in d.ports[role]} == layers_expected
+            for ln, box in d.ports[role]:
+                drawn = kdb.Region(d.cell.begin_shapes_rec(tech.layer(ly, ln)))
+                assert (kdb.Region(box) - drawn).is_empty(), (d.name, role, ln, box)
+        # gate contact on the requested side of the diffusion
+        diff, bar = d.geom["diff"], d.geom["poly_bar"]
+        assert (bar.bottom > diff.top) if g == "top" else (bar.top < diff.bottom)
+    # names built from the sizes, and the same sizes give the same cell, not a second one
+    assert [d.name for d in array["nfets"][:2]] == ["nfet_lvt_w0p42_l0p35_nf1", "nfet_lvt_w1p00_l0p35_nf2_m1"]
+    assert array["pfets"][3].name == "pfet_lvt_w2p00_l0p50_nf2_m1_gb"
+    ly = array["nfets"][0].cell.layout()
+    w, l, nf, m, g = SIZES[1]
+    again = prims.nfet(ly, w, l, nf, met1=m, gate_side=g)
+    assert again.cell.cell_index() == array["nfets"][1].cell.cell_index()
+    assert again.ports == array["nfets"][1].ports
+
+
+# ------------------------------------------------------------------ planted faults
+
+def test_poly_spacing_cut_is_caught(kitfiles):
+    bad = build("poly")
+    rm = drc.magic_drc(bad["gds"], bad["cell"], BUILD / "magic_poly")
+    rk = drc.klayout_drc(bad["gds"], bad["cell"], BUILD / "klayout_poly")
+    assert not rm.ok and rm.count > 0
+    assert not rk.ok and rk.count > 0
+    assert set(rm.rules) == {"poly.2"}, rm.summary()
+    assert set(rk.rules) == {"poly.2"}, rk.summary()
+    assert "0.21" in rm.messages["poly.2"] and "0.21" in rk.messages["poly.2"]
+    # every marker sits between the two gates of the planted stack
+    for r in (rm, rk):
+        assert len(r.markers) == r.count
+        assert all(_inside(b, bad["stack"]) for (_, b) in r.markers), r.markers
+
+
+def test_poly_licon_without_npc_counts_one():
+    bad = build("npc")
+    r = drc.npc_check(bad["gds"], bad["cell"], BUILD / "npc_fault")
+    assert not r.ok
+    assert r.count == 1 and r.rules == {"licon.15": 1}
+    assert len(Path(r.report).read_text().splitlines()) == 2   # header + one box
+    assert _inside(r.markers[0][1], bad["stacks"]["poly"]["li1"])
+
+
+def test_npc_too_small_enclosure_is_caught(tmp_path):
+    ly = tech.new_layout()
+    top = ly.create_cell("npc_short")
+    pad = kdb.Box(0, 0, 270, 330)
+    top.shapes(tech.layer(ly, "poly")).insert(pad)
+    out = prims.contact(top, pad, "poly")
+    shapes = top.shapes(tech.layer(ly, "npc"))
+    shapes.erase(next(iter(shapes.each())))
+    shapes.insert(out["npc"].enlarged(-5, 0))      # 0.095 um on two sides: below licon.15
+    gds = prims.write_flat_gds(top, BUILD / "npc_short.gds")
+    assert drc.npc_check(gds, "npc_short").count == 1
+
+
+@pytest.mark.parametrize("call, why", [
+    (lambda ly: prims.nfet(ly, 0.40, 0.35), "below the minimum"),          # W < difftap.2
+    (lambda ly: prims.pfet(ly, 1.0, 0.30), "below the minimum"),           # L < poly.1b
+    (lambda ly: prims.nfet(ly, 1.0, 0.352), "grid"),                       # L off grid
+    (lambda ly: prims.pfet(ly, 1.0, 0.35, nf=3), "grid"),                  # W/nf off grid
+    (lambda ly: prims.nfet(ly, 0.84, 0.35, nf=3), "below the minimum"),    # 0.28 um fingers
+    (lambda ly: prims.nfet(ly, 1.0, 0.35, nf=0), "nf"),
+    (lambda ly: prims.ptap(ly, 0.30), "minimum"),
+    (lambda ly: prims.ntap(ly, 1.0025), "grid"),
+])
+def test_refused_sizes(call, why):
+    ly = tech.new_layout()
+    with pytest.raises(ValueError, match=why):
+        call(ly)
+    assert ly.cells() == 0     # refused, not clamped into a cell
+
+
+def test_stack_refuses_small_box():
+    ly = tech.new_layout()
+    top = ly.create_cell("t")
+    with pytest.raises(ValueError):
+        prims.via_stack(top, kdb.Box(0, 0, 250, 250), "met1", "met2")   # via + enclosure needs 0.26
+    with pytest.raises(ValueError):
+        prims.via_stack(top, kdb.Box(0, 0, 300, 400), "li1", "met3")    # via2 + met3.4 needs 0.33
+    with pytest.raises(ValueError):
+        prims.contact(top, kdb.Box(0, 0, 240, 400), "diff")             # licon + 2 x licon.5a = 0.25
+    assert top.is_empty()                                                # nothing half-drawn
+    out = prims.via_stack(top, kdb.Box(0, 0, 260, 320), "met1", "met2")
+    assert out["met2"] == kdb.Box(0, 0, 260, 320)
+    assert out["met1"].area() >= tech.rule("met1.6")
+
+
+def test_dbu_refuses_off_grid():
+    assert tech.dbu(0.35) == 350 and tech.dbu(15) == 15000 and tech.dbu(-0.005) == -5
+    for bad in (0.0025, 0.351, 1e-4, float("nan"), "0.35", True):
+        with pytest.raises(ValueError):
+            tech.dbu(bad)
+    assert tech.rule("poly.2") == 210 and tech.rule("li.6") == 56100
+
+
+def test_every_rule_has_a_source():
+    assert set(tech.RULES) == set(tech.SOURCE)
+    for rid, v in tech.RULES.items():
+        assert tech.rule(rid) == (tech.dbu2(v) if rid in tech.AREA_RULES else tech.dbu(v))
