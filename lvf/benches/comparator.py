@@ -205,11 +205,16 @@ N_BIS_PERIODS = 2
 N_RAMP = 64
 
 
-def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=0.08) -> Offsets:
-    """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp."""
+def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=None) -> Offsets:
+    """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp.
+
+    The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
+    still measured; a draw beyond the range reports +-inf (and fails the limit)."""
     if n_mc < 2:
         raise SimError("the offset Monte Carlo needs at least 2 draws")
     c = spec.corner(corner)
+    if v_range is None:
+        v_range = round(4 / 3 * spec.row("cmp_offset_worst").limit * 1e-3, 6)
     rundir = Path(rundir)
     T = spec.period()
     t_edge = spec.condition("t_edge")

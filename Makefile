@@ -1,0 +1,36 @@
+# lvf: the two commands of the README.
+#   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
+#   make test   set up, sign off the comparator, print the unmet list, run the tests
+PY ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+.PHONY: setup demo test signoff unmet spec clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+demo: signoff
+
+signoff: setup
+	$(BIN)/lvf signoff comparator
+
+unmet: setup
+	$(BIN)/lvf unmet
+
+spec: setup
+	$(BIN)/lvf spec
+
+test: setup
+	$(BIN)/lvf signoff comparator
+	$(BIN)/python -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+"""Shared test helpers: the kit check and the build folder for test runs."""
+from pathlib import Path
+
+import pytest
+
+from lvf import kit
+from lvf.errors import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "tests"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit_ok():
+    """The kit files and tools the benches and sign-off need; without them a test fails with 'nokit'."""
+    try:
+        return {"lib": kit.model_lib(), "ngspice": kit.tool("ngspice"), "magic": kit.tool("magic"),
+                "netgen": kit.tool("netgen"), "klayout": kit.tool("klayout"),
+                "rc": kit.magic_rc(), "setup": kit.netgen_setup(), "deck": kit.klayout_mr_deck()}
+    except KitError as e:
+        msg = str(e)
+    pytest.fail(msg, pytrace=False)

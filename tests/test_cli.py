@@ -1,0 +1,96 @@
+"""The command line: help, one-line errors with exit 2, and the report's exit codes."""
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from lvf import cli, spec
+from lvf.signoff import flow
+
+from conftest import BUILD
+
+
+def run(*args):
+    p = subprocess.run([sys.executable, "-m", "lvf.cli", *args], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    return p.returncode, p.stdout, p.stderr
+
+
+def test_help_lists_the_commands():
+    rc, out, _ = run("--help")
+    assert rc == 0
+    for word in ("signoff", "spec", "unmet", "Exit codes"):
+        assert word in out
+    rc, out, _ = run("signoff", "--help")
+    assert rc == 0 and "--gds" in out and "--mc" in out and "--seed" in out
+
+
+def _one_line_error(rc, err, text):
+    assert rc == 2
+    lines = err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("lvf: error:") and text in lines[0], err
+
+
+def test_unknown_cell_is_an_error():
+    _one_line_error(*run("signoff", "flash9")[::2], "unknown cell 'flash9'")
+
+
+def test_unknown_corner_is_an_error_never_a_default():
+    _one_line_error(*run("signoff", "comparator", "--corners", "tt,sf")[::2], "unknown corner 'sf'")
+
+
+def test_missing_gds_is_an_error():
+    _one_line_error(*run("signoff", "comparator", "--gds", "/nonexistent/x.gds")[::2], "not found")
+
+
+def test_unreadable_gds_is_an_error(tmp_path):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"this is not a layout stream\n")
+    _one_line_error(*run("signoff", "comparator", "--gds", str(bad))[::2], "cannot read")
+
+
+def test_gds_without_the_cell_is_an_error(tmp_path):
+    ly = kdb.Layout()
+    top = ly.create_cell("not_the_comparator")
+    top.shapes(ly.layer(68, 20)).insert(kdb.Box(0, 0, 1000, 1000))
+    p = tmp_path / "other.gds"
+    ly.write(str(p))
+    _one_line_error(*run("signoff", "comparator", "--gds", str(p))[::2], "no cell named 'comparator'")
+
+
+def test_too_few_monte_carlo_draws_is_an_error():
+    _one_line_error(*run("signoff", "comparator", "--mc", "1")[::2], "--mc")
+
+
+def test_fault_with_gds_is_refused(tmp_path):
+    _one_line_error(*run("signoff", "comparator", "--gds", "x.gds", "--fault", "short")[::2], "--fault")
+
+
+def test_spec_and_unmet_print():
+    rc, out, _ = run("spec")
+    assert rc == 0 and "cmp_tcq" in out and "ngspice(hrhc)" in out and "LSB = 20 mV" in out
+    rc, out, _ = run("unmet")
+    assert rc == 0 and out.startswith("UNMET: 6")
+
+
+def test_report_exit_codes_tell_an_error_from_a_miss():
+    r = flow.Report("comparator")
+    r.add_row("cmp_wrong", 0, "tt", "sch")
+    assert r.exit_code == 0
+    r.add_row("cmp_area", 1e9)  # a stretch row that misses gates nothing
+    assert r.exit_code == 0 and r.lines[-1].status.startswith("INFO")
+    r.add_row("cmp_tcq", spec.row("cmp_tcq").limit * 1.001e-9, "ss", "sch", scale=1e9)
+    assert r.exit_code == 1 and r.lines[-1].status == "FAIL"
+    r.add_error("lvs", "netgen wrote no report")
+    assert r.exit_code == 2
+    table = r.table()
+    assert "FAIL" in table and "ERROR" in table and "cmp_tcq" not in table  # figures, not ids
+
+
+def test_report_line_shows_the_limit_from_the_spec():
+    r = flow.Report("comparator")
+    r.add_row("cmp_power", 30e-6, "tt", "sch", scale=1e6)
+    line = r.lines[0]
+    assert line.limit == spec.row("cmp_power").limit_text() and line.unit == "uW"
+    assert line.value == pytest.approx(30.0) and line.status == "PASS"

@@ -1,0 +1,112 @@
+# lvf — a teaching and sign-off kit for a foreground-calibrated flash ADC on SKY130
+
+lvf rebuilds the lead paper's self-calibrated flash converter (Zhang et al., *A 2-GS/s 6-bit
+self-calibrated flash ADC*) at 1.2 V on the SKY130 open PDK with `nfet_01v8_lvt` /
+`pfet_01v8_lvt` (L ≥ 0.35 µm), as labs that students build, grade and sign off. This first
+piece is the **spine**: one small comparator carried through schematic, benches over corners
+and mismatch, a `klayout.db` layout from the project's own device primitives, Magic and
+KLayout DRC, netgen LVS, Magic parasitic extraction and re-simulation, each step failing on
+a miss. Later labs add blocks to the same chain.
+
+## The two commands
+
+```sh
+make demo     # sets up .venv and signs off the comparator: lvf signoff comparator
+make test     # sets up, signs off the comparator, then runs the tests (pytest); CI runs this
+```
+
+Both need the SKY130 kit (`PDK_ROOT`, default `/opt/pdk`, with `sky130A`) and magic 8.3,
+netgen, ngspice 45 and klayout on `PATH`; `.ci/run` installs the tools from Debian if they are
+missing. A test that cannot find the kit fails with `nokit`.
+
+## What `lvf` does
+
+```sh
+lvf --help
+lvf signoff comparator                      # generated layout, corners tt,ss,ff, 5 Monte Carlo draws
+lvf signoff comparator --gds mine.gds       # sign off your own layout of cell 'comparator'
+lvf signoff comparator --mc 30 --seed 11    # a longer offset Monte Carlo
+lvf signoff comparator --fault reset_open   # plant a layout fault and watch its gate fail
+lvf spec                                    # the specification table, corners and conditions
+lvf unmet                                   # binding rows not yet met
+```
+
+`lvf signoff comparator` prints one line per figure: step, corner, view (`sch` schematic,
+`pex rc` extracted with R and C), value, limit (with the brief's figure beside a limit that
+the brief does not give or that was revised) and PASS/FAIL/ERROR. Exit code 0: every binding
+figure met; 1: a figure missed its limit; 2: an error (bad input, a missing kit or tool, a
+simulation that failed or did not converge). Stretch rows print `INFO` and gate nothing.
+
+Each run leaves its deck beside its results under `build/comparator/<step>_<corner>/`
+(`bench.cir`, `.spiceinit`, log, raw file), so a bench can be rerun by hand with
+`cd build/comparator/sch_ss && ngspice -b bench.cir`.
+
+## The comparator
+
+`lvf/cells/comparator.spice` — the paper's first-stage regenerative comparator (section 2.4):
+input pair XM1/XM2 with its track tail XM3, cross-coupled pair XM4/XM5 with its latch tail XM6,
+reset switch XM7 shorting the outputs during track, and an inverter pair that makes
+return-to-zero full-swing outputs. A replica of the loads (XMR) biases the tails so the
+track-phase common mode tracks the loads over corners; XM9 pre-biases the latch, which makes
+the reset switch essential: without it the comparator keeps its previous decision. Lab 3
+grows this cell into the full two-stage comparator with RS latch.
+
+Benches (`lvf/benches/templates/*.cir.j2`, ngspice control scripts with placeholders only):
+
+- **decisions** — 200 MS/s clock, ±½ LSB alternating (8 of each sign after one warm-up
+  period), every decision must be right; the slowest clock-to-output delay and the power.
+- **offset** — mismatch Monte Carlo on the `tt_mm` models (`setseed` + `mc_source`), each draw
+  by bisection and by a slow ramp.
+
+Every figure is measured twice — `.meas` in ngspice and the raw waveform read in Python (or a
+second method), and the tests hold the two together.
+
+## Specification as data
+
+`lvf/data/spec.csv` holds every row: the brief's six binding rows and three stretch rows, and
+the comparator's own rows (decisions, delay, power, offset, DRC, LVS, area), each with the
+brief's figure, the limit in force, the reason for a limit the brief does not give, kind,
+corners and bench. `corners.csv` pairs each corner (models, supply, temperature) with the
+wiring RC corner (Magic extraction style) of its re-simulation. `conditions.csv` holds the
+provisional full scale (0.64 V differential, LSB 20 mV), clock, common mode and load, each
+with its reason; lab 1's milestone fixes them. `unmet.csv` is the one list of binding rows
+not yet met; CI prints it on every run, and no release is cut while it holds a row.
+
+## Layout and sign-off
+
+- `lvf/layout/tech.py` — layers and rule values keyed by the kit's rule ids; µm become
+  integer database units once, and off-grid values are refused.
+- `lvf/layout/prims.py` — the project's own devices (nfet/pfet with fingers, taps,
+  contact and via stacks, pins on the pin datatype).
+- `lvf/layout/comparator.py` — the generator; it takes every size from the schematic the
+  benches simulate, and LVS compares the layout with that schematic.
+- `lvf/signoff/` — Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), the
+  project's NPC check, Magic extraction + netgen LVS (read from netgen's JSON report), Magic
+  parasitic extraction (C, or R+C with a repair of extresist's capacitances) at each corner's
+  RC style, and the re-simulation.
+
+GDS, raw files, extraction output and logs are written under `build/` and never committed.
+
+## Tests
+
+`make test` (or `.venv/bin/python -m pytest tests`) runs: the spec table and its gates at
+their edges; the benches with their independent checks; the primitives, extraction and LVS
+runners; the comparator layout; the whole sign-off on a layout handed in with `--gds`; and the
+planted faults, each a test that passes only when its gate fails:
+
+| fault | made by | caught by |
+|---|---|---|
+| latch tail XM8 at a quarter of its width | netlist source | spec (`cmp_tcq` at ss) |
+| reset switch removed | netlist source | spec (`cmp_wrong`: hysteresis) |
+| poly spacing cut | layout generator | Magic and KLayout DRC (`poly.2`) |
+| net shorted / net opened | layout generator | LVS |
+| reset switch opened | layout generator | LVS, and the extracted re-simulation (wrong decisions) |
+
+Test inputs the project writes itself are in `tests/cases/`; files taken from elsewhere would
+go in `tests/fixtures/`.
+
+## Packages
+
+numpy, scipy, pytest, klayout (the `klayout.db` module from PyPI) and jinja2, as the brief
+names them, all installed from PyPI into `.venv`. Schematics are written as SPICE netlists
+rather than xschem drawings (the brief allows either); xschem is not used yet.
