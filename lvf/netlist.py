@@ -69,15 +69,18 @@ def _logical_lines(text: str):
     return out
 
 
-def read_subckt(path, name: str) -> Subckt:
-    """Parse subckt `name` from a SPICE file. Raises LvfError on a missing or broken netlist."""
+def read_subckt(path, name: str, parasitics=False) -> Subckt:
+    """Parse subckt `name` from a SPICE file. Raises LvfError on a missing or broken netlist.
+
+    parasitics=True accepts the R and C elements of an extracted netlist (they are kept out
+    of `devices`); anything else that is not a kit device is refused."""
     p = Path(path)
     if not p.is_file():
         raise LvfError(f"netlist {p} not found")
-    return parse_subckt(p.read_text(errors="replace"), name, str(p))
+    return parse_subckt(p.read_text(errors="replace"), name, str(p), parasitics)
 
 
-def parse_subckt(text: str, name: str, where: str = "netlist") -> Subckt:
+def parse_subckt(text: str, name: str, where: str = "netlist", parasitics=False) -> Subckt:
     lines = _logical_lines(text)
     sub, inside = None, False
     for line in lines:
@@ -107,7 +110,7 @@ def parse_subckt(text: str, name: str, where: str = "netlist") -> Subckt:
                     k, _, v = t.partition("=")
                     params[k.lower()] = v
             sub.devices.append(Device(tok[0], pos[:-1], pos[-1], params))
-        elif head.startswith("."):
+        elif head.startswith(".") or (parasitics and head[0] in "rc"):
             continue
         else:
             raise LvfError(f"{where}: subckt {name}: element {tok[0]} is not a kit device "

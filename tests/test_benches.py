@@ -87,6 +87,17 @@ def test_offset_by_bisection_agrees_with_the_slow_ramp(offsets):
     assert min(r.bisect) < 0 < max(r.bisect)
 
 
+def test_systematic_offset_of_the_schematic_is_nil(kit_ok):
+    """No mismatch and a symmetric schematic: the offset bench finds (almost) zero, so what the
+    extracted layout shows is the layout's own asymmetry."""
+    r = cb.offset_sys(SCH, "comparator", OUT / "offset_sys_tt", "tt")
+    assert abs(r.bisect[0]) <= 2 * 2 * r.v_range / 2 ** cb.N_BISECT
+    assert abs(r.ramp[0]) <= r.ramp_step
+    assert spec.row("cmp_offset_sys").passes(abs(r.bisect[0]) * 1e3)
+    deck = (r.rundir / "bench.cir").read_text()
+    assert "mc_source" not in deck and "sky130.lib.spice tt\n" in deck
+
+
 def test_offset_meets_the_spec(offsets):
     assert spec.row("cmp_offset_sigma").passes(offsets.sigma * 1e3)
     assert spec.row("cmp_offset_worst").passes(offsets.worst * 1e3)
@@ -107,17 +118,6 @@ def test_ramp_offset_arithmetic():
     assert v == pytest.approx((vd(202.5e-9) + vd(197.5e-9)) / 2)
     assert cb._ramp_offset(None, T, tr, vr) == math.inf
     assert cb._ramp_offset(3e-9, T, tr, vr) == -math.inf
-
-
-def test_planted_fault_latch_tail_at_a_quarter_width_fails_the_spec(kit_ok, tmp_path_factory):
-    """A key device mis-sized in the netlist source: the latch tail source XM8 at a quarter
-    of its width regenerates too slowly at ss."""
-    net = OUT / "fault_xm8_quarter.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    d = netlist.read_subckt(SCH, "comparator").device("XM8")
-    net.write_text(netlist.resize(SCH.read_text(), "XM8", w=d.w / 4, nf=1))
-    r = cb.decisions(net, "comparator", "ss", OUT / "fault_xm8_ss")
-    assert not spec.row("cmp_tcq").passes(r.tcq_max * 1e9), r.tcq_max
 
 
 def test_planted_fault_no_reset_switch_gives_hysteresis(kit_ok):

@@ -141,7 +141,7 @@ def test_unmet_list_holds_the_six_brief_rows_and_only_binding_rows():
 
 def test_every_binding_row_is_measured_or_in_the_unmet_list():
     """A binding row with no bench in this release must stand in the unmet list."""
-    measured = {"cmp_wrong", "cmp_tcq", "cmp_power", "cmp_offset_sigma", "cmp_offset_worst",
+    measured = {"cmp_wrong", "cmp_tcq", "cmp_power", "cmp_offset_sigma", "cmp_offset_worst", "cmp_offset_sys",
                 "cmp_drc_magic", "cmp_drc_klayout", "cmp_npc", "cmp_lvs"}
     for r in spec.rows().values():
         if r.kind == "binding":

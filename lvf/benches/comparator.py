@@ -65,8 +65,7 @@ class Decisions:
 
 
 def _ports(netlist_path, cell):
-    sub = netlist.read_subckt(netlist_path, cell)
-    return sub.ports
+    return netlist.read_subckt(netlist_path, cell, parasitics=True).ports
 
 
 def _pattern(overdrive):
@@ -205,12 +204,13 @@ N_BIS_PERIODS = 2
 N_RAMP = 64
 
 
-def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=None) -> Offsets:
+def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=None,
+              mismatch=True) -> Offsets:
     """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp.
 
     The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
     still measured; a draw beyond the range reports +-inf (and fails the limit)."""
-    if n_mc < 2:
+    if mismatch and n_mc < 2:
         raise SimError("the offset Monte Carlo needs at least 2 draws")
     c = spec.corner(corner)
     if v_range is None:
@@ -221,7 +221,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     t_ramp = N_RAMP * T
     deck = sim.render(
         "cmp_offset.cir.j2",
-        title=f"lvf {cell} offset {c.name} seed {seed}", corner=c.name, mc_models=c.mc_models,
+        title=f"lvf {cell} offset {c.name}" + (f" seed {seed}" if mismatch else " (no mismatch)"),
+        corner=c.name, models=c.mc_models if mismatch else c.models, mismatch=mismatch,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
         dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, t_period=T, t_half=T / 2,
         t_edge=t_edge, vcm=spec.condition("vcm_cmp"), c_out=spec.condition("c_out"),
@@ -262,3 +263,9 @@ def _ramp_offset(t_first, T, t_ramp, v_range):
         return v_range * (-1 + 2 * t / t_ramp)
 
     return (vd(t_edge) + vd(t_edge - T)) / 2
+
+
+def offset_sys(dut_netlist, cell, rundir, corner="tt", view="sch") -> Offsets:
+    """Systematic input offset: the offset bench on the corner's models without mismatch, so
+    what remains is the asymmetry of the circuit or of its layout's parasitics."""
+    return offset_mc(dut_netlist, cell, rundir, n_mc=1, corner=corner, mismatch=False)

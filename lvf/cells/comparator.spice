@@ -31,10 +31,10 @@ XM3 ta clkb tailt vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.2
 * input pair: inp > inn pulls x1 low
 XM1 x1 inp ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XM2 x2 inn ta vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* latch tail current source (6 units)
-XM8 taill nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
+* latch tail current source (12 units of the mirror's width, in 6 fingers of 2 um)
+XM8 taill nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 * latch tail switch: on while clk is high
-XM6 tb clk taill vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 tb clk taill vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * latch pre-bias (1 unit, always on)
 XM9 tb nbias vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cross-coupled regenerating pair
@@ -44,7 +44,7 @@ XM5 x2 x1 tb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 nf=2 ad=0.29 as=0.58 pd=
 XL1 x1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL2 x2 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch: shorts x1 and x2 while clk is low
-XM7 x1 clk x2 vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM7 x1 clk x2 vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * output inverters: outp = not x1, outn = not x2
 XI1N outp x1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1P outp x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -123,6 +123,8 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         t0 = time.monotonic()
         futs = {c.name: pool.submit(bench_decisions, schematic, c, "sch") for c in corners}
+        fsys = {c.name: pool.submit(cbench.offset_sys, schematic, cell, build / f"offset_sys_sch_{c.name}",
+                                    c.name) for c in corners}
         fmc = pool.submit(cbench.offset_mc, schematic, cell, build / "offset_mc", n_mc, seed)
         # 2. layout (generated or given) while the benches run
         layout_gds = None
@@ -143,6 +145,12 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
                 sch[c.name] = futs[c.name].result()
             except LvfError as e:
                 rep.add_error("cmp_decisions", str(e), c.name, "sch")
+        osys = {}
+        for c in corners:
+            try:
+                osys[c.name] = fsys[c.name].result()
+            except LvfError as e:
+                rep.add_error("cmp_offset_sys", str(e), c.name, "sch")
         try:
             mc = fmc.result()
         except LvfError as e:
@@ -152,6 +160,8 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     for c in corners:
         if c.name in sch:
             _decision_lines(rep, sch[c.name], "sch")
+        if c.name in osys:
+            _offset_sys_line(rep, osys[c.name], c.name, "sch")
     if mc is not None:
         note = f"{mc.n_mc} draws, seed {mc.seed}, ramp check {mc.sigma_ramp * 1e3:.2f} mV"
         rep.add_row("cmp_offset_sigma", mc.sigma, "tt_mm", "sch", scale=1e3, note=note)
@@ -190,18 +200,21 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     # 5. parasitic extraction at each corner's RC style, then the decisions bench again
     def pex_and_bench(c):
         net = extract.extract_pex(layout_gds, cell, build / f"pex_{c.name}", c.rc_style, pex_mode)
-        ports = netlist.read_subckt(net, cell).ports
+        ports = netlist.read_subckt(net, cell, parasitics=True).ports
         if sorted(p.lower() for p in ports) != sorted(p.lower() for p in sub.ports):
             raise LvfError(f"extracted ports {ports} differ from the schematic's {sub.ports}")
-        return bench_decisions(net, c, "pex")
+        dec = bench_decisions(net, c, "pex")
+        off = cbench.offset_sys(net, cell, build / f"offset_sys_pex_{c.name}", c.name)
+        return dec, off
 
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {c.name: pool.submit(pex_and_bench, c) for c in corners}
         for c in corners:
             try:
-                r = futs[c.name].result()
+                r, off = futs[c.name].result()
                 _decision_lines(rep, r, f"pex {pex_mode}", ref=sch.get(c.name))
+                _offset_sys_line(rep, off, c.name, f"pex {pex_mode}", ref=osys.get(c.name))
             except LvfError as e:
                 rep.add_error("pex", str(e), c.name, f"pex {pex_mode}")
     rep.times["extraction + re-simulation"] = time.monotonic() - t0
@@ -229,6 +242,13 @@ def _decision_lines(rep, r, view, ref=None):
                                                                f"; sch {ref.tcq_max * 1e9:.3f} ns"))
     rep.add_row("cmp_power", r.power, r.corner, view, scale=1e6,
                 note="" if ref is None else f"sch {ref.power * 1e6:.2f} uW")
+
+
+def _offset_sys_line(rep, off, corner, view, ref=None):
+    note = f"ramp check {off.ramp[0] * 1e3:+.2f} mV"
+    if ref is not None:
+        note += f"; sch {ref.bisect[0] * 1e3:+.2f} mV"
+    rep.add_row("cmp_offset_sys", abs(off.bisect[0]), corner, view, scale=1e3, note=note)
 
 
 def check_gds(path, cell) -> Path:

@@ -1,5 +1,7 @@
 * {{ title }}
-* Bench: comparator input offset by mismatch Monte Carlo ({{ n_mc }} draws, seed {{ seed }}), corner {{ corner }}.
+{% if mismatch %}* Bench: comparator input offset by mismatch Monte Carlo ({{ n_mc }} draws, seed {{ seed }}), corner {{ corner }}.
+{% else %}* Bench: comparator systematic input offset (no mismatch), corner {{ corner }}.
+{% endif %}
 * Rendered by lvf from lvf/benches/templates/cmp_offset.cir.j2; rerun with: ngspice -b bench.cir
 * Each draw: (1) bisection on a DC differential input, {{ n_bisect }} steps, each a short
 * transient of {{ n_bis_periods }} clock periods read at the end of the last latch phase;
@@ -7,7 +9,7 @@
 * {{ n_ramp }} periods; the first period that decides positive brackets the offset.
 {% for e in expect %}* EXPECT {{ e }}
 {% endfor %}
-.lib {{ model_lib }} {{ mc_models }}
+.lib {{ model_lib }} {{ models }}
 .include {{ dut_netlist }}
 .temp {{ temp }}
 .option method=gear
@@ -30,11 +32,11 @@ Coutn outn 0 {{ c_out }}
 
 .control
 set num_threads=1
-setseed {{ seed }}
-let k = 0
+{% if mismatch %}setseed {{ seed }}
+{% endif %}let k = 0
 repeat {{ n_mc }}
-  mc_source
-  alter vra dc = 0
+{% if mismatch %}  mc_source
+{% endif %}  alter vra dc = 0
   let lo = -{{ v_range }}
   let hi = {{ v_range }}
   repeat {{ n_bisect }}
