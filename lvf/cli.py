@@ -79,7 +79,10 @@ def _signoff(args) -> int:
     if args.gds and args.fault:
         raise LvfError("--fault plants a fault in the generated layout; it cannot go with --gds")
     corners = spec.parse_corners(args.corners)
+    from . import kit
     from .signoff import flow
+
+    kit.require_signoff()
 
     build = Path(args.build) / args.cell
     if args.gds:

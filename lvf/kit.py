@@ -63,3 +63,10 @@ def tool(name: str) -> str:
     if not p:
         raise KitError(f"nokit: tool '{name}' not found on PATH")
     return p
+
+
+def require_signoff():
+    """Every kit file and tool the sign-off uses, checked before any run starts."""
+    model_lib(), magic_rc(), magic_tech(), netgen_setup(), klayout_mr_deck()
+    for t in ("ngspice", "magic", "netgen", "klayout"):
+        tool(t)

@@ -53,13 +53,14 @@ class Subckt:
         raise LvfError(f"subckt {self.name}: no device {name}")
 
 
-def _logical_lines(text: str):
+def logical_lines(text: str) -> list:
+    """SPICE lines with '+' continuations joined and comments ('*' lines, ';' and ' $ ') dropped."""
     out = []
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
-        line = line.split(";")[0].rstrip()
+        line = line.split(";")[0].split(" $ ")[0].rstrip()
         if line.startswith("+"):
             if not out:
                 raise LvfError("netlist starts with a continuation line")
@@ -81,7 +82,7 @@ def read_subckt(path, name: str, parasitics=False) -> Subckt:
 
 
 def parse_subckt(text: str, name: str, where: str = "netlist", parasitics=False) -> Subckt:
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     sub, inside = None, False
     for line in lines:
         tok = line.split()

@@ -94,3 +94,17 @@ def test_report_line_shows_the_limit_from_the_spec():
     line = r.lines[0]
     assert line.limit == spec.row("cmp_power").limit_text() and line.unit == "uW"
     assert line.value == pytest.approx(30.0) and line.status == "PASS"
+
+
+def test_a_missing_kit_is_reported_as_nokit(tmp_path):
+    import os
+
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "no_kit_here"))
+    p = subprocess.run([sys.executable, "-m", "lvf.cli", "signoff", "comparator", "--build", str(tmp_path)],
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    assert p.returncode == 2
+    assert p.stderr.strip().startswith("lvf: error: nokit:"), p.stderr
+    env.pop("PDK_ROOT")
+    p = subprocess.run([sys.executable, "-c", "from lvf import kit; kit.model_lib()"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode != 0 and "nokit: PDK_ROOT is not set" in p.stderr

@@ -17,6 +17,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
+from ..netlist import logical_lines
 from ..errors import LvfError
 
 SENTINEL = "LVF_MAGIC_DONE"
@@ -63,7 +64,7 @@ def subckt_ports(spice_path, cell) -> list:
     p = Path(spice_path)
     if not p.is_file():
         raise LvfError(f"subckt_ports: {p} not found")
-    for toks in _logical_lines(p.read_text(errors="replace")):
+    for toks in (line.split() for line in logical_lines(p.read_text(errors="replace"))):
         if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == cell.lower():
             ports = []
             for t in toks[2:]:
@@ -72,22 +73,6 @@ def subckt_ports(spice_path, cell) -> list:
                 ports.append(t)
             return ports
     raise LvfError(f"subckt_ports: no .subckt {cell} in {p}")
-
-
-def _logical_lines(text):
-    """SPICE lines as token lists, '+' continuation lines joined, comment lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        s = s.split("$ ", 1)[0] if " $ " in s else s
-        if s.startswith("+"):
-            if out:
-                out[-1].extend(s[1:].split())
-            continue
-        out.append(s.split())
-    return out
 
 
 def _read_cell(gds, cell):
