@@ -76,7 +76,7 @@ def test_the_deck_uses_the_corner_table(decided):
 def test_offset_by_bisection_agrees_with_the_slow_ramp(offsets):
     r = offsets
     assert r.n_mc == 5 and len(r.bisect) == 5
-    res_bis = 2 * r.v_range / 2 ** cb.N_BISECT
+    res_bis = r.resolution
     for b, m in zip(r.bisect, r.ramp):
         assert math.isfinite(b) and math.isfinite(m)
         # the ramp brackets the offset between two samples a ramp step apart
@@ -91,7 +91,7 @@ def test_systematic_offset_of_the_schematic_is_nil(kit_ok):
     """No mismatch and a symmetric schematic: the offset bench finds (almost) zero, so what the
     extracted layout shows is the layout's own asymmetry."""
     r = cb.offset_sys(SCH, "comparator", OUT / "offset_sys_tt", "tt")
-    assert abs(r.bisect[0]) <= 2 * 2 * r.v_range / 2 ** cb.N_BISECT
+    assert abs(r.bisect[0]) <= 2 * r.resolution
     assert abs(r.ramp[0]) <= r.ramp_step
     assert spec.row("cmp_offset_sys").passes(abs(r.bisect[0]) * 1e3)
     deck = (r.rundir / "bench.cir").read_text()

@@ -5,6 +5,9 @@ LVS-clean against lvf/cells/comparator.spice with the 8 ports in schematic order
 cell edge or on the rails. Faults: 'poly_spacing' fires poly.2 (only) in Magic and KLayout and stays
 LVS-clean; 'short', 'open' and 'reset_open' are DRC-clean and fail LVS, each in the way it was planted.
 The generator takes its sizes from the netlist and refuses netlists that are not the comparator.
+Symmetry: the signal rows are mirror images about x = 0 except inside the crossing box, and a C-only
+extraction shows every net coupling equally to x1 and x2 (and to outp and outn), with a small x1<->x2
+coupling.
 
 Every DRC/extraction/LVS run of the module is started at once (they are independent and take seconds);
 run output goes to build/tests/comparator_layout/ (git-ignored).
@@ -70,14 +73,26 @@ def _variant_schematic(work):
     return out
 
 
+def _xm8_quarter_schematic(work):
+    """The schematic with the latch tail source XM8 at a quarter of its width, same finger count (the
+    netlist of a planted-fault bench test)."""
+    d = netlist.read_subckt(SCHEMATIC, CELL).device("XM8")
+    out = work / "xm8_quarter" / "comparator_xm8q.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist.resize(SCHEMATIC.read_text(), "XM8", w=d.w / 4, nf=d.nf))
+    return out
+
+
 @pytest.fixture(scope="module")
 def runs(kitok):
-    """Generate the clean cell, the four faults and a resized variant, then run all checks in parallel.
+    """Generate the clean cell, the four faults, a resized variant and the XM8-quarter netlist, then run
+    all checks in parallel.
 
-    Returns {'build': {tag: build dict}, (tag, check): result}; check is 'magic', 'klayout', 'npc' or
-    'lvs' (an (ExtractedNetlist, LvsResult) pair).
+    Returns {'build': {tag: build dict}, (tag, check): result}; check is 'magic', 'klayout', 'npc',
+    'lvs' (an (ExtractedNetlist, LvsResult) pair) or 'pex_c' (the clean cell's C-only extraction).
     """
     from lvf.signoff import drc
+    from lvf.signoff.extract import extract_pex
 
     out = {"build": {}}
     for f in FAULTS:
@@ -85,6 +100,8 @@ def runs(kitok):
     vsch = _variant_schematic(kitok)
     out["build"]["variant"] = C.build(vsch, kitok / "variant" / f"{CELL}.gds")
     out["variant_schematic"] = vsch
+    qsch = _xm8_quarter_schematic(kitok)
+    out["build"]["xm8q"] = C.build(qsch, kitok / "xm8_quarter" / f"{CELL}.gds")
 
     jobs = {}
     for f in FAULTS:
@@ -97,6 +114,11 @@ def runs(kitok):
     vg = out["build"]["variant"]["gds"]
     jobs[("variant", "lvs")] = (_lvs, (vg, kitok / "variant" / "lvs", vsch))
     jobs[("variant", "lvs_orig")] = (_lvs, (vg, kitok / "variant" / "lvs_orig"))
+    qg = out["build"]["xm8q"]["gds"]
+    jobs[("xm8q", "lvs")] = (_lvs, (qg, kitok / "xm8_quarter" / "lvs", qsch))
+    jobs[("xm8q", "magic")] = (drc.magic_drc, (qg, CELL, kitok / "xm8_quarter" / "magic"))
+    jobs[("clean", "pex_c")] = (extract_pex, (out["build"]["clean"]["gds"], CELL, kitok / "clean" / "pex_c",
+                                              "ngspice()", "c"))
     with cf.ThreadPoolExecutor(max_workers=max(2, min(8, os.cpu_count() or 2))) as ex:
         futs = {ex.submit(fn, *args): key for key, (fn, args) in jobs.items()}
         for fut in cf.as_completed(futs):
@@ -183,29 +205,46 @@ def test_pins_on_edges_and_rails(runs):
                 box.top == bb.top, f"pin {name} {box} is not at the cell edge {bb}"
 
 
+def _region(ly, top, lname):
+    return kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[lname])))
+
+
 def test_pairs_mirror_about_the_axis(runs):
-    """The matched pairs are mirror images about x = 0, and their boxes are the GDS's diffusions."""
-    dev = runs["build"]["clean"]["devices"]
-    for a, b in C.PAIRS + [("XM3", "XM6")]:
+    """The matched pairs are mirror images about x = 0, XM6 and XM7 straddle it, and the device boxes are
+    the GDS's diffusions. Everything drawn in the signal rows (row B up to the top of the PMOS row, out
+    to the outer signal devices) is its own mirror image, except the x1/x2 crossing inside its box."""
+    b = runs["build"]["clean"]
+    dev = b["devices"]
+    for a, c in C.PAIRS:
         xa0, ya0, xa1, ya1 = dev[a]
-        xb0, yb0, xb1, yb1 = dev[b]
-        assert (ya0, ya1) == (yb0, yb1), (a, b)
-        assert xa1 < 0 < xb0, (a, b)
-        assert (xa0, xa1) == pytest.approx((-xb1, -xb0), abs=1e-9), (a, b)
-    ly, top = _read(runs["build"]["clean"]["gds"])
-    diff = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["diff"])))
+        xb0, yb0, xb1, yb1 = dev[c]
+        assert (ya0, ya1) == (yb0, yb1), (a, c)
+        assert xa1 < 0 < xb0, (a, c)
+        assert (xa0, xa1) == pytest.approx((-xb1, -xb0), abs=1e-9), (a, c)
+    for n in C.CENTRED:
+        x0, _, x1, _ = dev[n]
+        assert x0 < 0 < x1 and x0 + x1 == pytest.approx(0, abs=0.0051), n   # centred on the 5 nm grid
+    ly, top = _read(b["gds"])
+    diff = _region(ly, top, "diff")
     for name, (x0, y0, x1, y1) in dev.items():
-        b = kdb.Box(*(tech.dbu(v) for v in (x0, y0, x1, y1)))
-        assert not (kdb.Region(b) & diff).is_empty() and (kdb.Region(b) - diff).is_empty(), name
-    # the whole signal row B (input pair, cross-coupled pair, tail switches) is mirror-symmetric
-    yb0, yb1 = dev["XM1"][1], dev["XM1"][3]
-    band = kdb.Region(kdb.Box(tech.dbu(dev["XM4"][0]) - 1000, tech.dbu(yb0), tech.dbu(dev["XM5"][2]) + 1000,
-                              tech.dbu(yb1)))
-    for lname in ("diff", "poly", "licon", "li1", "met1", "met2"):
-        r = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[lname]))) & band
+        box = kdb.Box(*(tech.dbu(v) for v in (x0, y0, x1, y1)))
+        assert not (kdb.Region(box) & diff).is_empty() and (kdb.Region(box) - diff).is_empty(), name
+    # the signal rows: row B's bottom to the PMOS row's top, out to the outer signal devices
+    xz = max(dev["XM2"][2], dev["XI2P"][2]) + 0.1
+    band = kdb.Region(kdb.Box(tech.dbu(-round(xz, 3)), tech.dbu(dev["XM1"][1]), tech.dbu(round(xz, 3)),
+                              tech.dbu(dev["XI1P"][3])))
+    cross = kdb.Region(kdb.Box(*(tech.dbu(v) for v in b["crossing"])))
+    cx0, _, cx1, _ = b["crossing"]
+    assert cx0 == pytest.approx(-cx1) and cx1 - cx0 < 2.5, b["crossing"]     # small, on the axis
+    for lname in ("nwell", "diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2"):
+        r = _region(ly, top, lname) & band
         assert not r.is_empty(), lname
         mirrored = r.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))
-        assert (r ^ mirrored).is_empty(), f"row B {lname} is not mirror-symmetric"
+        asym = (r ^ mirrored) - cross
+        assert asym.is_empty(), f"{lname} is not mirror-symmetric outside the crossing: {asym.bbox()}"
+    # the crossing does hold the (deliberately) non-mirrored x1/x2 pieces
+    m1 = _region(ly, top, "met1") & band
+    assert not ((m1 ^ m1.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))) & cross).is_empty()
 
 
 def test_sizes_come_from_the_netlist(runs):
@@ -215,6 +254,82 @@ def test_sizes_come_from_the_netlist(runs):
     _, orig = runs[("variant", "lvs_orig")]
     assert not orig.ok and orig.property_errors, orig.summary
     assert runs["build"]["variant"]["width_um"] > runs["build"]["clean"]["width_um"]
+
+
+def test_latch_tail_at_a_quarter_width_is_drawn(runs):
+    """The bench's planted-fault netlist (XM8 at a quarter of its width, same nf) is drawn as it says:
+    DRC-clean, LVS-clean against it, and XM8's fingers a quarter as wide as in the clean cell."""
+    mg = runs[("xm8q", "magic")]
+    assert mg.count == 0, mg.summary()
+    _, res = runs[("xm8q", "lvs")]
+    assert res.ok, res.summary
+    q, c = runs["build"]["xm8q"]["devices"]["XM8"], runs["build"]["clean"]["devices"]["XM8"]
+    assert (q[3] - q[1]) == pytest.approx((c[3] - c[1]) / 4, abs=1e-9)
+
+
+# ------------------------------------------------------------------ coupling balance (C-only extraction)
+
+MIRROR = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp", "x1": "x2", "x2": "x1"}
+BALANCE_FF = 0.02         # |C(N, x1) - C(N', x2)| for every net N (N' its mirror image)
+TOTAL_FF = 0.05           # |Ctot(x1) - Ctot(x2)|, the same for outp / outn
+X12_MAX_FF = 0.5          # x1 <-> x2 coupling
+_SI = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "a": 1e-3}
+
+
+def _caps(spice_path) -> dict:
+    """Capacitance (fF) per unordered net pair, summed over the C elements of an extracted netlist
+    (Magic writes values like ``0.123f``); a capacitor to ground '0' counts as one to vss."""
+    out = {}
+    for line in Path(spice_path).read_text().splitlines():
+        tok = line.split()
+        if len(tok) < 4 or tok[0][0] not in "Cc":
+            continue
+        m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)", tok[3])
+        assert m and m.group(2).lower() in _SI, f"unreadable capacitor value: {line}"
+        a, b = ("vss" if n == "0" else n for n in tok[1:3])
+        key = tuple(sorted((a, b)))
+        out[key] = out.get(key, 0.0) + float(m.group(1)) * _SI[m.group(2).lower()]
+    return out
+
+
+def test_cap_parser():
+    import tempfile
+
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "c.spice"
+        f.write_text("* x\n.subckt c a b\nC0 a b 0.123f\nC1 b a 1.5e-3p\nc2 a 0 2f\nR0 a b 10\n.ends\n")
+        caps = _caps(f)
+    assert caps == {("a", "b"): pytest.approx(1.623), ("a", "vss"): pytest.approx(2.0)}
+
+
+def test_coupling_balance(runs):
+    """C-only extraction (style ngspice()): each net couples to x1 as to x2 (its mirror image to the
+    other: inp/x1 against inn/x2), and to outp as to outn, within BALANCE_FF; the two totals agree within
+    TOTAL_FF; x1 and x2 couple less than X12_MAX_FF."""
+    caps = _caps(runs[("clean", "pex_c")])
+
+    def cc(a, b):
+        return caps.get(tuple(sorted((a, b))), 0.0)
+
+    nets = {n for pair in caps for n in pair}
+    assert {"x1", "x2", "outp", "outn", "clk", "clkb", "inp", "inn", "vss", "vdd", "ta", "tb"} <= nets
+    for a, b in (("x1", "x2"), ("outp", "outn")):
+        print(f"net        C(N,{a})  C(N',{b})  [fF]")
+        bad = []
+        for n in sorted(nets - {a, b}):
+            ca, cb = cc(n, a), cc(MIRROR.get(n, n), b)
+            if ca or cb:
+                print(f"{n:10s} {ca:8.4f} {cb:8.4f} {ca - cb:+8.4f}")
+            if abs(ca - cb) > BALANCE_FF:
+                bad.append((n, round(ca, 4), round(cb, 4)))
+        ta = sum(v for k, v in caps.items() if a in k)
+        tb = sum(v for k, v in caps.items() if b in k)
+        print(f"total {a} {ta:.4f}  {b} {tb:.4f}  {a}<->{b} {cc(a, b):.4f}")
+        assert not bad, f"nets coupling unequally to {a} / {b}: {bad}"
+        assert abs(ta - tb) <= TOTAL_FF, (a, ta, b, tb)
+    assert cc("x1", "x2") < X12_MAX_FF
+    # the figures are real couplings, not absent ones
+    assert cc("clk", "x1") > 0.01 and cc("x1", "x2") > 0.1 and cc("vss", "x1") > 0.5
 
 
 # ------------------------------------------------------------------ planted faults

@@ -171,6 +171,7 @@ class Offsets:
     bisect: list  # offsets by bisection (V); +-inf where outside the search range
     ramp: list  # offsets by the slow ramp (V); +-inf where outside the ramp
     ramp_step: float  # ramp change per period (V): the ramp's resolution
+    resolution: float  # width of the bisection's last interval (V)
     rundir: Path = None
 
     @staticmethod
@@ -205,7 +206,7 @@ N_RAMP = 64
 
 
 def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=None,
-              mismatch=True) -> Offsets:
+              mismatch=True, n_bisect=N_BISECT, n_ramp=N_RAMP) -> Offsets:
     """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp.
 
     The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
@@ -218,7 +219,7 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     rundir = Path(rundir)
     T = spec.period()
     t_edge = spec.condition("t_edge")
-    t_ramp = N_RAMP * T
+    t_ramp = n_ramp * T
     deck = sim.render(
         "cmp_offset.cir.j2",
         title=f"lvf {cell} offset {c.name}" + (f" seed {seed}" if mismatch else " (no mismatch)"),
@@ -226,13 +227,13 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
         dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, t_period=T, t_half=T / 2,
         t_edge=t_edge, vcm=spec.condition("vcm_cmp"), c_out=spec.condition("c_out"),
-        seed=seed, n_mc=n_mc, n_bisect=N_BISECT, n_bis_periods=N_BIS_PERIODS,
+        seed=seed, n_mc=n_mc, n_bisect=n_bisect, n_bis_periods=N_BIS_PERIODS,
         t_bis=N_BIS_PERIODS * T, t_bis_sample=N_BIS_PERIODS * T - T_SAMPLE_BEFORE_FALL,
-        v_range=v_range, n_ramp=N_RAMP, t_ramp=t_ramp, t_step=T_STEP,
+        v_range=v_range, n_ramp=n_ramp, t_ramp=t_ramp, t_step=T_STEP,
         expect=[f"bis{k}" for k in range(n_mc)],
     )
     res = sim.run(deck, rundir)
-    resolution = 2 * v_range / 2 ** N_BISECT
+    resolution = 2 * v_range / 2 ** n_bisect
     bis, ramp = [], []
     for k in range(n_mc):
         v = res[f"bis{k}"]
@@ -244,7 +245,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
         tf = res.get(f"tfirst{k}")
         ramp.append(_ramp_offset(tf, T, t_ramp, v_range))
     return Offsets(corner=c.name, seed=seed, n_mc=n_mc, v_range=v_range, bisect=bis,
-                   ramp=ramp, ramp_step=2 * v_range * T / t_ramp, rundir=rundir)
+                   ramp=ramp, ramp_step=2 * v_range * T / t_ramp, resolution=resolution,
+                   rundir=rundir)
 
 
 def _ramp_offset(t_first, T, t_ramp, v_range):
@@ -265,7 +267,11 @@ def _ramp_offset(t_first, T, t_ramp, v_range):
     return (vd(t_edge) + vd(t_edge - T)) / 2
 
 
-def offset_sys(dut_netlist, cell, rundir, corner="tt", view="sch") -> Offsets:
+def offset_sys(dut_netlist, cell, rundir, corner="tt") -> Offsets:
     """Systematic input offset: the offset bench on the corner's models without mismatch, so
-    what remains is the asymmetry of the circuit or of its layout's parasitics."""
-    return offset_mc(dut_netlist, cell, rundir, n_mc=1, corner=corner, mismatch=False)
+    what remains is the asymmetry of the circuit or of its layout's parasitics. The search
+    spans twice the limit (an offset beyond it reports +-inf and fails), in 10 bisection
+    steps and a 16-period ramp, which keeps the run short on an extracted netlist."""
+    v_range = round(2 * spec.row("cmp_offset_sys").limit * 1e-3, 6)
+    return offset_mc(dut_netlist, cell, rundir, n_mc=1, corner=corner, mismatch=False,
+                     v_range=v_range, n_bisect=10, n_ramp=16)

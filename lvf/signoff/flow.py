@@ -173,21 +173,14 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
         return rep
 
     # 3. DRC (Magic full, KLayout mr deck) and the project's NPC check
-    try:
-        d = _timed(rep, "drc", drc.magic_drc, layout_gds, cell, build / "drc_magic")
-        rep.add_row("cmp_drc_magic", d.count, step="drc_magic", note=_rules(d))
-    except LvfError as e:
-        rep.add_error("drc_magic", str(e))
-    try:
-        d = _timed(rep, "drc", drc.klayout_drc, layout_gds, cell, build / "drc_klayout")
-        rep.add_row("cmp_drc_klayout", d.count, step="drc_klayout", note=_rules(d))
-    except LvfError as e:
-        rep.add_error("drc_klayout", str(e))
-    try:
-        d = _timed(rep, "drc", drc.npc_check, layout_gds, cell, build / "npc_check")
-        rep.add_row("cmp_npc", d.count, step="layout_check", note=_rules(d))
-    except LvfError as e:
-        rep.add_error("layout_check", str(e))
+    for rid, step, check in (("cmp_drc_magic", "drc_magic", drc.magic_drc),
+                             ("cmp_drc_klayout", "drc_klayout", drc.klayout_drc),
+                             ("cmp_npc", "layout_check", drc.npc_check)):
+        try:
+            d = _timed(rep, "drc", check, layout_gds, cell, build / step)
+            rep.add_row(rid, d.count, step=step, note=_rules(d))
+        except LvfError as e:
+            rep.add_error(step, str(e))
 
     # 4. LVS against the schematic the benches simulate
     try:

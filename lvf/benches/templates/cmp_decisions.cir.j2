@@ -8,7 +8,7 @@
 .lib {{ model_lib }} {{ models }}
 .include {{ dut_netlist }}
 .temp {{ temp }}
-.option method=gear
+.option method=gear noinit
 
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
