@@ -28,7 +28,7 @@ class Line:
     value: float | None
     unit: str
     limit: str
-    status: str  # PASS, FAIL, ERROR, INFO (stretch rows and reference figures)
+    status: str  # PASS, FAIL, ERROR; INFO / INFO miss for stretch rows, which gate nothing
     note: str = ""
     row: str = ""
 
@@ -61,9 +61,6 @@ class Report:
     def add_error(self, step, message, corner="-", view="-"):
         self.lines.append(Line(step, corner, view, "", None, "", "", "ERROR", message))
 
-    def add_info(self, step, figure, value, unit, corner="-", view="-", note=""):
-        self.lines.append(Line(step, corner, view, figure, value, unit, "", "INFO", note))
-
     @property
     def exit_code(self):
         if any(l.status == "ERROR" for l in self.lines):
@@ -74,7 +71,7 @@ class Report:
 
     def table(self) -> str:
         head = ("step", "corner", "view", "figure", "value", "unit", "limit", "result")
-        rows = [head] + [(l.step, l.corner, l.view, l.figure[:52], l.shown(), l.unit, l.limit,
+        rows = [head] + [(l.step, l.corner, l.view, l.figure, l.shown(), l.unit, l.limit,
                           l.status + (f"  {l.note}" if l.note else "")) for l in self.lines]
         widths = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
         out = []
@@ -119,13 +116,14 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     def bench_decisions(net, c, view):
         return cbench.decisions(net, cell, c, build / f"{view}_{c.name}", view=view)
 
-    # 1. schematic benches: decisions at every corner and the offset Monte Carlo, in parallel
+    # 1. schematic benches: the offset Monte Carlo (the longest, so first), decisions and the
+    # systematic offset at every corner, in parallel
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         t0 = time.monotonic()
+        fmc = pool.submit(cbench.offset_mc, schematic, cell, build / "offset_mc", n_mc, seed)
         futs = {c.name: pool.submit(bench_decisions, schematic, c, "sch") for c in corners}
         fsys = {c.name: pool.submit(cbench.offset_sys, schematic, cell, build / f"offset_sys_sch_{c.name}",
                                     c.name) for c in corners}
-        fmc = pool.submit(cbench.offset_mc, schematic, cell, build / "offset_mc", n_mc, seed)
         # 2. layout (generated or given) while the benches run
         layout_gds = None
         try:
@@ -222,9 +220,6 @@ def _rules(d):
 
 def _decision_lines(rep, r, view, ref=None):
     T = spec.period()
-
-    def beside(x, unit_scale, fmt):
-        return "" if ref is None else f"sch {fmt.format(x * unit_scale)}"
 
     rep.add_row("cmp_wrong", r.wrong, r.corner, view,
                 note=f"{r.n_pos} +, {r.n_neg} - decisions at +-{spec.condition('overdrive_lsb'):g} LSB"

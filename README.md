@@ -96,8 +96,9 @@ planted faults, each a test that passes only when its gate fails:
 
 | fault | made by | caught by |
 |---|---|---|
-| latch tail XM8 at a quarter of its width | netlist source | spec (`cmp_tcq` at ss) |
+| latch tail XM8 at a quarter of its width | netlist source (the generator lays it out) | spec after extraction (`cmp_tcq` at ss) |
 | reset switch removed | netlist source | spec (`cmp_wrong`: hysteresis) |
+| a W 2 % off, a pin label missing | the test's own netlist / layout | LVS (property error, unmatched pin) |
 | poly spacing cut | layout generator | Magic and KLayout DRC (`poly.2`) |
 | net shorted / net opened | layout generator | LVS |
 | reset switch opened | layout generator | LVS, and the extracted re-simulation (wrong decisions) |
