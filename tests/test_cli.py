@@ -5,10 +5,9 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from lvf import cli, spec
+from lvf import spec
 from lvf.signoff import flow
 
-from conftest import BUILD
 
 
 def run(*args):

@@ -20,8 +20,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lvf import kit, netlist
-from lvf.errors import KitError, LvfError
+from lvf import netlist
+from lvf.errors import LvfError
 from lvf.layout import comparator as C
 from lvf.layout import tech
 
@@ -37,21 +37,10 @@ def tag(fault):
 
 
 @pytest.fixture(scope="module")
-def kitok():
-    """The kit files and tools every check needs; without them the tests fail with 'nokit: ...'."""
-    try:
-        kit.pdk_dir()
-        kit.magic_rc()
-        kit.klayout_mr_deck()
-        kit.netgen_setup()
-        for t in ("magic", "klayout", "netgen"):
-            kit.tool(t)
-    except KitError as e:
-        msg = str(e)
-    else:
-        BUILD.mkdir(parents=True, exist_ok=True)
-        return BUILD
-    pytest.fail(msg, pytrace=False)
+def kitok(kit_ok):
+    """The run folder; the conftest's kit_ok fails with 'nokit: ...' when the kit or a tool is missing."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    return BUILD
 
 
 def _lvs(gds, rundir, schematic=SCHEMATIC):

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from lvf import kit
-from lvf.errors import KitError, LvfError
+from lvf.errors import LvfError
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "extract_lvs"
@@ -22,17 +22,9 @@ PINS = {"A", "Y", "VDD", "VSS"}
 
 
 @pytest.fixture(scope="module")
-def work():
-    """The run folder; fails with 'nokit: ...' when the kit or a tool is missing."""
-    try:
-        kit.pdk_dir()
-        kit.magic_rc()
-        kit.netgen_setup()
-        kit.model_lib()
-        for t in ("magic", "netgen", "ngspice"):
-            kit.tool(t)
-    except KitError as e:
-        pytest.fail(str(e))
+def work(kit_ok):
+    """The run folder; the conftest's kit_ok fails with 'nokit: ...' when the kit or a tool is missing.
+    """
     # not emptied: every step removes its own stale outputs first, and a run of this file elsewhere
     # in the same tree (the whole suite, by a colleague) then does not lose its folder mid-run
     BUILD.mkdir(parents=True, exist_ok=True)

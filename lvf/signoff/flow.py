@@ -137,23 +137,9 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
                         step="layout")
         except LvfError as e:
             rep.add_error("layout", str(e))
-        sch = {}
-        for c in corners:
-            try:
-                sch[c.name] = futs[c.name].result()
-            except LvfError as e:
-                rep.add_error("cmp_decisions", str(e), c.name, "sch")
-        osys = {}
-        for c in corners:
-            try:
-                osys[c.name] = fsys[c.name].result()
-            except LvfError as e:
-                rep.add_error("cmp_offset_sys", str(e), c.name, "sch")
-        try:
-            mc = fmc.result()
-        except LvfError as e:
-            mc = None
-            rep.add_error("cmp_offset", str(e), "tt", "sch")
+        sch = _gather(rep, futs, "cmp_decisions", "sch")
+        osys = _gather(rep, fsys, "cmp_offset_sys", "sch")
+        mc = _gather(rep, {"tt_mm": fmc}, "cmp_offset", "sch").get("tt_mm")
         rep.times["schematic benches"] = time.monotonic() - t0
     for c in corners:
         if c.name in sch:
@@ -210,6 +196,17 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
                 rep.add_error("pex", str(e), c.name, f"pex {pex_mode}")
     rep.times["extraction + re-simulation"] = time.monotonic() - t0
     return rep
+
+
+def _gather(rep, futures, step, view):
+    """Results of bench futures by corner; a failed run becomes an ERROR line."""
+    out = {}
+    for name, fut in futures.items():
+        try:
+            out[name] = fut.result()
+        except LvfError as e:
+            rep.add_error(step, str(e), name, view)
+    return out
 
 
 def _rules(d):
