@@ -225,7 +225,7 @@ def test_extract_errors(clean, work):
     from lvf.signoff.lvs import netgen_lvs
 
     gds, net = clean
-    with pytest.raises(LvfError, match="not in"):
+    with pytest.raises(LvfError, match="no cell named"):
         extract_lvs(gds, "no_such_cell", work / "err")
     with pytest.raises(LvfError, match="style"):
         extract_pex(gds, CELL, work / "err", "ngspice(si)", "c")

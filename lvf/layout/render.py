@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..errors import LvfError
 from . import tech
+from .gds import read_cell
 
 # (layer name, fill colour, frame colour, dither pattern index, transparent)
 # dither patterns: 0 solid, 1 hollow, 2 dotted, 5 / 9 diagonal hatches (KLayout's built-in list)
@@ -29,19 +30,12 @@ def png(gds_path, cell, png_path, width=800) -> str:
 
     Returns the PNG path. LvfError if the file or cell is missing or nothing was written.
     """
-    import klayout.db as kdb
     import klayout.lay as lay
 
     gds_path, png_path = Path(gds_path), Path(png_path)
-    if not gds_path.is_file():
-        raise LvfError(f"render: {gds_path} not found")
     if isinstance(width, bool) or not isinstance(width, int) or not 100 <= width <= 4000:
         raise LvfError(f"render: width must be a whole number of pixels in 100..4000, got {width!r}")
-    ly = kdb.Layout()
-    ly.read(str(gds_path))
-    c = ly.cell(cell)
-    if c is None:
-        raise LvfError(f"render: cell {cell} is not in {gds_path}")
+    ly, c = read_cell(gds_path, cell)
     bb = c.dbbox()
     if bb.empty() or bb.width() <= 0:
         raise LvfError(f"render: cell {cell} is empty")

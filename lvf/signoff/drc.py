@@ -24,6 +24,7 @@ from pathlib import Path
 from .. import kit
 from ..errors import LvfError
 from ..layout import tech
+from ..layout.gds import read_cell
 
 MAGIC_SENTINEL = "LVF_MAGIC_DRC_DONE"
 MAGIC_STYLE = "drc(full)"
@@ -242,14 +243,7 @@ def npc_check(gds, cell, rundir=None) -> DrcResult:
     import klayout.db as kdb
 
     gds, rundir = _check_inputs(gds, cell, rundir)
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise LvfError(f"cannot read {gds}: {e}") from None
-    top = ly.cell(cell)
-    if top is None:
-        raise LvfError(f"cell {cell} is not in {gds}")
+    ly, top = read_cell(gds, cell)
 
     def region(name):
         ld = tech.LAYERS[name]

@@ -17,6 +17,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
+from ..layout.gds import read_cell
 from ..netlist import logical_lines
 from ..errors import LvfError
 
@@ -75,24 +76,12 @@ def subckt_ports(spice_path, cell) -> list:
     raise LvfError(f"subckt_ports: no .subckt {cell} in {p}")
 
 
-def _read_cell(gds, cell):
-    import klayout.db as kdb
-
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        names = sorted(x.name for x in ly.each_cell())
-        raise LvfError(f"extract: cell '{cell}' not in {gds} (cells: {', '.join(names[:8])})")
-    return ly, c
-
-
 def pin_labels(gds, cell) -> list:
     """Texts on a pin datatype (xx/16) in the top level of `cell` of a GDS file, layer by layer,
     without repeats. LvfError if the cell is not in the file."""
     import klayout.db as kdb
 
-    ly, c = _read_cell(gds, cell)
+    ly, c = read_cell(gds, cell)
     out = []
     for li in ly.layer_indexes():
         info = ly.get_info(li)
@@ -356,7 +345,7 @@ def extract_pex(gds, cell, rundir, style="ngspice()", mode="c") -> ExtractedNetl
     style = _norm_style(style)
     tag = style_tag(style)
     gds, rundir, labels = _check_inputs(gds, cell, rundir)
-    _ly, top = _read_cell(gds, cell)
+    _ly, top = read_cell(gds, cell)
     if mode == "rc" and top.child_cells():
         raise LvfError(f"pex {cell}: mode 'rc' needs a flat cell (extresist is unreliable on hierarchy); "
                        f"write it with lvf.layout.prims.write_flat_gds")

@@ -15,6 +15,7 @@ from pathlib import Path
 from .. import netlist, spec
 from ..benches import comparator as cbench
 from ..errors import LvfError
+from ..layout.gds import read_cell
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 
@@ -238,26 +239,12 @@ def _offset_sys_line(rep, off, corner, view, ref=None):
 
 def check_gds(path, cell) -> Path:
     """A layout stream a student brings: must exist, be readable and hold the cell."""
-    import klayout.db as kdb
-
-    p = Path(path)
-    if not p.is_file():
-        raise LvfError(f"GDS file {p} not found")
-    try:
-        layout = kdb.Layout()
-        layout.read(str(p))
-    except Exception as e:  # klayout raises RuntimeError with a long message
-        raise LvfError(f"cannot read {p} as a layout stream: {str(e).splitlines()[0]}") from None
-    if not layout.has_cell(cell):
-        raise LvfError(f"{p} holds no cell named {cell!r}")
-    return p.resolve()
+    read_cell(path, cell)
+    return Path(path).resolve()
 
 
 def area_um2(gds, cell) -> float:
     """Bounding-box area of a cell in a layout stream, in um2."""
-    import klayout.db as kdb
-
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    box = layout.cell(cell).dbbox()
+    _layout, top = read_cell(gds, cell)  # the cell lives only as long as its layout
+    box = top.dbbox()
     return box.width() * box.height()
