@@ -104,10 +104,16 @@ def _signoff(args) -> int:
 
 
 def format_spec() -> str:
+    from . import budget
+
     lines = ["Specification (lvf/data/spec.csv): limit in force, brief's figure beside it where it differs"]
-    for r in spec.rows().values():
+    rows = spec.rows()
+    derived = budget.derived({k: r.brief for k, r in rows.items() if r.brief is not None}, spec.conditions())
+    for r in rows.values():
         lines.append(f"  {r.id:<18} {r.kind:<8} {r.block:<10} {r.figure} [{r.unit}] {r.limit_text()}"
                      f"  corners {' '.join(r.corners)}; bench {r.bench}")
+        src = f"budget: {derived[r.id].how}" if r.id in derived else "the brief's figure"
+        lines.append(f"  {'':<18} source: {src}")
         if r.reason:
             lines.append(f"  {'':<18} reason: {r.reason}")
     lines.append("Corners (lvf/data/corners.csv):")

@@ -57,6 +57,11 @@ def klayout_mr_deck() -> Path:
     return _kit_file("libs.tech", "klayout", "drc", f"{pdk_name()}_mr.drc")
 
 
+def klayout_full_deck() -> Path:
+    """The kit's full KLayout deck (FEOL switched off in the file); tech.py reads rule values from it."""
+    return _kit_file("libs.tech", "klayout", "drc", f"{pdk_name()}.lydrc")
+
+
 def tool(name: str) -> str:
     """Absolute path of a tool on PATH, or KitError."""
     p = shutil.which(name)

@@ -1,8 +1,9 @@
 """The specification as data: rows, corners, conditions and the unmet list.
 
 Everything that gates is read from lvf/data/*.csv; nothing else in the project retypes a
-limit or a corner.  A row has the brief's figure beside the limit in force; a limit that
-differs from the brief's figure must carry a reason and stay within a factor of 2.
+limit or a corner.  A row with a figure from the brief holds the brief's figure as its limit
+(the project eases no brief row and revises none); every other row, and the corner table,
+must equal what lvf.budget computes, limit, sense and kind, so none moves without its source.
 """
 import csv
 import math
@@ -10,6 +11,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import budget
 from .errors import LvfError
 
 DATA = Path(__file__).parent / "data"
@@ -86,24 +88,55 @@ def rows() -> dict:
     return out
 
 
-def validate(table: dict) -> None:
-    """Refuse a table that breaks the rules for limits (raises LvfError)."""
-    known = set(corners())
+def validate(table: dict, cond: dict = None, corner_table: dict = None) -> None:
+    """Refuse a table that breaks the rules for limits (raises LvfError).
+
+    cond and corner_table default to the project's conditions and corners (tests pass edited ones)."""
+    cond = conditions() if cond is None else cond
+    corner_table = corners() if corner_table is None else corner_table
     for row in table.values():
         if row.sense not in ("max", "min"):
             raise LvfError(f"spec.csv: row {row.id}: sense must be max or min, not {row.sense!r}")
         if row.kind not in ("binding", "stretch"):
             raise LvfError(f"spec.csv: row {row.id}: kind must be binding or stretch")
         for c in row.corners:
-            if c not in known:
+            if c not in corner_table:
                 raise LvfError(f"spec.csv: row {row.id}: unknown corner {c!r}")
-        if row.brief is not None and row.brief != row.limit:
-            if not row.reason:
-                raise LvfError(f"spec.csv: row {row.id}: a revised limit needs a reason")
-            if row.brief == 0 or not (0.5 <= row.limit / row.brief <= 2.0):
-                raise LvfError(f"spec.csv: row {row.id}: a limit may move by a factor of 2 at most")
-        if row.brief is None and not row.reason:
+        if row.brief is not None and row.limit != row.brief:
+            raise LvfError(f"spec.csv: row {row.id}: limit {row.limit:g} is not the brief's figure "
+                           f"{row.brief:g} (no brief row is eased or revised)")
+    brief = {r.id: r.brief for r in table.values() if r.brief is not None}
+    try:
+        want = budget.derived(brief, cond)
+    except KeyError as e:
+        raise LvfError(f"spec.csv: the budget needs the brief's row or condition {e}") from None
+    for row in table.values():
+        d = want.get(row.id)
+        if d is None:
+            if row.brief is None:
+                raise LvfError(f"spec.csv: row {row.id}: the brief gives no figure and lvf/budget.py "
+                               "derives none")
+            continue
+        for what, have, should in (("limit", row.limit, d.limit), ("sense", row.sense, d.sense),
+                                   ("kind", row.kind, d.kind)):
+            if have != should:
+                raise LvfError(f"spec.csv: row {row.id}: {what} {have!r} differs from the budget's "
+                               f"{should!r} ({d.how})")
+        if not row.reason:
             raise LvfError(f"spec.csv: row {row.id}: a limit the brief does not give needs a reason")
+
+
+def validate_corners(table: dict, cond: dict) -> None:
+    """Refuse a corner table that differs from the budget's (raises LvfError)."""
+    want = budget.corners(cond)
+    if set(table) != set(want):
+        raise LvfError(f"corners.csv: corners {sorted(table)} differ from the budget's {sorted(want)}")
+    for name, c in table.items():
+        w = want[name]
+        for what in ("models", "mc_models", "vdd", "temp", "rc_style"):
+            if getattr(c, what) != getattr(w, what):
+                raise LvfError(f"corners.csv: corner {name}: {what} {getattr(c, what)!r} differs from "
+                               f"the budget's {getattr(w, what)!r} (lvf/budget.py)")
 
 
 def row(rid: str) -> Row:
@@ -122,6 +155,7 @@ def corners() -> dict:
             vdd=float(r["vdd"]), temp=float(r["temp"]), rc_style=r["rc_style"],
             reason=r["reason"],
         )
+    validate_corners(out, conditions())
     return out
 
 

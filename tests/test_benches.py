@@ -1,14 +1,18 @@
 """The comparator's benches on the schematic: every figure beside an independent measurement,
 the gates that the figures feed, and planted schematic faults that must fail them."""
 import math
+import re
+import statistics
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 from lvf import netlist, sim, spec
 from lvf.benches import comparator as cb
 from lvf.errors import LvfError, SimError
 
+import deckcheck
 from conftest import BUILD, ROOT
 
 SCH = ROOT / "lvf" / "cells" / "comparator.spice"
@@ -55,22 +59,106 @@ def test_meas_figures_agree_with_the_waveform_read_in_python(decided, corner):
     assert r.power > 0  # supply current sense: the cell draws power
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_slowest_delay_is_reported_not_the_fastest(decided, corner):
+    """The large-overdrive decisions are clearly faster than the half-LSB ones, so the fastest
+    reported as the slowest would fail here."""
+    r = decided[corner]
+    lsb = spec.lsb()
+    vd = r.vd[cb.N_WARM:]
+    py = r.tcq_py
+    assert max(py) > 1.2 * min(py), py
+    assert r.tcq_max == pytest.approx(max(py), rel=0.01)
+    assert r.tcq_max > 1.1 * min(py)
+    slow, fast = int(np.argmax(py)), int(np.argmin(py))
+    assert abs(vd[slow]) == pytest.approx(spec.condition("overdrive_lsb") * lsb)
+    assert abs(vd[fast]) == pytest.approx(spec.condition("overdrive_recovery_lsb") * lsb)
+
+
+def test_worst_offset_and_sigma_on_known_draws():
+    """The largest magnitude, not the smallest; the sample sigma (n - 1), by an independent formula."""
+    draws = [0.001, -0.005, 0.003, -0.002]
+    o = cb.Offsets(corner="tt", seed=1, n_mc=4, v_range=0.08, bisect=draws, ramp=[d + 1e-4 for d in draws],
+                   ramp_step=1e-3, resolution=1e-5)
+    assert o.worst == pytest.approx(0.005) and o.worst_ramp == pytest.approx(0.0049)
+    assert o.sigma == pytest.approx(statistics.stdev(draws))
+    assert o.mean == pytest.approx(-0.00075)
+    out = cb.Offsets(corner="tt", seed=1, n_mc=2, v_range=0.08, bisect=[0.001, math.inf], ramp=[0, 0],
+                     ramp_step=1e-3, resolution=1e-5)
+    assert out.sigma == math.inf and out.worst == math.inf  # a draw beyond the range fails
+
+
+def _inverted(path):
+    """The comparator with its output inverters' outputs swapped inside the cell: an inverted comparator
+    (the ports keep their names and order)."""
+    lines = []
+    for ln in SCH.read_text().splitlines():
+        if ln.startswith("XI"):
+            ln = re.sub(r"\boutp\b", "OUTX", ln)
+            ln = re.sub(r"\boutn\b", "outp", ln).replace("OUTX", "outn")
+        lines.append(ln)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_sense_outp_rises_when_inp_is_above_inn(kit_ok):
+    """Checked outside the decisions bench: the sense bench wires the cell by port name to nodes of
+    other names. The decisions bench must fail an inverted comparator on every decision, and the sense
+    bench must fail it too; both pass the true one."""
+    inv = _inverted(OUT / "inverted" / "comparator.spice")
+    with ThreadPoolExecutor(3) as pool:
+        s_ok = pool.submit(cb.sense, SCH, "comparator", "tt", OUT / "sense_tt")
+        s_inv = pool.submit(cb.sense, inv, "comparator", "tt", OUT / "sense_inverted")
+        d_inv = pool.submit(cb.decisions, inv, "comparator", "tt", OUT / "decisions_inverted")
+        s_ok, s_inv, d_inv = s_ok.result(), s_inv.result(), d_inv.result()
+    vdd = spec.corner("tt").vdd
+    assert s_ok.wrong == 0 and s_ok.outp[0] > 0.9 * vdd and s_ok.outn[0] < 0.1 * vdd
+    assert s_ok.outn[1] > 0.9 * vdd and s_ok.outp[1] < 0.1 * vdd
+    assert s_inv.wrong == 2
+    assert d_inv.wrong == len(d_inv.expected) and d_inv.wrong_py == d_inv.wrong
+    deck = (s_ok.rundir / "bench.cir").read_text()
+    xdut = next(ln for ln in deck.splitlines() if ln.startswith("Xdut"))
+    ports = netlist.read_subckt(SCH, "comparator").ports
+    assert xdut.split()[1:-1] == [cb.SENSE_NODES[p] for p in ports]
+    assert not set(xdut.split()[1:-1]) & set(ports)  # no bench node shares a port's name
+
+
 def test_corners_order_as_a_designer_expects(decided):
     assert decided["ff"].tcq_max < decided["tt"].tcq_max < decided["ss"].tcq_max
     assert decided["ss"].power < decided["tt"].power < decided["ff"].power
 
 
-def test_the_deck_uses_the_corner_table(decided):
-    """The bench's own deck carries the model section, temperature and supply of spec.corner()."""
+def test_the_deck_uses_the_corner_table_and_the_conditions(decided, offsets):
+    """Each deck, read back independently of its template: the corner's models, temperature, supply
+    and clock; the stimuli and load of the conditions table."""
     for name, r in decided.items():
-        c = spec.corner(name)
         deck = (r.rundir / "bench.cir").read_text()
-        assert f"sky130.lib.spice {c.models}\n" in deck
-        assert f"\n.temp {c.temp:g}\n" in deck or f"\n.temp {c.temp}\n" in deck
-        assert f"\nVdd vdd 0 {c.vdd}\n" in deck
-        T = spec.period()
-        assert f"pulse(0 {c.vdd} {T / 2}" in deck  # clock: 200 MS/s, full swing
+        deckcheck.check_corner(deck, name)
+        vd = deckcheck.check_decisions_stimuli(deck)
+        assert vd == pytest.approx(r.vd, abs=1e-9)
         assert (r.rundir / ".spiceinit").exists()
+    mc = (offsets.rundir / "bench.cir").read_text()
+    deckcheck.check_corner(mc, "tt", mc=True)
+    deckcheck.check_offset_stimuli(mc)
+
+
+def test_a_doubled_overdrive_or_a_wrong_corner_fails_the_deck_check(decided):
+    deck = (decided["tt"].rundir / "bench.cir").read_text()
+    lsb = spec.lsb()
+    half = spec.condition("overdrive_lsb") * lsb
+    vcm = spec.condition("vcm_cmp")
+    doubled = deck.replace(f" {vcm + half / 2:.6g} ", f" {vcm + half:.6g} ")
+    assert doubled != deck
+    with pytest.raises(AssertionError):
+        deckcheck.check_decisions_stimuli(doubled)
+    with pytest.raises(AssertionError):
+        deckcheck.check_corner(deck, "ss")
+    c = spec.corner("tt")
+    with pytest.raises(AssertionError):
+        deckcheck.check_corner(deck.replace(f"Vdd vdd 0 {c.vdd}", f"Vdd vdd 0 {c.vdd + 0.03:g}"), "tt")
+    with pytest.raises(AssertionError):
+        deckcheck.check_corner(deck.replace(f".temp {c.temp}", ".temp 85"), "tt")
 
 
 def test_offset_by_bisection_agrees_with_the_slow_ramp(offsets):
@@ -122,14 +210,92 @@ def test_ramp_offset_arithmetic():
 
 def test_planted_fault_no_reset_switch_gives_hysteresis(kit_ok):
     """Without the reset switch the comparator keeps its previous decision: with +-half-LSB
-    inputs alternating, it repeats one answer (hysteresis) and half of the decisions are wrong."""
+    inputs alternating, it repeats one answer (hysteresis), and a half-LSB decision after a large one of
+    the other sign repeats the large one."""
     text = "\n".join(l for l in SCH.read_text().splitlines() if not l.startswith("XM7 "))
     net = OUT / "fault_no_reset.spice"
     net.write_text(text + "\n")
     r = cb.decisions(net, "comparator", "tt", OUT / "fault_no_reset_tt")
-    assert r.wrong >= r.n_pos  # every decision of one sign is wrong
-    assert len(set(r.decided)) == 1  # stuck on one answer
+    half = r.decided[:cb.N_ALTERNATING]
+    assert len(set(half)) == 1  # stuck on one answer through the half-LSB decisions
+    assert r.wrong >= cb.N_ALTERNATING // 2  # every half-LSB decision of one sign is wrong
+    # after a large decision the half-LSB one of the other sign repeats it: hysteresis
+    after = r.decided[cb.N_ALTERNATING + 1::2]
+    assert after == [-e for e in r.expected[cb.N_ALTERNATING + 1::2]], r.decided
     assert not spec.row("cmp_wrong").passes(r.wrong)
+
+
+def _variant(name, edits):
+    text = SCH.read_text()
+    for dev, sizes in edits:
+        text = netlist.resize(text, dev, **sizes)
+    p = OUT / "planted" / f"{name}.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+# Each comparator row not covered by another planted fault, failed just past its limit by a mis-sized
+# device (figures measured with seed 11, 5 draws): the bias replica XMR widened 0.42 -> 0.75 um gives
+# 61.6 uW at ff (limit 60); the input device XM2 widened by 4 % gives 2.5 mV of systematic offset
+# (limit 2; by 3 % it gives 1.9 mV and passes); the latch pair at minimum size gives a sigma of 20.6 mV
+# (limit 20); the input pair at minimum size gives a largest offset of 60.5 mV (limit 60).
+PLANTED = {
+    "power": ("xmr_wide", [("XMR", dict(w=0.75))]),
+    "offset_sys_fail": ("xm2_4pc", [("XM2", dict(w=4.16))]),
+    "offset_sys_pass": ("xm2_3pc", [("XM2", dict(w=4.12))]),
+    "offset_sigma": ("latch_min", [("XM4", dict(w=0.42, nf=1)), ("XM5", dict(w=0.42, nf=1))]),
+    "offset_worst": ("input_min", [("XM1", dict(w=0.42, nf=1)), ("XM2", dict(w=0.42, nf=1))]),
+}
+
+
+@pytest.fixture(scope="module")
+def planted(kit_ok):
+    nets = {k: _variant(*v) for k, v in PLANTED.items()}
+    with ThreadPoolExecutor(4) as pool:
+        futs = {
+            "power": pool.submit(cb.decisions, nets["power"], "comparator", "ff", OUT / "planted" / "power_ff"),
+            "offset_sys_fail": pool.submit(cb.offset_sys, nets["offset_sys_fail"], "comparator",
+                                           OUT / "planted" / "sys_fail", "tt"),
+            "offset_sys_pass": pool.submit(cb.offset_sys, nets["offset_sys_pass"], "comparator",
+                                           OUT / "planted" / "sys_pass", "tt"),
+            "offset_sigma": pool.submit(cb.offset_mc, nets["offset_sigma"], "comparator",
+                                        OUT / "planted" / "mc_sigma", 5, 11),
+            "offset_worst": pool.submit(cb.offset_mc, nets["offset_worst"], "comparator",
+                                        OUT / "planted" / "mc_worst", 5, 11),
+        }
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_planted_bias_too_high_fails_the_power_row(planted, decided):
+    row = spec.row("cmp_power")
+    p = planted["power"].power * 1e6
+    assert not row.passes(p) and p < 1.1 * row.limit, p  # just past the limit
+    assert row.passes(decided["ff"].power * 1e6)
+
+
+def test_planted_input_asymmetry_fails_the_systematic_offset_row(planted):
+    row = spec.row("cmp_offset_sys")
+    fail, ok = planted["offset_sys_fail"], planted["offset_sys_pass"]
+    assert not row.passes(abs(fail.bisect[0]) * 1e3) and abs(fail.bisect[0]) * 1e3 < 1.5 * row.limit
+    assert row.passes(abs(ok.bisect[0]) * 1e3) and abs(ok.bisect[0]) * 1e3 > 0.5 * row.limit
+    # the wider XM2 pulls x2 down harder: the comparator needs inp above inn to balance it
+    assert fail.bisect[0] > ok.bisect[0] > 0
+    assert abs(fail.ramp[0] - fail.bisect[0]) <= fail.ramp_step / 2 + 2 * fail.resolution
+
+
+def test_planted_small_latch_pair_fails_the_offset_sigma_row(planted, offsets):
+    row = spec.row("cmp_offset_sigma")
+    s = planted["offset_sigma"].sigma * 1e3
+    assert not row.passes(s) and s < 1.2 * row.limit, s
+    assert s > offsets.sigma * 1e3  # the same draws, larger devices: a smaller spread
+
+
+def test_planted_small_input_pair_fails_the_largest_offset_row(planted):
+    row = spec.row("cmp_offset_worst")
+    w = planted["offset_worst"].worst * 1e3
+    assert not row.passes(w) and w < 1.2 * row.limit, w
+    assert planted["offset_worst"].worst_ramp * 1e3 == pytest.approx(w, abs=planted["offset_worst"].ramp_step * 1e3)
 
 
 def test_a_broken_netlist_is_a_one_line_error(kit_ok, tmp_path):

@@ -1,4 +1,6 @@
 """The command line: help, one-line errors with exit 2, and the report's exit codes."""
+import os
+import re
 import subprocess
 import sys
 
@@ -9,10 +11,9 @@ from lvf import spec
 from lvf.signoff import flow
 
 
-
-def run(*args):
+def run(*args, env=None):
     p = subprocess.run([sys.executable, "-m", "lvf.cli", *args], capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+                       stdin=subprocess.DEVNULL, env=env)
     return p.returncode, p.stdout, p.stderr
 
 
@@ -107,3 +108,32 @@ def test_a_missing_kit_is_reported_as_nokit(tmp_path):
     p = subprocess.run([sys.executable, "-c", "from lvf import kit; kit.model_lib()"],
                        capture_output=True, text=True, env=env)
     assert p.returncode != 0 and "nokit: PDK_ROOT is not set" in p.stderr
+
+
+def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
+    """The command, not only the report: a poly spacing cut in the layout fails the two DRC rows (exit
+    1), and nothing else fails or errs."""
+    rc, out, err = run("signoff", "comparator", "--fault", "poly_spacing", "--corners", "tt", "--mc", "2",
+                       "--build", str(tmp_path))
+    assert rc == 1, out + err
+    verdicts = [ln for ln in out.splitlines() if re.search(r"\s(PASS|FAIL|ERROR)\b", ln)
+                and not ln.startswith("sign-off")]
+    failed = [ln for ln in verdicts if re.search(r"\s(FAIL|ERROR)\b", ln)]
+    assert len(failed) == 2 and all(ln.startswith(("drc_magic", "drc_klayout")) for ln in failed), failed
+    assert all("poly.2" in ln for ln in failed)
+    assert "sign-off comparator: FAIL" in out
+
+
+def test_signoff_command_exits_2_when_a_simulation_fails(kit_ok, tmp_path):
+    """An ngspice that fails is an error (exit 2), never a pass or a miss."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    fake = bindir / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error on line 1 : this ngspice is broken'\nexit 1\n")
+    fake.chmod(0o755)
+    env = dict(os.environ, PATH=f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    rc, out, err = run("signoff", "comparator", "--corners", "tt", "--mc", "2", "--build", str(tmp_path / "b"),
+                       env=env)
+    assert rc == 2, out + err
+    assert "sign-off comparator: ERROR" in out
+    assert re.search(r"ERROR\s+ngspice: the netlist has a syntax error", out), out

@@ -24,6 +24,7 @@ from lvf import netlist
 from lvf.errors import LvfError
 from lvf.layout import comparator as C
 from lvf.layout import tech
+from lvf.signoff.pexcheck import capacitances
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "comparator_layout"
@@ -262,33 +263,28 @@ MIRROR = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp", "x1": "x2"
 BALANCE_FF = 0.02         # |C(N, x1) - C(N', x2)| for every net N (N' its mirror image)
 TOTAL_FF = 0.05           # |Ctot(x1) - Ctot(x2)|, the same for outp / outn
 X12_MAX_FF = 0.5          # x1 <-> x2 coupling
-_SI = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "a": 1e-3}
 
 
 def _caps(spice_path) -> dict:
-    """Capacitance (fF) per unordered net pair, summed over the C elements of an extracted netlist
-    (Magic writes values like ``0.123f``); a capacitor to ground '0' counts as one to vss."""
-    out = {}
-    for line in Path(spice_path).read_text().splitlines():
-        tok = line.split()
-        if len(tok) < 4 or tok[0][0] not in "Cc":
-            continue
-        m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)", tok[3])
-        assert m and m.group(2).lower() in _SI, f"unreadable capacitor value: {line}"
-        a, b = ("vss" if n == "0" else n for n in tok[1:3])
-        key = tuple(sorted((a, b)))
-        out[key] = out.get(key, 0.0) + float(m.group(1)) * _SI[m.group(2).lower()]
-    return out
+    """Capacitance (fF) per unordered net pair of an extracted netlist, by the project's parser; a
+    capacitor to ground '0' counts as one to vss."""
+    return capacitances(spice_path, ground="vss").pairs
 
 
-def test_cap_parser():
-    import tempfile
-
-    with tempfile.TemporaryDirectory() as d:
-        f = Path(d) / "c.spice"
-        f.write_text("* x\n.subckt c a b\nC0 a b 0.123f\nC1 b a 1.5e-3p\nc2 a 0 2f\nR0 a b 10\n.ends\n")
-        caps = _caps(f)
-    assert caps == {("a", "b"): pytest.approx(1.623), ("a", "vss"): pytest.approx(2.0)}
+def test_cap_parser(tmp_path):
+    """The project's parser: suffix scales (a wrong one is off by 1e3 or more), plain farads, a '+'
+    continuation, '0' as vss, R-network nodes and 'x1#' folded into their nets, comments skipped."""
+    f = tmp_path / "c.spice"
+    f.write_text("* x\n.subckt c a b\nC0 a b 0.123f\nC1 b a 1.5e-3p\nc2 a 0 2f\nR0 a b 10\n"
+                 "C3 a.t0 b 1e-15\nC4 x1# b.n2\n+ 2e-6n\nC5 y z 1e-9u $ **FLOATING\nC6 y z 500a\n"
+                 "C7 a.n1 a 5f\nC8 a b 0\n* C9 a b 7f\n.ends\n")
+    caps = _caps(f)
+    assert caps == {("a", "b"): pytest.approx(2.623), ("a", "vss"): pytest.approx(2.0),
+                    ("b", "x1"): pytest.approx(2.0), ("y", "z"): pytest.approx(1.5)}
+    c = capacitances(f)                                  # '0' kept as it is
+    assert c.pairs[("0", "a")] == pytest.approx(2.0) and c.count == 9
+    assert c.total["a"] == pytest.approx(4.623) and c.total["b"] == pytest.approx(4.623)
+    assert c.internal == pytest.approx(5.0)              # a.n1 - a: inside one net, on no total
 
 
 def test_coupling_balance(runs):

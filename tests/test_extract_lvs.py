@@ -1,9 +1,11 @@
 """Extraction (Magic) and LVS (netgen) of a small lvt inverter drawn with the project's primitives.
 
-(a) the clean cell extracts and matches tests/cases/lvf_inv.spice; (b) planted faults fail LVS (W +2 %,
-a removed pin label, a short, an open) and a W change inside netgen's 1 % tolerance passes; (c) parasitic
-netlists (C and R+C, nominal and hrhc/lrlc corners) simulate with the kit's model library and order as
-expected. Run output goes to build/tests/extract_lvs/ (git-ignored).
+(a) the clean cell extracts and matches tests/cases/lvf_inv.spice; (b) planted faults fail LVS (W +/-2 %,
+a removed pin label, a short, an open) and a W change of +/-0.5 %, inside netgen's 1 % tolerance, passes;
+(c) parasitic netlists (C and R+C, nominal and hrhc/lrlc corners) simulate with the kit's model library and
+order as expected, and carry the capacitance the layout implies (lvf.signoff.pexcheck): every true netlist
+passes that check, and the same netlists without capacitors, or with every capacitance halved or doubled,
+fail it. Run output goes to build/tests/extract_lvs/ (git-ignored).
 """
 import re
 import subprocess
@@ -157,6 +159,7 @@ def test_subckt_ports_continuation_and_case(work):
     ("1.02", False, "property"),     # +2 %: outside netgen's 1 % tolerance
     ("0.98", False, "property"),     # -2 %
     ("1.005", True, "ok"),           # +0.5 %: inside the tolerance
+    ("0.995", True, "ok"),           # -0.5 %
 ])
 def test_lvs_width_tolerance(clean, work, wn, ok, why):
     from lvf.signoff.lvs import netgen_lvs
@@ -283,18 +286,11 @@ def test_pex_netlists(pex):
 
 
 def _net_caps(path) -> dict:
-    """Total capacitance (fF) on each net of a netlist, coupling counted on both nets; R-network
-    nodes ('Y.t0', 'Y.n3') belong to their net."""
-    tot = {}
-    for ln in Path(path).read_text().splitlines():
-        if not ln.startswith("C"):
-            continue
-        _, a, b, v = ln.split()[:4]
-        a, b = (re.sub(r"\.[tn]\d+$", "", x).rstrip("#") for x in (a, b))
-        if a != b:
-            for n in (a, b):
-                tot[n] = tot.get(n, 0.0) + float(v.rstrip("f"))
-    return tot
+    """Total capacitance (fF) on each net, by the project's parser (coupling on both nets, R-network
+    nodes folded into their net)."""
+    from lvf.signoff.pexcheck import capacitances
+
+    return capacitances(path).total
 
 
 def test_pex_rc_keeps_net_capacitance(pex):
@@ -318,6 +314,63 @@ def test_pex_hierarchical_cell(pex, work):
     assert set(hier) == PINS and all(abs(hier[n] - flat[n]) < 0.01 * flat[n] for n in PINS), (hier, flat)
     with pytest.raises(LvfError, match="flat"):
         extract_pex(gds, CELL, work / "hier", "ngspice()", "rc")
+
+
+_MAGIC_CAP = re.compile(r"^(C\S*\s+\S+\s+\S+\s+)([0-9.]+(?:e-?\d+)?)f?(\s.*)?$", re.I)
+
+
+def scale_caps(src, dst: Path, factor: float) -> Path:
+    """Copy of an extracted netlist with every capacitor value (Magic writes '0.123f' or '0') times
+    factor; factor 0 drops the C lines. Refuses a C line it cannot read, so nothing slips through."""
+    out = []
+    for ln in Path(src).read_text().splitlines():
+        if ln[:1] in ("C", "c"):
+            m = _MAGIC_CAP.match(ln)
+            assert m, f"scale_caps cannot read: {ln}"
+            if factor == 0:
+                continue
+            ln = f"{m.group(1)}{float(m.group(2)) * factor:.6g}f{m.group(3) or ''}"
+        out.append(ln)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def test_pexcheck_passes_true_netlists(pex, clean):
+    """Every true netlist (C and R+C at the three styles) carries the capacitance the layout implies:
+    A and Y are judged (VDD and VSS are the well/substrate nets, which are not)."""
+    from lvf.signoff.pexcheck import check
+
+    gds, _ = clean
+    for tag, net in pex.items():
+        res = check(net, gds, CELL)            # the style comes with the netlist
+        print(tag, res.summary, res.table(), sep="\n")
+        assert res.ok, (tag, res.table())
+        assert {n.name for n in res.judged} == {"A", "Y"}, tag
+        assert {n.name for n in res.nets if n.ok is None} == {"VDD", "VSS"}, tag
+        assert all(n.extracted_ff > 0.3 for n in res.nets), tag
+        assert "\n" not in res.summary and res.summary.endswith(": ok"), res.summary
+
+
+@pytest.mark.parametrize("factor, ok", [
+    (1.0, True),         # the rewritten copy itself still passes
+    (0.0, False),        # every capacitor removed
+    (0.5, False),        # every capacitance halved
+    (2.0, False),        # every capacitance doubled
+])
+def test_pexcheck_catches_wrong_capacitance(pex, clean, work, factor, ok):
+    from lvf.signoff.pexcheck import check
+
+    gds, _ = clean
+    for tag, net in pex.items():
+        bad = scale_caps(net, work / "pexcheck" / f"{tag}_x{factor}.spice", factor)
+        res = check(bad, gds, CELL, net.style)
+        print(tag, factor, res.summary)
+        assert res.ok is ok, (tag, factor, res.table())
+        if factor == 0:
+            assert res.judged and all(n.extracted_ff == 0 and n.ok is False for n in res.judged), tag
+        if not ok:
+            assert "FAIL" in res.summary, res.summary
 
 
 def _delays(work: Path, nets: dict):

@@ -1,5 +1,6 @@
 """The project's primitives pass Magic drc(full), the kit's KLayout mr deck and the NPC check, and the
-checks catch planted faults: a poly spacing cut, a poly licon without NPC, and refused sizes.
+checks catch planted faults: a poly spacing cut, a poly licon without NPC, an n-tap without contacts
+(drc(full) only), and refused sizes. Every rule value of tech.RULES is read back from the kit's files.
 
 Run output goes to build/test_prims/ (git-ignored).
 """
@@ -9,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from lvf import kit
-from lvf.errors import KitError
+from lvf.errors import KitError, LvfError
 from lvf.layout import prims, tech
 from lvf.signoff import drc
 
@@ -33,8 +34,8 @@ POLY_CUT = 200    # dbu: the planted poly spacing, below poly.2 (0.21 um)
 def kitfiles():
     """The kit decks and tools the checks need; without them the tests fail with 'nokit: ...'."""
     try:
-        return {"rc": kit.magic_rc(), "deck": kit.klayout_mr_deck(),
-                "magic": kit.tool("magic"), "klayout": kit.tool("klayout")}
+        return {"rc": kit.magic_rc(), "deck": kit.klayout_mr_deck(), "tech": kit.magic_tech(),
+                "full": kit.klayout_full_deck(), "magic": kit.tool("magic"), "klayout": kit.tool("klayout")}
     except KitError as e:
         msg = str(e)
     pytest.fail(msg, pytrace=False)
@@ -245,6 +246,56 @@ def test_poly_spacing_cut_is_caught(kitfiles):
         assert all(_inside(b, bad["stack"]) for (_, b) in r.markers), r.markers
 
 
+def _pfet_and_ntap(contacted):
+    """A pfet in an nwell with a 1 um n-tap strip 0.6 um above it. contacted=False leaves out the tap's
+    licons and li1 (tap, nsdm and nwell stay as drawn): an nwell whose tap has no contact."""
+    ly = tech.new_layout()
+    name = "pfet_ntap" + ("" if contacted else "_open")
+    top = ly.create_cell(name)
+    p = prims.pfet(ly, 1.0, 0.35)
+    prims.place(top, p)
+    t = prims.ntap(ly, 1.0)
+    trans = kdb.Trans(0, p.cell.bbox().top + 600 - t.cell.bbox().bottom)
+    if contacted:
+        prims.place(top, t, trans)
+    else:
+        kept = {"tap", "nsdm", "nwell"}
+        drawn = {n for n in tech.LAYERS if not t.cell.shapes(tech.layer(ly, n)).is_empty()}
+        assert drawn == kept | {"licon", "li1"}
+        for n in kept:
+            top.shapes(tech.layer(ly, n)).insert(t.cell.shapes(tech.layer(ly, n)), trans)
+    nwell = top.bbox().enlarged(500, 500)
+    top.shapes(tech.layer(ly, "nwell")).insert(nwell)
+    gds = prims.write_flat_gds(top, BUILD / f"{name}.gds")
+    return {"gds": gds, "cell": name, "diff": p.geom["diff"], "nwell": nwell}
+
+
+def test_uncontacted_ntap_is_caught_by_drc_full_only(kitfiles):
+    bad = _pfet_and_ntap(contacted=False)
+    full = drc.magic_drc(bad["gds"], bad["cell"], BUILD / "magic_ntap_full")        # the project's style
+    fast = drc.magic_drc(bad["gds"], bad["cell"], BUILD / "magic_ntap_fast", style="drc(fast)")
+    assert drc.MAGIC_STYLE == "drc(full)"
+    assert "style drc(full)" in Path(full.report).read_text()
+    assert "style drc(fast)" in Path(fast.report).read_text()
+    # drc(full): the nwell has no contacted tap (nwell.4), so both p+ S/D regions are out of reach (LU.3)
+    assert full.rules == {"nwell.4": 1, "LU.3": 2}, full.summary()
+    assert all(_inside(b, bad["diff"]) for (r, b) in full.markers if r == "LU.3"), full.markers
+    assert [_inside(b, bad["nwell"]) for (r, b) in full.markers if r == "nwell.4"] == [True]
+    # drc(fast) sees nothing wrong: the layout needs the full style
+    assert fast.ok and fast.count == 0, fast.summary()
+    # and with its contacts the same layout is clean in drc(full)
+    good = _pfet_and_ntap(contacted=True)
+    r = drc.magic_drc(good["gds"], good["cell"], BUILD / "magic_ntap_good")
+    assert r.ok, r.summary()
+
+
+@pytest.mark.parametrize("style", ["drc(routing)", "drc(bogus)", "full", "", None])
+def test_magic_drc_refuses_other_styles(style, tmp_path):
+    with pytest.raises(LvfError, match="style"):
+        drc.magic_drc(tmp_path / "none.gds", "none", tmp_path / "run", style=style)
+    assert not (tmp_path / "run").exists()      # refused before anything ran
+
+
 def test_poly_licon_without_npc_counts_one():
     bad = build("npc")
     r = drc.npc_check(bad["gds"], bad["cell"], BUILD / "npc_fault")
@@ -270,6 +321,12 @@ def test_npc_too_small_enclosure_is_caught(tmp_path):
 @pytest.mark.parametrize("call, why", [
     (lambda ly: prims.nfet(ly, 0.40, 0.35), "below the minimum"),          # W < difftap.2
     (lambda ly: prims.pfet(ly, 1.0, 0.30), "below the minimum"),           # L < poly.1b
+    (lambda ly: prims.nfet(ly, 0.415, 0.35), "below the minimum"),         # W one grid step short
+    (lambda ly: prims.pfet(ly, 0.415, 0.35), "below the minimum"),
+    (lambda ly: prims.nfet(ly, 0.83, 0.35, nf=2), "below the minimum"),    # 0.415 um fingers
+    (lambda ly: prims.pfet(ly, 1.245, 0.35, nf=3), "below the minimum"),
+    (lambda ly: prims.nfet(ly, 1.0, 0.345), "below the minimum"),          # L one grid step short
+    (lambda ly: prims.pfet(ly, 1.0, 0.345), "below the minimum"),
     (lambda ly: prims.nfet(ly, 1.0, 0.352), "grid"),                       # L off grid
     (lambda ly: prims.pfet(ly, 1.0, 0.35, nf=3), "grid"),                  # W/nf off grid
     (lambda ly: prims.nfet(ly, 0.84, 0.35, nf=3), "below the minimum"),    # 0.28 um fingers
@@ -282,6 +339,15 @@ def test_refused_sizes(call, why):
     with pytest.raises(ValueError, match=why):
         call(ly)
     assert ly.cells() == 0     # refused, not clamped into a cell
+
+
+@pytest.mark.parametrize("make", [prims.nfet, prims.pfet])
+@pytest.mark.parametrize("w, l, nf", [(0.42, 0.35, 1), (0.84, 0.35, 2), (1.26, 0.35, 3)])
+def test_sizes_at_the_minimum_are_drawn(make, w, l, nf):
+    ly = tech.new_layout()
+    d = make(ly, w, l, nf)
+    assert d.geom["finger_w"] == 420 == tech.rule("difftap.2")
+    assert [(g.width(), g.height()) for g in d.geom["gates"]] == [(350, 420)] * nf
 
 
 def test_stack_refuses_small_box():
@@ -307,7 +373,82 @@ def test_dbu_refuses_off_grid():
     assert tech.rule("poly.2") == 210 and tech.rule("li.6") == 56100
 
 
-def test_every_rule_has_a_source():
+# ------------------------------------------------------------------ rule values against the kit's files
+
+@pytest.fixture(scope="module")
+def kit_rules(kitfiles):
+    return tech.kit_values()
+
+
+def _moved(rid, sign):
+    """RULES with one value moved by one grid step: 5 nm for a length, 5 nm x 5 nm for an area."""
+    rules = dict(tech.RULES)
+    step = tech.GRID_UM ** 2 if rid in tech.AREA_RULES else tech.GRID_UM
+    rules[rid] = round(rules[rid] + sign * step, 9)
+    return rules
+
+
+def test_every_rule_matches_the_kit(kit_rules):
     assert set(tech.RULES) == set(tech.SOURCE)
-    for rid, v in tech.RULES.items():
-        assert tech.rule(rid) == (tech.dbu2(v) if rid in tech.AREA_RULES else tech.dbu(v))
+    assert all(tech.SOURCE[rid] for rid in tech.RULES)
+    assert tech.kit_mismatches(found=kit_rules) == []
+    # every entry found at least one line; the table reads all three files
+    assert all(vals for srcs in kit_rules.values() for _, vals in srcs)
+    decks = {s.deck for srcs in tech.SOURCE.values() for s in srcs}
+    assert decks == {tech.MAGIC, tech.MR, tech.FULL}
+
+
+def test_kit_check_bites_at_one_grid_step(kit_rules):
+    # the rules whose kit value is a sum with rid in it
+    uses = {rid: {r for r, srcs in tech.SOURCE.items() for s in srcs if rid in dict(s.parts)}
+            for rid in tech.RULES}
+    for rid in tech.RULES:
+        for sign in (1, -1):
+            bad = tech.kit_mismatches(_moved(rid, sign), kit_rules)
+            assert {b.split(":")[0] for b in bad} == {rid} | uses[rid], (rid, sign, bad)
+    # a plain rule: every line of both decks is reported (the mr line twice: message and check distance)
+    bad = tech.kit_mismatches(_moved("poly.2", 1), kit_rules)
+    assert len(bad) == 3 and any("magic 'poly spacing < %d (poly.2)'" in b for b in bad), bad
+    # composites: Magic's licon.9 + psdm.5a, and the latch-up reach measured from a licon's centre
+    assert uses["psd.5a"] == {"licon.9"} and uses["via2.4"] == {"via2.1a", "via2.2", "via2.5", "met3.4"}
+    assert uses["licon.1"] == {"LU.2", "LU.3"}
+
+
+def test_kit_reader_finds_only_what_is_written(kit_rules):
+    wrong = {"poly.2": (tech.Src(tech.MAGIC, "poly spacing < %d (poly.22)", tech.NM),
+                        tech.Src(tech.MR, "poly.2 : min. poly width :", tech.UM))}
+    bad = tech.kit_mismatches({"poly.2": 0.21}, tech.kit_values(wrong))
+    assert len(bad) == 2 and all("not found in the kit" in b for b in bad), bad
+    # a rule of the table without an entry, and an entry without its rule
+    assert tech.kit_mismatches({**tech.RULES, "poly.99": 1.0}, kit_rules) == ["poly.99: no SOURCE entry"]
+    rules = dict(tech.RULES)
+    del rules["psd.5a"]
+    assert tech.kit_mismatches(rules, kit_rules) == [
+        "psd.5a: SOURCE entry for a rule not in the table",
+        "licon.9: magic 'poly contact spacing to P-diffusion < %d (licon.9 + psdm.5a)': a part of it is not in "
+        "the table"]
+
+
+def test_magic_values_are_those_of_drc_full():
+    text = "\n".join([
+        "drc", " style drc variants (fast),(full),(routing)", " variants (fast),(full)",
+        ' width a 100 "a width < %d (a.1)"',
+        " variants (fast)", ' spacing a a 200 touching_ok \\', '\t"a spacing < %d (a.2)"',
+        " variants (full)", ' spacing a a 210 touching_ok \\', '\t"a spacing < %d (a.2)"',
+        " variants (routing)", ' width a 300 "a width < %d (a.1)"',
+        " variants *", ' area a 56100 170 "a area < %a (a.3)"', "end", ' width a 5 "after the section (a.1)"'])
+    got = [(h.split(), m) for h, m in tech.magic_full_statements(text)]
+    assert got == [(["width", "a", "100"], "a width < %d (a.1)"),
+                   (["spacing", "a", "a", "210", "touching_ok"], "a spacing < %d (a.2)"),
+                   (["area", "a", "56100", "170"], "a area < %a (a.3)")]
+
+
+def test_full_deck_is_found_through_the_kit(monkeypatch, tmp_path):
+    assert kit.klayout_full_deck().name == "sky130A.lydrc"
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="nokit: .*sky130A.lydrc not found"):
+        kit.klayout_full_deck()
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(KitError, match="nokit"):
+        kit.klayout_full_deck()

@@ -4,14 +4,17 @@ import contextlib
 import io
 import math
 import re
+import statistics
 
+import numpy as np
 import pytest
 
-from lvf import cli, netlist, spec
+from lvf import cli, netlist, sim, spec
 from lvf.benches import comparator as cb
 from lvf.layout import comparator as gen
 from lvf.signoff import extract, lvs
 
+import deckcheck
 from conftest import BUILD, ROOT
 
 SCH = ROOT / "lvf" / "cells" / "comparator.spice"
@@ -67,23 +70,84 @@ def test_printed_limits_are_the_spec_tables(signed):
                 assert r.limit_text() in line, (r.id, line)
 
 
-def test_benches_used_the_corner_table_and_its_rc_pairs(signed):
+def test_every_deck_used_its_corner_and_rc_pair(signed):
+    """Every deck of every step, read back: the corner's models, supply, temperature and clock; the
+    schematic for the sch steps; for the pex steps, the netlist extracted in this run at the corner's
+    RC style (the folder is emptied before the step, so it holds only this run's script)."""
     _, _, run = signed
     for name in CORNERS:
         c = spec.corner(name)
-        for view in ("sch", "pex"):
-            deck = (run / f"{view}_{name}" / "bench.cir").read_text()
-            assert f"sky130.lib.spice {c.models}\n" in deck
-            assert f"\nVdd vdd 0 {c.vdd}\n" in deck
-            assert re.search(rf"^\.temp {re.escape(str(c.temp))}$", deck, re.M) or \
-                re.search(rf"^\.temp {c.temp:g}$", deck, re.M)
-        scripts = " ".join(p.read_text() for p in (run / f"pex_{name}").glob("*.tcl"))
-        assert f"extract style {c.rc_style}" in scripts, (name, c.rc_style)
-        others = [o.rc_style for o in spec.corners().values() if o.rc_style != c.rc_style]
-        assert not any(f"extract style {o}\n" in scripts for o in others)
+        ext = run / f"extract_{name}"
+        scripts = sorted(ext.glob("*.tcl"))
+        assert len(scripts) == 1, scripts
+        for step in ("sch", "pex", "offset_sys_sch", "offset_sys_pex", "sense_sch", "sense_pex"):
+            deck = (run / f"{step}_{name}" / "bench.cir").read_text()
+            deckcheck.check_corner(deck, name)
+            dut = deckcheck.included_netlist(deck)
+            if "pex" in step:
+                assert dut.parent == ext.resolve(), (step, dut)
+                script = dut.with_suffix(".tcl")
+                assert script == scripts[0].resolve()
+                assert re.search(rf"^extract style {re.escape(c.rc_style)}$", script.read_text(), re.M)
+                log = script.with_suffix(".log").read_text()
+                assert f'Extraction style is now "{c.rc_style}"' in log
+                assert not any(f'"{o.rc_style}"' in log for o in spec.corners().values() if o.name != name)
+            else:
+                assert dut == SCH.resolve(), (step, dut)
+            if step in ("sch", "pex"):
+                deckcheck.check_decisions_stimuli(deck)
+            if step.startswith("offset_sys"):
+                deckcheck.check_offset_stimuli(deck)
+                assert "mc_source" not in deck
     mc_deck = (run / "offset_mc" / "bench.cir").read_text()
-    assert f"sky130.lib.spice {spec.corner('tt').mc_models}\n" in mc_deck
-    assert "setseed 11" in mc_deck and "mc_source" in mc_deck
+    deckcheck.check_corner(mc_deck, "tt", mc=True)
+    deckcheck.check_offset_stimuli(mc_deck)
+    assert re.search(r"^setseed 11$", mc_deck, re.M) and "mc_source" in mc_deck
+    assert deckcheck.included_netlist(mc_deck) == SCH.resolve()
+
+
+def _raw_delays(raw, vdd):
+    """Clock-to-output delay of every counted decision, from the waveform alone: the first rising
+    crossing of half the supply by outp or outn after each rising clock edge."""
+    w = sim.read_raw(raw)
+    t, T = w["time"], spec.period()
+    out = []
+    for k in range(cb.N_WARM, cb.N_WARM + cb.N_DECISIONS):
+        edge = k * T + T / 2
+        first = []
+        for o in ("v(outp)", "v(outn)"):
+            y = w[o] - vdd / 2
+            i = np.where((y[:-1] < 0) & (y[1:] >= 0) & (t[1:] > edge) & (t[1:] < (k + 1) * T))[0]
+            if len(i):
+                j = i[0]
+                first.append(t[j] - y[j] * (t[j + 1] - t[j]) / (y[j + 1] - y[j]))
+        clk = w["v(clk)"] - vdd / 2
+        j = np.where((clk[:-1] < 0) & (clk[1:] >= 0) & (t[1:] > k * T) & (t[1:] < (k + 1) * T))[0][0]
+        tclk = t[j] - clk[j] * (t[j + 1] - t[j]) / (clk[j + 1] - clk[j])
+        out.append(min(first) - tclk)
+    return out
+
+
+def test_reported_figures_match_an_independent_reading(signed):
+    """The printed slowest delay is the largest of the delays read from the waveform (not the smallest:
+    they differ by more than 20 %); the printed sigma and largest offset follow from the draws that
+    ngspice echoed (sample sigma; the largest magnitude)."""
+    _, out, run = signed
+    rows = _lines(out)
+    val = {(r[3][:30], r[1], r[2]): float(r[4]) for r in rows if r[4] not in ("-", "none")}
+    tcq = spec.row("cmp_tcq").figure[:30]
+    for name in CORNERS:
+        for view, folder in (("sch", "sch"), ("pex rc", "pex")):
+            d = _raw_delays(run / f"{folder}_{name}" / "bench.raw", spec.corner(name).vdd)
+            assert max(d) > 1.2 * min(d)
+            assert val[(tcq, name, view)] == pytest.approx(max(d) * 1e9, rel=0.01), (name, view)
+    log = (run / "offset_mc" / "bench.log").read_text()
+    draws = [float(v) for v in re.findall(r"^RESULT bis\d+ (\S+)$", log, re.M)]
+    assert len(draws) == 3
+    sig = spec.row("cmp_offset_sigma").figure[:30]
+    worst = spec.row("cmp_offset_worst").figure[:30]
+    assert val[(sig, "tt_mm", "sch")] == pytest.approx(statistics.stdev(draws) * 1e3, rel=1e-3)
+    assert val[(worst, "tt_mm", "sch")] == pytest.approx(max(abs(v) for v in draws) * 1e3, rel=1e-3)
 
 
 def test_extracted_figures_sit_beside_the_schematic_ones(signed):
@@ -125,3 +189,28 @@ def test_planted_fault_latch_tail_at_a_quarter_width_fails_after_extraction(kit_
     pex = extract.extract_pex(info["gds"], "comparator", d / "pex_ss", ss.rc_style, "rc")
     r = cb.decisions(pex, "comparator", "ss", d / "bench_ss", view="pex")
     assert math.isnan(r.tcq_max) or not spec.row("cmp_tcq").passes(r.tcq_max * 1e9), r.tcq_max
+
+
+def test_a_pex_netlist_without_its_capacitors_is_refused(kit_ok, monkeypatch):
+    """The sign-off's extraction step holds each netlist to the capacitance the layout implies: with
+    every capacitor dropped (delays then move by a few per cent only) the step is an error."""
+    from lvf.errors import LvfError
+    from lvf.signoff import flow
+
+    d = OUT / "pex_no_caps"
+    info = gen.build(SCH, d / "layout" / "comparator.gds")
+    c = spec.corner("tt")
+    ports = netlist.read_subckt(SCH, "comparator").ports
+    net = flow.pex_netlist(info["gds"], "comparator", d / "true", c, "rc", ports)
+    assert any(ln.startswith("C") for ln in net.read_text().splitlines())
+    real = extract.extract_pex
+
+    def without_caps(*a, **k):
+        res = real(*a, **k)
+        kept = [ln for ln in res.read_text().splitlines() if not ln.upper().startswith("C")]
+        res.write_text("\n".join(kept) + "\n")
+        return res
+
+    monkeypatch.setattr(extract, "extract_pex", without_caps)
+    with pytest.raises(LvfError, match="pex capacitance .*FAIL"):
+        flow.pex_netlist(info["gds"], "comparator", d / "stripped", c, "rc", ports)

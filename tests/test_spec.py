@@ -1,48 +1,165 @@
 """The specification table: the brief's rows and figures, the gates at their edges, the rules
 for revising a limit, corners, conditions and the unmet list."""
 import csv
+import dataclasses
 import math
+import re
 
 import pytest
 
-from lvf import spec
+from lvf import budget, spec
 from lvf.errors import LvfError
 
-# The brief's first-release table, word for word in figures: id -> (figure, sense, unit)
-BRIEF = {
-    "dnl_peak": (0.5, "max", "LSB"),
-    "inl_peak": (0.5, "max", "LSB"),
-    "cmp_noise": (1.5, "max", "mV rms"),
-    "decisions": (0, "max", "count"),
-    "power": (6, "max", "mW"),
-    "sndr": (29, "min", "dB"),
+from conftest import ROOT
+
+BRIEF_TXT = ROOT.parent / "shared" / "reference" / "brief.txt"
+# Which line of the brief's first-release table is which row: phrases, not figures.
+TABLE_PHRASES = {
+    "peak DNL": "dnl_peak",
+    "peak INL": "inl_peak",
+    "input-referred noise": "cmp_noise",
+    "correct decisions": "decisions",
+    "power at most": "power",
+    "SNDR": "sndr",
 }
-STRETCH = ("area", "cal_time", "th_sfdr")
+STRETCH_NAMES = {"area": "area", "calibration time": "cal_time", "track-and-hold SFDR": "th_sfdr"}
+UNITS = {"LSB": "LSB", "mV rms": "mV rms", "mW": "mW", "dB": "dB"}
 
 
-def test_brief_rows_are_all_there_with_the_briefs_figures():
+@pytest.fixture(scope="module")
+def brief_text():
+    assert BRIEF_TXT.is_file(), f"the brief is not at {BRIEF_TXT} (shared/ lies beside the repository)"
+    return BRIEF_TXT.read_text()
+
+
+def parse_brief_table(text):
+    """The brief's first-release table, read from its text: id -> (figure, sense, unit)."""
+    after = text[text.index("Its table:"):]
+    lines = []
+    for ln in after.splitlines()[1:]:
+        if ln.startswith("- "):
+            lines.append(ln[2:])
+        elif lines and not ln.strip():
+            break
+    out = {}
+    for ln in lines:
+        rid = [r for p, r in TABLE_PHRASES.items() if p in ln]
+        assert len(rid) == 1, f"brief line matches {rid}: {ln}"
+        m = re.search(r"at (most|least) ([0-9.]+) (LSB|mV rms|mW|dB)\b", ln)
+        if m:
+            out[rid[0]] = (float(m.group(2)), "max" if m.group(1) == "most" else "min", UNITS[m.group(3)])
+        elif ln.startswith("correct decisions"):
+            out[rid[0]] = (0.0, "max", "count")  # correct: not one wrong decision
+        else:
+            raise AssertionError(f"no figure in brief line: {ln}")
+    return out
+
+
+def parse_brief_stretch(text):
+    m = re.search(r"Stretch rows are ([^.]+)\.", text)
+    names = re.split(r", | and ", m.group(1))
+    return [STRETCH_NAMES[n.strip()] for n in names]
+
+
+def test_brief_rows_hold_the_figures_senses_and_units_of_the_brief_text(brief_text):
+    table = parse_brief_table(brief_text)
+    assert set(table) == set(TABLE_PHRASES.values())
     rows = spec.rows()
-    for rid, (fig, sense, unit) in BRIEF.items():
+    for rid, (fig, sense, unit) in table.items():
         r = rows[rid]
-        assert r.brief == fig and r.sense == sense and r.unit == unit, rid
-        assert r.kind == "binding"
+        assert (r.brief, r.limit, r.sense, r.unit, r.kind) == (fig, fig, sense, unit, "binding"), rid
         assert set(r.corners) >= {"tt", "ss", "ff"}, rid  # typical and two extreme corners
-    assert "ss" in rows["decisions"].corners
-    for rid in STRETCH:
-        assert rows[rid].kind == "stretch"
+    assert "ss" in rows["decisions"].corners  # "with half-LSB overdrive at ss"
+    stretch = parse_brief_stretch(brief_text)
+    assert len(stretch) == 3
+    for rid in stretch:
+        assert rows[rid].kind == "stretch", rid
+    # the rows the brief names are all the rows with a figure in its table or its stretch list;
+    # every other row of flash5 or the comparator derives from the budget
+    assert {r.id for r in rows.values() if r.kind == "stretch"} - set(stretch) <= set(budget.derived(
+        {k: v.brief for k, v in rows.items() if v.brief is not None}, spec.conditions()))
 
 
-def test_the_brief_row_figures_are_in_the_brief_text():
-    """The brief's figures typed into spec.csv match the brief itself, where the brief is at hand."""
-    from pathlib import Path
+def test_conditions_from_the_brief_are_the_brief_text(brief_text):
+    c = spec.conditions()
+    assert f"{c['f_clk'] / 1e6:g} MS/s" in brief_text  # 200 MS/s
+    assert f"{int(c['n_bits'])}-bit flash ({int(c['n_slices'])} slices)" in brief_text
+    assert 2 ** int(c["n_bits"]) - 1 == c["n_slices"]
+    assert f"at {c['vdd_nom']:g} V" in brief_text
+    assert c["overdrive_lsb"] == 0.5 and "half-LSB overdrive" in brief_text
+    with open(spec.DATA / "conditions.csv", newline="") as f:
+        sources = {r["name"]: r["source"] for r in csv.DictReader(f)}
+    for name in ("f_clk", "n_bits", "vdd_nom", "overdrive_lsb", "n_slices"):
+        assert sources[name] == "brief", name
 
-    brief = Path(__file__).resolve().parents[2] / "shared" / "reference" / "brief.txt"
-    assert brief.exists(), f"the brief is not at {brief} (shared/ lies beside the repository)"
-    text = brief.read_text()
-    for needle in ("peak DNL after trim at most 0.5 LSB", "peak INL after trim at most 0.5 LSB",
-                   "at most 1.5 mV rms", "power at most 6 mW", "SNDR of at least 29 dB",
-                   "correct decisions at 200 MS/s with half-LSB overdrive at ss"):
-        assert needle in text, needle
+
+def test_every_row_equals_its_source():
+    """Brief rows at the brief's figure; every other row's limit, sense and kind as the budget computes."""
+    rows = spec.rows()
+    want = budget.derived({k: v.brief for k, v in rows.items() if v.brief is not None}, spec.conditions())
+    for r in rows.values():
+        if r.id in want:
+            d = want[r.id]
+            assert (r.limit, r.sense, r.kind) == (d.limit, d.sense, d.kind), r.id
+        else:
+            assert r.brief is not None and r.limit == r.brief, r.id
+    assert budget.check_consistency(spec.conditions()) == []
+
+
+@pytest.mark.parametrize("rid, change, why", [
+    ("cmp_power", dict(limit=120.0), "budget"),                         # a derived limit doubled
+    ("sndr", dict(limit=14.5, reason="eased by hand analysis"), "brief's figure"),
+    ("dnl_peak", dict(limit=0.25, reason="tightened"), "brief's figure"),
+    ("cmp_area", dict(sense="min"), "sense"),                           # a max turned into a min
+    ("cmp_npc", dict(kind="stretch"), "kind"),                          # a gate turned into an INFO line
+    ("cmp_tcq", dict(limit=1.2500001), "budget"),                       # just past the budget's figure
+    ("th_sfdr", dict(limit=39.9), "budget"),
+])
+def test_a_row_moved_without_its_source_is_refused(rid, change, why):
+    table = dict(spec.rows())
+    table[rid] = dataclasses.replace(table[rid], **change)
+    with pytest.raises(LvfError, match=why):
+        spec.validate(table)
+    spec.validate(dict(spec.rows()))  # the table as it is passes
+
+
+def test_a_row_without_a_source_is_refused():
+    table = dict(spec.rows())
+    table["cmp_new"] = dataclasses.replace(table["cmp_tcq"], id="cmp_new")
+    with pytest.raises(LvfError, match="derives none"):
+        spec.validate(table)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("ss", dict(vdd=1.17)), ("ss", dict(temp=27.0)), ("ff", dict(vdd=1.2)), ("ff", dict(temp=85.0)),
+    ("tt", dict(vdd=1.2000001)), ("ss", dict(models="tt")), ("ss", dict(mc_models="tt_mm")),
+    ("ss", dict(rc_style="ngspice()")), ("ff", dict(rc_style="ngspice(hrhc)")),
+])
+def test_a_corner_moved_without_its_source_is_refused(name, change):
+    table = dict(spec.corners())
+    table[name] = dataclasses.replace(table[name], **change)
+    with pytest.raises(LvfError, match=f"corner {name}"):
+        spec.validate_corners(table, spec.conditions())
+    spec.validate_corners(dict(spec.corners()), spec.conditions())
+
+
+def test_the_corners_exist_in_the_kit(kit_ok):
+    """Each corner's model sections are in the kit's model library and its RC style in Magic's tech."""
+    from lvf.signoff.extract import pex_styles
+
+    lib = kit_ok["lib"].read_text(errors="replace")
+    sections = set(re.findall(r"^\.lib\s+(\S+)\s*$", lib, re.M))
+    styles = pex_styles()
+    for c in spec.corners().values():
+        assert c.models in sections and c.mc_models in sections, c.name
+        assert c.rc_style in styles, c.name
+
+
+def test_budget_consistency_catches_a_broken_sum(monkeypatch):
+    monkeypatch.setitem(budget.POWER_SPLIT, "preamps", 0.6)
+    assert any("power split" in b for b in budget.check_consistency(spec.conditions()))
+    monkeypatch.setattr(budget, "SIGMA_CMP_AT_PREAMP_MV", 6.0)
+    assert any("trim range" in b for b in budget.check_consistency(spec.conditions()))
 
 
 @pytest.mark.parametrize("rid", sorted(spec.rows()))
@@ -74,24 +191,23 @@ def _table(**change):
     base = dict(id="x", block="b", figure="f", unit="u", sense="max", brief=1.0, limit=1.0,
                 reason="", kind="binding", corners=("tt",), bench="b", views=("sch",))
     base.update(change)
-    return {"x": spec.Row(**base)}
+    return {**spec.rows(), "x": spec.Row(**base)}  # row x beside the project's rows
 
 
-def test_revising_a_limit_needs_a_reason_and_at_most_a_factor_of_2():
-    spec.validate(_table(limit=2.0, reason="hand analysis"))
-    spec.validate(_table(limit=0.5, reason="hand analysis"))
-    with pytest.raises(LvfError, match="reason"):
-        spec.validate(_table(limit=2.0))
-    with pytest.raises(LvfError, match="factor of 2"):
-        spec.validate(_table(limit=2.01, reason="too much"))
-    with pytest.raises(LvfError, match="factor of 2"):
-        spec.validate(_table(limit=0.49, reason="too much"))
-    with pytest.raises(LvfError, match="needs a reason"):
-        spec.validate(_table(brief=None, limit=3.0))
+def test_table_rules_refuse_a_bad_row():
+    spec.validate(_table(reason="r"))
+    with pytest.raises(LvfError, match="brief's figure"):
+        spec.validate(_table(limit=1.01, reason="hand analysis"))  # a brief row revised, even slightly
+    with pytest.raises(LvfError, match="brief's figure"):
+        spec.validate(_table(limit=0.99, reason="hand analysis"))
+    with pytest.raises(LvfError, match="derives none"):
+        spec.validate(_table(brief=None, limit=3.0, reason="r"))
     with pytest.raises(LvfError, match="unknown corner"):
         spec.validate(_table(corners=("tt", "sf")))
     with pytest.raises(LvfError, match="sense"):
         spec.validate(_table(sense="typ"))
+    with pytest.raises(LvfError, match="kind"):
+        spec.validate(_table(kind="soft"))
 
 
 def test_limit_text_prints_the_briefs_figure_beside_a_revised_limit():
@@ -130,12 +246,12 @@ def test_conditions_and_lsb():
 
 def test_unmet_list_holds_the_six_brief_rows_and_only_binding_rows():
     un = spec.unmet()
-    assert set(un) == set(BRIEF)
+    assert set(un) == set(TABLE_PHRASES.values())
     for rid in un:
         assert spec.row(rid).kind == "binding"
     txt = spec.format_unmet()
     assert txt.startswith("UNMET: 6 binding row(s)")
-    for rid in BRIEF:
+    for rid in TABLE_PHRASES.values():
         assert rid in txt
 
 

@@ -14,7 +14,9 @@ from .. import kit, netlist, sim, spec
 from ..errors import SimError
 
 N_WARM = 1  # periods before the first counted decision (start-up from the operating point)
-N_DECISIONS = 16  # counted decisions, alternating +, -, ...: 8 of each sign
+N_ALTERNATING = 16  # half-LSB decisions alternating +, -, ...: 8 of each sign
+N_RECOVERY = 4  # then pairs: a large overdrive, and half an LSB of the other sign after it
+N_DECISIONS = N_ALTERNATING + 2 * N_RECOVERY  # counted decisions
 T_SAMPLE_BEFORE_FALL = 0.1e-9  # decisions are read this long before the clock falls
 T_STEP = 10e-12  # transient step and maximum step
 
@@ -68,10 +70,17 @@ def _ports(netlist_path, cell):
     return netlist.read_subckt(netlist_path, cell, parasitics=True).ports
 
 
-def _pattern(overdrive):
+def _pattern(overdrive, large):
+    """Differential input of each period: the warm-up, 16 half-LSB decisions alternating in sign,
+    then N_RECOVERY pairs (+large, -half), (-large, +half), ...: a half-LSB decision right after a
+    large one of the other sign is the hardest case of overdrive recovery, and the large decisions
+    are the fastest, so the slowest delay stands apart from the fastest."""
     vd = [-overdrive] * N_WARM
-    for k in range(N_DECISIONS):
+    for k in range(N_ALTERNATING):
         vd.append(overdrive if k % 2 == 0 else -overdrive)
+    for k in range(N_RECOVERY):
+        s = 1 if k % 2 == 0 else -1
+        vd += [s * large, -s * overdrive]
     return vd
 
 
@@ -88,7 +97,7 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> 
     vcm = spec.condition("vcm_cmp")
     if overdrive is None:
         overdrive = spec.condition("overdrive_lsb") * spec.lsb()
-    vd = _pattern(overdrive)
+    vd = _pattern(overdrive, spec.condition("overdrive_recovery_lsb") * spec.lsb())
     n = len(vd)
     t_d = 2 * t_edge  # inputs change this long after the clock fell (start of track)
     pts_p, pts_n = [(0.0, vcm + vd[0] / 2)], [(0.0, vcm - vd[0] / 2)]
@@ -160,6 +169,62 @@ def _check_from_raw(out: Decisions, raw, vdd, T, t_from, t_to):
     out.decided_py = dec
     out.tcq_py = dl
     out.power_py = -q * vdd / (t[m][-1] - t[m][0])
+
+
+# Sense bench: the cell's ports wired by name to nodes of other names, so that no bench wiring
+# can hide an inverted comparator
+SENSE_NODES = {"vdd": "s_vdd", "vss": "s_vss", "clk": "s_ck", "clkb": "s_ckb", "inp": "s_hi",
+               "inn": "s_lo", "outp": "s_oa", "outn": "s_ob"}
+SENSE_LSB = 4  # input held at +-4 LSB: far beyond any offset of the budget
+
+
+@dataclass
+class Sense:
+    corner: str
+    view: str
+    vd: float  # V, held positive in the first two periods and negative in the next two
+    outp: tuple  # outp at the end of the 2nd and 4th latch phases (V)
+    outn: tuple
+    vdd: float
+    rundir: Path = None
+
+    @property
+    def wrong(self) -> int:
+        """Of the two static decisions, those where outp is not high for inp > inn and low for inp < inn."""
+        h = self.vdd / 2
+        ok_pos = self.outp[0] > h > self.outn[0]
+        ok_neg = self.outn[1] > h > self.outp[1]
+        return (not ok_pos) + (not ok_neg)
+
+
+def sense(dut_netlist, cell, corner, rundir, view="sch") -> Sense:
+    """outp must be high when inp > inn: a static large input of each sign, read from the waveform."""
+    c = spec.corner(corner) if isinstance(corner, str) else corner
+    rundir = Path(rundir)
+    ports = [p.lower() for p in _ports(dut_netlist, cell)]
+    missing = sorted(set(SENSE_NODES) - set(ports))
+    extra = sorted(set(ports) - set(SENSE_NODES))
+    if missing or extra:
+        raise SimError(f"sense bench: {cell} ports {ports} are not the comparator's "
+                       f"(missing {missing}, unknown {extra})")
+    T = spec.period()
+    vd = SENSE_LSB * spec.lsb()
+    deck = sim.render(
+        "cmp_sense.cir.j2", title=f"lvf {cell} sense {c.name} {view}", models=c.models,
+        model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
+        node=SENSE_NODES, dut_nodes=[SENSE_NODES[p] for p in ports], temp=c.temp, vdd=c.vdd,
+        t_period=T, t_half=T / 2, t_edge=spec.condition("t_edge"), vcm=spec.condition("vcm_cmp"),
+        vd=vd, t_swap=2 * T + 2 * spec.condition("t_edge"), c_out=spec.condition("c_out"),
+        t_step=T_STEP, t_stop=4 * T, raw="bench.raw",
+    )
+    sim.run(deck, rundir)
+    w = sim.read_raw(rundir / "bench.raw")
+    t = w["time"]
+    at = [np.searchsorted(t, (k + 1) * T - T_SAMPLE_BEFORE_FALL) for k in (1, 3)]
+    op = w[f"v({SENSE_NODES['outp']})"]
+    on = w[f"v({SENSE_NODES['outn']})"]
+    return Sense(corner=c.name, view=view, vd=vd, outp=tuple(float(op[i]) for i in at),
+                 outn=tuple(float(on[i]) for i in at), vdd=c.vdd, rundir=rundir)
 
 
 @dataclass

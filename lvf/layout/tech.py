@@ -2,13 +2,16 @@
 
 Values are in micrometres, keyed by the rule id the kit uses, and were read from the kit's decks
 (``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` drc section, ``libs.tech/klayout/drc/sky130A_mr.drc``
-and the full ``sky130A.lydrc``). ``SOURCE[id]`` names the deck(s) and the message the value was read from.
+and the full ``sky130A.lydrc``). ``SOURCE[id]`` says where: the file, the text that finds the line and
+the unit written there. :func:`kit_mismatches` reads those lines and reports every value that differs.
 
 Micrometres become integer database units (1 dbu = 1 nm) in exactly one place: :func:`dbu` (lengths) and
 :func:`dbu2` (areas). Both refuse a value off the 5 nm manufacturing grid instead of rounding it.
 """
 import math
+import re
 from numbers import Real
+from typing import NamedTuple
 
 DBU_UM = 0.001          # database unit in um (GDS unit 1 nm)
 GRID_UM = 0.005         # manufacturing grid in um (x.1b OFFGRID checks in sky130A_mr.drc)
@@ -138,85 +141,200 @@ RULES = {
     "LU.3": 15.0,         # p-diff to n-tap contact, max
 }
 
-_MAGIC = "sky130A.tech drc"
-_MR = "sky130A_mr.drc"
-_FULL = "sky130A.lydrc"
+# Where the kit writes each value. MAGIC: the drc section of sky130A.tech (statements of the drc(full)
+# variant); MR: klayout/drc/sky130A_mr.drc; FULL: klayout/drc/sky130A.lydrc.
+MAGIC, MR, FULL = "magic", "mr", "full"
+NM, NM2, UM, UM2 = "nm", "nm2", "um", "um2"
+
+
+class Src(NamedTuple):
+    """One place in a kit file that holds a rule value.
+
+    key: exact text that finds the line. MAGIC: the whole quoted message of a drc statement, whose
+    value is the statement's first number (unit NM or NM2); with unit UM the value is the number the
+    message itself writes. MAGIC key 'templayer NAME': the sum of the grows of that DRC helper layer
+    (NM). MR/FULL: the text of the report message up to its value, e.g. 'poly.2 : min. poly spacing :'
+    before '0.21um' (UM or UM2); a distance argument of the check on the same line must agree.
+    unit None: the kit writes no number, only a coverage check (value 0).
+    parts: (rule id, factor) pairs; the kit's number is this rule plus factor x each of them.
+    """
+
+    deck: str
+    key: str
+    unit: str | None
+    parts: tuple = ()
+
+
 SOURCE = {
-    "nwell.1": f"{_MAGIC} 'N-well width < %d (nwell.1)' 840; {_MR} nwell.1",
-    "nwell.2a": f"{_MAGIC} 'N-well spacing < %d (nwell.2a)' 1270; {_MR} nwell.2a",
-    "difftap.1": f"{_MAGIC} 'Diffusion width < %d (diff/tap.1)' 150; {_MR} difftap.1_a/1_c",
-    "difftap.2": f"{_MAGIC} 'Transistor width < %d (diff/tap.2)' 420; {_FULL} difftap.2",
-    "difftap.3": f"{_MAGIC} 'Diffusion spacing < %d (diff/tap.3)' 270; {_MR} difftap.3",
-    "difftap.8": f"{_MAGIC} 'N-well overlap of P-Diffusion < %d (diff/tap.8)' 180; {_FULL} difftap.8",
-    "difftap.9": f"{_MAGIC} 'N-Diffusion spacing to N-well < %d (diff/tap.9)' 340; {_FULL} difftap.9",
-    "difftap.10": f"{_MAGIC} 'N-well overlap of N-tap < %d (diff/tap.10)' 180; {_FULL} difftap.10",
-    "difftap.11": f"{_MAGIC} 'P-tap spacing to N-well < %d (diff/tap.11)' 130; {_FULL} difftap.11",
-    "poly.1a": f"{_MAGIC} 'poly width < %d (poly.1a)' 150; {_MR} poly.1a",
-    "poly.1b": f"{_MAGIC} 'LVT PMOS gate length < %d (poly.1b)' 350; {_FULL} poly.1b",
-    "poly.2": f"{_MAGIC} 'poly spacing < %d (poly.2)' 210; {_MR} poly.2",
-    "poly.4": f"{_MAGIC} 'poly spacing to Diffusion < %d (poly.4)' 75; {_FULL} poly.4",
-    "poly.5": f"{_MAGIC} 'poly spacing to diffusion tap < %d (poly.5)' 55; {_FULL} poly.5",
-    "poly.7": f"{_MAGIC} 'N-Diffusion overhang of nFET < %d (poly.7)' 250; {_FULL} poly.7",
-    "poly.8": f"{_MAGIC} 'poly overhang of transistor < %d (poly.8)' 130; {_FULL} poly.8",
-    "nsdm.1": f"{_MR} 'nsdm.1 : min. nsdm spacing in periphery : 0.38um'",
-    "nsdm.2": f"{_MR} 'nsdm.2 : min. nsdm width in periphery : 0.38um'",
-    "psdm.1": f"{_MR} 'psdm.1 : min. psdm spacing in periphery : 0.38um'",
-    "psdm.2": f"{_MR} 'psdm.2 : min. psdm width in periphery : 0.38um'",
-    "nsd.5a": f"{_MAGIC} 125 across butted junction (nsd.5a); {_FULL} n/psdm.5a 0.125",
-    "psd.5a": f"{_MAGIC} 125 across butted junction (psd.5a); {_FULL} n/psdm.5a 0.125",
-    "nsd.10a": f"{_FULL} n/psdm.10a 'min. nsdm area : 0.265um2'",
-    "nsd.10b": f"{_MAGIC} 'N-tap minimum area < 0.07011um^2 (nsd.10b)'",
-    "lvtn.1a": f"{_MR} 'lvtn.1a : min. lvtn width : 0.38um'",
-    "lvtn.2": f"{_MR} 'lvtn.2 : min. lvtn spacing : 0.38um'",
-    "lvtn.4b": f"{_FULL} 'lvtn.4b : min. lvtn enclosing to gate : 0.18um'",
-    "lvtn.13": f"{_FULL} 'lvtn.13 : min. lvtn area : 0.265um2'",
-    "npc.1": f"{_MR} 'npc.1 : min. npc width : 0.27um'",
-    "npc.2": f"{_MR} 'npc.2 : min. npc spacing : 0.27um'",
-    "npc.4": f"{_FULL} 'npc.4 : min. npc spacing to gate : 0.09um'",
-    "licon.1": f"{_MAGIC} 'contact width < %d (licon.1)' 170; {_FULL} licon.1 min/max 0.17",
-    "licon.2": f"{_MAGIC} 'Diffusion contact spacing < %d (licon.2)' 170; {_MR} licon.2",
-    "licon.5a": f"{_MAGIC} 'N-diffusion overlap of N-diffusion contact < %d (licon.5a)' 40",
-    "licon.5c": f"{_MAGIC} 'overlap of N-diffusion contact < %d in one direction (licon.5c)' 60",
-    "licon.7": f"{_MAGIC} 'N-tap overlap of N-tap contact < %d in one direction (licon.7)' 120",
-    "licon.8": f"{_MAGIC} 'poly overlap of poly contact < %d (licon.8)' 50; {_FULL} licon.8",
-    "licon.8a": f"{_MAGIC} 'poly overlap of poly contact < %d in one direction (licon.8a)' 80",
-    "licon.9": f"{_MAGIC} 'poly contact spacing to P-diffusion < %d (licon.9 + psdm.5a)' 235 = 110 + 125",
-    "licon.11": f"{_MAGIC} 'Diffusion contact to gate < %d (licon.11)' 55; {_FULL} licon.11",
-    "licon.13": f"{_MR} licon.4 'licon on diff spacing to npc : 0.09um'; {_FULL} licon.13",
-    "licon.14": f"{_MAGIC} 'poly contact spacing to diffusion < %d (licon.14)' 190; {_FULL} licon.14",
-    "licon.15": f"{_FULL} 'licon.15 : min. npc enclosure of poly-licon : 0.1um'; {_MAGIC} 'NPC ... grow 0.1um'",
-    "li.1": f"{_MAGIC} 'Local interconnect width < %d (li.1)' 170; {_MR} li.1",
-    "li.3": f"{_MAGIC} 'Local interconnect spacing < %d (li.3)' 170; {_MR} li.3",
-    "li.5": f"{_MAGIC} 'Local interconnect overlap of diffusion contact < %d in one direction (li.5)' 80",
-    "li.6": f"{_MAGIC} 'Local interconnect minimum area (li.6)' 56100; {_MR} li.6",
-    "ct.1": f"{_MAGIC} 'mcon.width < %d (mcon.1)' 170; {_MR} ct.1_a/ct.1_b",
-    "ct.2": f"{_MAGIC} 'mcon.spacing < %d (mcon.2)' 190; {_MR} ct.2",
-    "ct.4": f"{_MR} 'ct.4 : mcon should covered by li'",
-    "met1.1": f"{_MAGIC} 'Metal1 width < %d (met1.1)' 140; {_MR} m1.1",
-    "met1.2": f"{_MAGIC} 'Metal1 spacing < %d (met1.2)' 140; {_MR} m1.2",
-    "met1.4": f"{_MAGIC} 'Metal1 overlap of local interconnect contact < %d (met1.4)' 30",
-    "met1.5": f"{_MAGIC} '... contact < %d in one direction (met1.5)' 60; {_MR} m1.5",
-    "met1.6": f"{_MAGIC} 'Metal1 minimum area (met1.6)' 83000; {_MR} m1.6",
-    "via.1a": f"{_MR} 'via.1a_a : min. width of via : 0.15um', via.1a_b max 0.15",
-    "via.2": f"{_MR} 'via.2 : min. via spacing : 0.17um'",
-    "via.4a": f"{_MR} 'via.4a : min. m1 enclosure of 0.15um via : 0.055um'",
-    "via.5a": f"{_MR} 'via.5a : min. m1 enclosure of 0.15um via of 2 adjacent edges : 0.085um'",
-    "met2.1": f"{_MAGIC} 'Metal2 width < %d (met2.1)' 140; {_MR} m2.1",
-    "met2.2": f"{_MAGIC} 'Metal2 spacing < %d (met2.2)' 140; {_MR} m2.2",
-    "met2.4": f"{_MR} 'm2.4 : min. m2 enclosure of via : 0.055um'",
-    "met2.5": f"{_MR} 'm2.5 : min. m2 enclosure of via of 2 adjacent edges : 0.085um'",
-    "met2.6": f"{_MAGIC} 'Metal2 minimum area (met2.6)' 67600; {_MR} m2.6",
-    "via2.1a": f"{_MR} 'via2.1a_a : min. width of via2 : 0.2um', via2.1a_b max 0.2",
-    "via2.2": f"{_MR} 'via2.2 : min. via2 spacing : 0.2um'",
-    "via2.4": f"{_MR} 'via2.4 : min. m2 enclosure of via2 : 0.04um'",
-    "via2.5": f"{_MR} 'via2.5 : min. m3 enclosure of via2 of 2 adjacent edges : 0.085um' (checked on m2)",
-    "met3.1": f"{_MAGIC} 'Metal3 width < %d (met3.1)' 300; {_MR} m3.1",
-    "met3.2": f"{_MAGIC} 'Metal3 spacing < %d (met3.2)' 300; {_MR} m3.2",
-    "met3.4": f"{_MR} 'm3.4 : min. m3 enclosure of via2 : 0.065um'",
-    "met3.6": f"{_MAGIC} 'Metal3 minimum area (met3.6)' 240000; {_MR} m3.6",
-    "LU.2": f"{_MAGIC} 'N-diff distance to P-tap must be < 15.0um (LU.2)' (drc(full) only)",
-    "LU.3": f"{_MAGIC} 'P-diff distance to N-tap must be < 15.0um (LU.3)' (drc(full) only)",
+    "nwell.1": (Src(MAGIC, "N-well width < %d (nwell.1)", NM),
+                Src(MR, "nwell.1 : min. nwell width :", UM)),
+    "nwell.2a": (Src(MAGIC, "N-well spacing < %d (nwell.2a)", NM),
+                 Src(MR, "nwell.2a : min. nwell spacing (merged if less) :", UM)),
+    "difftap.1": (Src(MAGIC, "Diffusion width < %d (diff/tap.1)", NM),
+                  Src(MR, "difftap.1_a : min. diff width in periphery :", UM),
+                  Src(MR, "difftap.1_c : min. tap width in periphery :", UM)),
+    "difftap.2": (Src(MAGIC, "Transistor width < %d (diff/tap.2)", NM),
+                  Src(FULL, "difftap.2: min. gate (exempt areaid.sc) width :", UM)),
+    "difftap.3": (Src(MAGIC, "Diffusion spacing < %d (diff/tap.3)", NM),
+                  Src(MR, "difftap.3 : min. difftap spacing :", UM)),
+    "difftap.8": (Src(MAGIC, "N-well overlap of P-Diffusion < %d (diff/tap.8)", NM),
+                  Src(FULL, "difftap.8 : min. p+diff enclosure by nwell :", UM)),
+    "difftap.9": (Src(MAGIC, "N-Diffusion spacing to N-well < %d (diff/tap.9)", NM),
+                  Src(FULL, "difftap.9 : min. n+diff spacing to nwell :", UM)),
+    "difftap.10": (Src(MAGIC, "N-well overlap of N-tap < %d (diff/tap.10)", NM),
+                   Src(FULL, "difftap.10 : min. n+tap enclosure by nwell :", UM)),
+    "difftap.11": (Src(MAGIC, "P-tap spacing to N-well < %d (diff/tap.11)", NM),
+                   Src(FULL, "difftap.11 : min. p+tap spacing to nwell :", UM)),
+    "poly.1a": (Src(MAGIC, "poly width < %d (poly.1a)", NM),
+                Src(MR, "poly.1a : min. poly width :", UM)),
+    "poly.1b": (Src(MAGIC, "LVT PMOS gate length < %d (poly.1b)", NM),
+                Src(FULL, "poly.1b: min. lvtn gate width :", UM)),
+    "poly.2": (Src(MAGIC, "poly spacing < %d (poly.2)", NM),
+               Src(MR, "poly.2 : min. poly spacing :", UM)),
+    "poly.4": (Src(MAGIC, "poly spacing to Diffusion < %d (poly.4)", NM),
+               Src(FULL, "poly.4 : min. poly on field spacing to diff :", UM)),
+    "poly.5": (Src(MAGIC, "poly spacing to diffusion tap < %d (poly.5)", NM),
+               Src(FULL, "poly.5 : min. poly on field spacing to tap :", UM)),
+    "poly.7": (Src(MAGIC, "N-Diffusion overhang of nFET < %d (poly.7)", NM),
+               Src(MAGIC, "P-Diffusion overhang of pmos < %d (poly.7)", NM),
+               Src(FULL, "poly.7 : min. source/drain length :", UM)),
+    "poly.8": (Src(MAGIC, "poly overhang of transistor < %d (poly.8)", NM),
+               Src(FULL, "poly.8 : min. poly extention gate (endcap) :", UM)),
+    # the full deck names the implant width rule n/psdm.1 and the spacing rule nsdm.1/psdm.1
+    "nsdm.1": (Src(MR, "nsdm.1 : min. nsdm spacing in periphery :", UM),
+               Src(FULL, "n/psdm.1 : min. nsdm spacing, should be mnually merge if less :", UM)),
+    "nsdm.2": (Src(MR, "nsdm.2 : min. nsdm width in periphery :", UM),
+               Src(FULL, "nsdm.1 : min. nsdm width :", UM)),
+    "psdm.1": (Src(MR, "psdm.1 : min. psdm spacing in periphery :", UM),
+               Src(FULL, "n/psdm.1 : min. psdm spacing, should be mnually merge if less :", UM)),
+    "psdm.2": (Src(MR, "psdm.2 : min. psdm width in periphery :", UM),
+               Src(FULL, "psdm.1 : min. psdm width :", UM)),
+    # used for diff and tap alike: the full deck's 5a (diff) and 5b (tap); Magic checks it across butted
+    # junctions
+    "nsd.5a": (Src(FULL, "n/psdm.5a : min. n/psdm enclosure diff except butting edge :", UM),
+               Src(FULL, "n/psdm.5b : min. n/psdm enclosure tap except butting edge :", UM),
+               Src(MAGIC, "P-Diffusion to N-tap spacing < %d across butted junction (nsd.5a)", NM)),
+    "psd.5a": (Src(FULL, "n/psdm.5a : min. n/psdm enclosure diff except butting edge :", UM),
+               Src(FULL, "n/psdm.5b : min. n/psdm enclosure tap except butting edge :", UM),
+               Src(MAGIC, "N-Diffusion to P-tap spacing < %d across butted junction (psd.5a)", NM)),
+    "nsd.10a": (Src(FULL, "n/psdm.10a : min. nsdm area :", UM2),
+                Src(FULL, "n/psdm.10b : min. psdm area :", UM2)),
+    "nsd.10b": (Src(MAGIC, "N-tap minimum area < 0.07011um^2 (nsd.10b)", NM2),
+                Src(MAGIC, "P-tap minimum area < 0.07011um^2 (psd.10b)", NM2)),
+    "lvtn.1a": (Src(MR, "lvtn.1a : min. lvtn width :", UM),
+                Src(FULL, "lvtn.1 : min. lvtn width :", UM)),
+    "lvtn.2": (Src(MR, "lvtn.2 : min. lvtn spacing :", UM),
+               Src(FULL, "lvtn.2 : min. lvtn spacing :", UM)),
+    "lvtn.4b": (Src(FULL, "lvtn.4b : min. lvtn enclosing to gate :", UM),),
+    "lvtn.13": (Src(FULL, "lvtn.13 : min. lvtn area :", UM2),),
+    "npc.1": (Src(MR, "npc.1 : min. npc width :", UM),
+              Src(FULL, "npc.1 : min. npc width :", UM)),
+    "npc.2": (Src(MR, "npc.2 : min. npc spacing, should be manually merged if less than :", UM),),
+    "npc.4": (Src(FULL, "npc.4 : min. npc spacing to gate :", UM),),
+    # the mr deck names the licon width rule licon.3 and the licon to npc spacing licon.4
+    "licon.1": (Src(MAGIC, "N-diffusion contact width < %d (licon.1)", NM),
+                Src(FULL, "licon.1 : minimum/maximum width of licon :", UM),
+                Src(MR, "licon.3: min. licon width :", UM)),
+    "licon.2": (Src(MAGIC, "Diffusion contact spacing < %d (licon.2)", NM),
+                Src(MR, "licon.2: min. licon spacing in periphery :", UM)),
+    "licon.5a": (Src(MAGIC, "N-diffusion overlap of N-diffusion contact < %d (licon.5a)", NM),
+                 Src(FULL, "licon.5 : min. diff enclosure of licon :", UM)),
+    "licon.5c": (
+        Src(MAGIC, "N-diffusion overlap of N-diffusion contact < %d in one direction (licon.5c)", NM),
+        Src(MAGIC, "P-diffusion overlap of P-diffusion contact < %d in one direction (licon.5c)", NM)),
+    "licon.7": (Src(MAGIC, "N-tap overlap of N-tap contact < %d in one direction (licon.7)", NM),
+                Src(FULL, "licon.7 : min. tap enclosure of licon by one of 2 opposite edges :", UM)),
+    "licon.8": (Src(MAGIC, "poly overlap of poly contact < %d (licon.8)", NM),
+                Src(FULL, "licon.8 : min. poly enclosure of licon :", UM)),
+    "licon.8a": (Src(MAGIC, "poly overlap of poly contact < %d in one direction (licon.8a)", NM),
+                 Src(FULL, "licon.8a : min. poly enclosure of licon by one of 2 opposite edges :", UM)),
+    # no deck writes licon.9 alone (the full deck: 'rule licon.9 not coded'); Magic checks the sum
+    "licon.9": (Src(MAGIC, "poly contact spacing to P-diffusion < %d (licon.9 + psdm.5a)", NM,
+                    (("psd.5a", 1),)),),
+    "licon.11": (Src(MAGIC, "Diffusion contact to gate < %d (licon.11)", NM),
+                 Src(FULL, "licon.11 : min. licon spacing to gate :", UM)),
+    "licon.13": (Src(FULL, "licon.13 : min. difftap licon spacing to npc :", UM),
+                 Src(MR, "licon.4:  min. licon on diff spacing to npc in periphery :", UM)),
+    "licon.14": (Src(MAGIC, "poly contact spacing to diffusion < %d (licon.14)", NM),
+                 Src(FULL, "licon.14 : min. poly licon spacing to difftap :", UM)),
+    # Magic has no NPC check (it draws NPC itself on output); the full deck has one
+    "licon.15": (Src(FULL, "licon.15 : min. npc enclosure of poly-licon :", UM),),
+    "li.1": (Src(MAGIC, "Local interconnect width < %d (li.1)", NM),
+             Src(MR, "li.1 : min. li width outside or crossing areaid:ce :", UM)),
+    "li.3": (Src(MAGIC, "Local interconnect spacing < %d (li.3)", NM),
+             Src(MR, "li.3 : min. li spacing outside or crossing areaid:ce :", UM)),
+    "li.5": (Src(MAGIC, "Local interconnect overlap of diffusion contact < %d in one direction (li.5)", NM),
+             Src(MAGIC, "Local interconnect overlap of poly contact < %d in one direction (li.5)", NM),
+             Src(FULL, "li.5 : min. li enclosure of licon of 2 opposite edges :", UM)),
+    "li.6": (Src(MAGIC, "Local interconnect minimum area < %a (li.6)", NM2),
+             Src(MR, "li.6 : min. li area :", UM2)),
+    "ct.1": (Src(MAGIC, "mcon.width < %d (mcon.1)", NM),
+             Src(MR, "ct.1_a : minimum width of mcon :", UM),
+             Src(MR, "ct.1_b : maximum length of mcon :", UM)),
+    "ct.2": (Src(MAGIC, "mcon.spacing < %d (mcon.2)", NM),
+             Src(MR, "ct.2 : min. mcon spacing :", UM)),
+    # written only as a coverage check (mcon outside li is an error): enclosure 0
+    "ct.4": (Src(MR, "mconnotace.not(li).output(\"ct.4\"", None),
+             Src(FULL, "mcon.not(li).output(\"ct.4\"", None)),
+    "met1.1": (Src(MAGIC, "Metal1 width < %d (met1.1)", NM),
+               Src(MR, "m1.1 : min. m1 width :", UM)),
+    "met1.2": (Src(MAGIC, "Metal1 spacing < %d (met1.2)", NM),
+               Src(MR, "m1.2 : min. m1 spacing :", UM)),
+    "met1.4": (Src(MAGIC, "Metal1 overlap of local interconnect contact < %d (met1.4)", NM),
+               Src(MR, "791_m1.4 : min. m1 enclosure of mcon :", UM)),
+    "met1.5": (Src(MAGIC, "Metal1 overlap of local interconnect contact < %d in one direction (met1.5)", NM),
+               Src(MR, "m1.5 : min. m1 enclosure of mcon of 2 adjacent edges :", UM)),
+    "met1.6": (Src(MAGIC, "Metal1 minimum area < %a (met1.6)", NM2),
+               Src(MR, "m1.6 : min. m1 area :", UM2)),
+    # Magic draws a via as the cut grown by via.4a, so its via rules are sums and differences
+    "via.1a": (Src(MR, "via.1a_a : min. width of via outside of moduleCut :", UM),
+               Src(MR, "via.1a_b : maximum length of via :", UM),
+               Src(MAGIC, "Via1 width < %d (via.1a + 2 * via.4a)", NM, (("via.4a", 2),))),
+    "via.2": (Src(MR, "via.2 : min. via spacing :", UM),
+              Src(MAGIC, "Via1 spacing < %d (via.2 - 2 * via.4a)", NM, (("via.4a", -2),))),
+    "via.4a": (Src(MR, "via.4a : min. m1 enclosure of 0.15um via :", UM),),
+    "via.5a": (Src(MR, "via.5a : min. m1 enclosure of 0.15um via of 2 adjacent edges :", UM),
+               Src(MAGIC, "Metal1 overlap of Via1 < %d in one direction (via.5a - via.4a)", NM,
+                   (("via.4a", -1),))),
+    "met2.1": (Src(MAGIC, "Metal2 width < %d (met2.1)", NM),
+               Src(MR, "m2.1 : min. m2 width :", UM)),
+    "met2.2": (Src(MAGIC, "Metal2 spacing < %d (met2.2)", NM),
+               Src(MR, "m2.2 : min. m2 spacing :", UM)),
+    "met2.4": (Src(MR, "m2.4 : min. m2 enclosure of via :", UM),),
+    "met2.5": (Src(MR, "m2.5 : min. m2 enclosure of via of 2 adjacent edges :", UM),
+               Src(MAGIC, "Metal2 overlap of Via1 < %d in one direction (met2.5 - met2.4)", NM,
+                   (("met2.4", -1),))),
+    "met2.6": (Src(MAGIC, "Metal2 minimum area < %a (met2.6)", NM2),
+               Src(MR, "m2.6 : min. m2 area :", UM2)),
+    # the same for via2, grown by via2.4
+    "via2.1a": (Src(MR, "via2.1a_a : min. width of via2 outside of moduleCut :", UM),
+                Src(MR, "via2.1a_b : maximum length of via2 :", UM),
+                Src(MAGIC, "via2 width < %d (via2.1a + 2 * via2.4)", NM, (("via2.4", 2),))),
+    "via2.2": (Src(MR, "via2.2 : min. via2 spacing :", UM),
+               Src(MAGIC, "via2 spacing < %d (via2.2 - 2 * via2.4)", NM, (("via2.4", -2),))),
+    "via2.4": (Src(MR, "via2.4 : min. m2 enclosure of via2 :", UM),),
+    # the mr message says m3 but its check is on m2; Magic labels the difference (via2.4a - via2.4)
+    "via2.5": (Src(MR, "via2.5 : min. m3 enclosure of via2 of 2 adjacent edges :", UM),
+               Src(FULL, "via2.5 : min. m2 enclosure of via2 of 2 opposite edges :", UM),
+               Src(MAGIC, "Metal2 overlap of via2 < %d in one direction (via2.4a - via2.4)", NM,
+                   (("via2.4", -1),))),
+    "met3.1": (Src(MAGIC, "Metal3 width < %d (met3.1)", NM),
+               Src(MR, "m3.1 : min. m3 width :", UM)),
+    "met3.2": (Src(MAGIC, "Metal3 spacing < %d (met3.2)", NM),
+               Src(MR, "m3.2 : min. m3 spacing :", UM)),
+    # Magic's message says met3.4, its value is measured from the via2 grown by via2.4
+    "met3.4": (Src(MR, "m3.4 : min. m3 enclosure of via2 :", UM),
+               Src(MAGIC, "Metal3 overlap of via2 < %d (met3.4)", NM, (("via2.4", -1),))),
+    "met3.6": (Src(MAGIC, "Metal3 minimum area < %a (met3.6)", NM2),
+               Src(MR, "m3.6 : min. m3 area :", UM2)),
+    # drc(full) only. The message writes 15.0um; the check grows each tap contact by 14.915 um, which is
+    # 15.0 um from the contact's centre (half a licon further)
+    "LU.2": (Src(MAGIC, "N-diff distance to P-tap must be < 15.0um (LU.2)", UM),
+             Src(MAGIC, "templayer ptap_reach", NM, (("licon.1", -0.5),))),
+    "LU.3": (Src(MAGIC, "P-diff distance to N-tap must be < 15.0um (LU.3)", UM),
+             Src(MAGIC, "templayer ntap_reach", NM, (("licon.1", -0.5),))),
 }
+
 
 AREA_RULES = frozenset({"nsd.10a", "nsd.10b", "lvtn.13", "li.6", "met1.6", "met2.6", "met3.6"})
 
@@ -255,6 +373,148 @@ def rule(rule_id: str) -> int:
     """A rule value in dbu (lengths) or dbu^2 (areas, for ids in AREA_RULES). KeyError for an unknown id."""
     v = RULES[rule_id]
     return dbu2(v) if rule_id in AREA_RULES else dbu(v)
+
+
+# ---------------------------------------------------------------- the table against the kit's files
+
+_INT = re.compile(r"^\d+$")
+_UM_VALUE = re.compile(r"(\d+(?:\.\d+)?)\s*um")
+# the distance of a KLayout check: width(0.21, euclidian), enclosing(x, 0.055, projection), with_area(0..0.083)
+_KL_ARG = re.compile(r"(\d+(?:\.\d+)?)\s*,\s*(?:euclidian|projection)\s*\)"
+                     r"|with_area\(\s*0?\s*\.\.\s*(\d+(?:\.\d+)?)\s*\)")
+_SCALE = {NM: 1e-3, NM2: 1e-6, UM: 1.0, UM2: 1.0}
+
+
+def _deck_files() -> dict:
+    from .. import kit
+
+    return {MAGIC: kit.magic_tech(), MR: kit.klayout_mr_deck(), FULL: kit.klayout_full_deck()}
+
+
+def magic_full_statements(text: str) -> list:
+    """(statement before its message, message) of every rule of a Magic tech file's drc section that the
+    drc(full) variant checks. Lines after 'variants (fast)' are skipped; '\\' continues a line."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("drc")
+    except ValueError:
+        return []
+    out, full, stmt = [], True, ""
+    for raw in lines[start + 1:]:
+        if raw.rstrip() == "end":
+            break
+        line = raw.strip()
+        if line.startswith("#"):
+            continue
+        if line.endswith("\\"):
+            stmt += line[:-1] + " "
+            continue
+        stmt, line = "", stmt + line
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "variants":          # the statements that follow belong to these variants
+            full = tok[1] == "*" or "(full)" in tok[1].split(",")
+        elif full and '"' in line:
+            head, _, msg = line.partition('"')
+            out.append((head, msg.rstrip().rstrip('"')))
+    return out
+
+
+def _magic_grows(text: str, name: str) -> list:
+    """Sum of the grow distances of each block 'templayer <name>' (a helper layer of Magic's DRC)."""
+    sums, cur = [], None
+    for raw in text.splitlines():
+        tok = raw.split()
+        if cur is not None and (not tok or tok[0] in ("templayer", "layer", "style", "end")):
+            sums.append(cur)
+            cur = None
+        if tok[:2] == ["templayer", name]:
+            cur = 0
+        elif cur is not None and tok[0] == "grow":
+            cur += int(tok[1])
+    if cur is not None:
+        sums.append(cur)
+    return sums
+
+
+def _magic_values(stmts, key: str, unit) -> list:
+    """Per statement whose message is `key`: its first number, or with unit UM the number the message writes."""
+    vals = []
+    for head, msg in stmts:
+        if msg != key:
+            continue
+        if unit in (UM, UM2):
+            nums = _UM_VALUE.findall(msg)
+        else:
+            nums = [t for t in head.split() if _INT.match(t)][:1]
+        vals.append(float(nums[0]) if len(nums) == 1 else None)
+    return vals
+
+
+def _kl_values(text: str, key: str, unit) -> list:
+    """Per line holding `key` (comments skipped): the number written after the key, then the distance of
+    the check on that line if it has one. unit None: 0 for a line that writes no value."""
+    vals = []
+    for line in text.splitlines():
+        i = line.find(key)
+        if i < 0 or line.lstrip().startswith("#"):      # a commented-out check is not checked
+            continue
+        if unit is None:
+            vals.append(None if re.search(r":\s*\d+(?:\.\d+)?\s*um", line) else 0.0)
+            continue
+        m = _UM_VALUE.match(line[i + len(key):].lstrip())
+        vals.append(float(m.group(1)) if m else None)
+        vals += [float(a.group(1) or a.group(2)) for a in _KL_ARG.finditer(line[:i])]
+    return vals
+
+
+def kit_values(sources=None) -> dict:
+    """SOURCE (or `sources`) read from the kit: rule id -> [(Src, [values in um or um^2])], the values of
+    every line found (None where a line holds no number). KitError when a kit file is missing."""
+    sources = SOURCE if sources is None else sources
+    texts = {d: p.read_text(encoding="utf-8", errors="replace") for d, p in _deck_files().items()}
+    stmts = magic_full_statements(texts[MAGIC])
+    out = {}
+    for rid, srcs in sources.items():
+        found = []
+        for s in srcs:
+            if s.deck == MAGIC and s.key.startswith("templayer "):
+                raw = _magic_grows(texts[MAGIC], s.key.split()[1])
+            elif s.deck == MAGIC:
+                raw = _magic_values(stmts, s.key, s.unit)
+            else:
+                raw = _kl_values(texts[s.deck], s.key, s.unit)
+            scale = _SCALE.get(s.unit, 1.0)
+            found.append((s, [None if v is None else v * scale for v in raw]))
+        out[rid] = found
+    return out
+
+
+def kit_mismatches(rules=None, found=None) -> list:
+    """Where `rules` (default RULES) differ from the kit: one line per SOURCE entry not found and per
+    value found missing or different. `found` is kit_values() (read when not given)."""
+    rules = RULES if rules is None else rules
+    found = kit_values() if found is None else found
+    bad = [f"{rid}: no SOURCE entry" for rid in sorted(set(rules) - set(found))]
+    bad += [f"{rid}: SOURCE entry for a rule not in the table" for rid in sorted(set(found) - set(rules))]
+    for rid in sorted(set(rules) & set(found)):
+        for s, vals in found[rid]:
+            where = f"{rid}: {s.deck} '{s.key}'"
+            if not vals:
+                bad.append(f"{where} not found in the kit")
+                continue
+            if any(p not in rules for p, _ in s.parts):
+                bad.append(f"{where}: a part of it is not in the table")
+                continue
+            want = rules[rid] + sum(f * rules[p] for p, f in s.parts)
+            for v in vals:
+                if v is None:
+                    bad.append(f"{where}: line without a number")
+                elif abs(v - want) > 1e-9:
+                    parts = "".join(f" {'+' if f > 0 else '-'} {abs(f):g} x {p}" for p, f in s.parts)
+                    bad.append(f"{where}: kit {v:g}, table {rid}{parts} = {want:g}")
+    return bad
 
 
 def layer(layout, name: str) -> int:

@@ -28,6 +28,7 @@ from ..layout.gds import read_cell
 
 MAGIC_SENTINEL = "LVF_MAGIC_DRC_DONE"
 MAGIC_STYLE = "drc(full)"
+MAGIC_STYLES = ("drc(fast)", "drc(full)")   # the kit's third style, drc(routing), skips the device rules
 
 
 @dataclass
@@ -135,8 +136,11 @@ def _rule_id(message: str) -> str:
     return m.group(1).strip() if m else message.strip()
 
 
-def magic_drc(gds, cell, rundir) -> DrcResult:
-    """Magic drc(full) of `cell` in `gds`; script, log and report are left in `rundir`."""
+def magic_drc(gds, cell, rundir, style=MAGIC_STYLE) -> DrcResult:
+    """Magic DRC of `cell` in `gds` in `style` (drc(full) unless told); script, log and report are left
+    in `rundir`. An unknown style is an LvfError."""
+    if style not in MAGIC_STYLES:
+        raise LvfError(f"magic DRC style must be one of {', '.join(MAGIC_STYLES)}, got {style!r}")
     gds, rundir = _check_inputs(gds, cell, rundir)
     rc_file = kit.magic_rc()
     magic = kit.tool("magic")
@@ -147,7 +151,7 @@ def magic_drc(gds, cell, rundir) -> DrcResult:
         if p.exists():
             p.unlink()
     rerun = f"magic -dnull -noconsole -rcfile {shlex.quote(str(rc_file))} {script.name} </dev/null"
-    script.write_text(_MAGIC_TCL.format(style=MAGIC_STYLE, cell=cell, gds=gds, report=report,
+    script.write_text(_MAGIC_TCL.format(style=style, cell=cell, gds=gds, report=report,
                                         sentinel=MAGIC_SENTINEL, rerun=rerun))
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), script.name]
     with open(log, "w") as lf:
@@ -157,8 +161,8 @@ def magic_drc(gds, cell, rundir) -> DrcResult:
     if MAGIC_SENTINEL not in out.splitlines():
         raise LvfError(f"magic DRC of {cell} did not finish (no sentinel line, exit {proc.returncode}); "
                        f"see {log}")
-    if f"LVF_DRC_STYLE {MAGIC_STYLE}" not in out:
-        raise LvfError(f"magic DRC of {cell} did not run in style {MAGIC_STYLE}; see {log}")
+    if f"LVF_DRC_STYLE {style}" not in out:
+        raise LvfError(f"magic DRC of {cell} did not run in style {style}; see {log}")
     if not report.is_file():
         raise LvfError(f"magic DRC of {cell} wrote no report {report}")
     rules, messages, markers = collections.Counter(), {}, []

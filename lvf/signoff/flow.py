@@ -7,6 +7,7 @@ Stretch rows are measured and printed and gate nothing.
 """
 import math
 import os
+import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -95,6 +96,21 @@ def default_jobs():
     return max(1, min(os.cpu_count() or 1, 4))
 
 
+def fresh(folder: Path, keep=()) -> Path:
+    """Empty a step's run folder before the step, so that no file of an earlier run can stand in
+    for this run's. Refuses (LvfError) to empty a folder holding one of the `keep` files (a layout
+    the user handed in)."""
+    folder = Path(folder).resolve()
+    for k in keep:
+        if k is not None and folder in Path(k).resolve().parents:
+            raise LvfError(f"{k} lies in the run folder {folder}, which the sign-off empties; "
+                           "move it out of the build folder first")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=None,
                        pex_mode="rc", schematic=None, fault=None) -> Report:
     """Sign the comparator off. gds: a student's layout stream to use instead of the
@@ -113,23 +129,35 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     netlist.check_devices(sub)
     if gds is not None:
         gds = check_gds(gds, cell)
+        if build in gds.parents:
+            raise LvfError(f"the layout {gds} lies in the run folder {build}, which the sign-off "
+                           "empties step by step; move it out of there first")
+
+    def step(name):
+        return fresh(build / name, keep=(gds,))
 
     def bench_decisions(net, c, view):
-        return cbench.decisions(net, cell, c, build / f"{view}_{c.name}", view=view)
+        return cbench.decisions(net, cell, c, step(f"{view}_{c.name}"), view=view)
+
+    def bench_sense(net, c, view):
+        return cbench.sense(net, cell, c, step(f"sense_{view}_{c.name}"), view=view)
+
+    def bench_offset_sys(net, c, view):
+        return cbench.offset_sys(net, cell, step(f"offset_sys_{view}_{c.name}"), c.name)
 
     # 1. schematic benches: the offset Monte Carlo (the longest, so first), decisions and the
     # systematic offset at every corner, in parallel
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         t0 = time.monotonic()
-        fmc = pool.submit(cbench.offset_mc, schematic, cell, build / "offset_mc", n_mc, seed)
+        fmc = pool.submit(cbench.offset_mc, schematic, cell, step("offset_mc"), n_mc, seed)
         futs = {c.name: pool.submit(bench_decisions, schematic, c, "sch") for c in corners}
-        fsys = {c.name: pool.submit(cbench.offset_sys, schematic, cell, build / f"offset_sys_sch_{c.name}",
-                                    c.name) for c in corners}
+        fsys = {c.name: pool.submit(bench_offset_sys, schematic, c, "sch") for c in corners}
+        fsense = {c.name: pool.submit(bench_sense, schematic, c, "sch") for c in corners}
         # 2. layout (generated or given) while the benches run
         layout_gds = None
         try:
             if gds is None:
-                info = _timed(rep, "layout", gen.build, schematic, build / "layout" / f"{cell}.gds",
+                info = _timed(rep, "layout", gen.build, schematic, step("layout") / f"{cell}.gds",
                               fault=fault)
                 layout_gds = Path(info["gds"])
             else:
@@ -140,9 +168,12 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
             rep.add_error("layout", str(e))
         sch = _gather(rep, futs, "cmp_decisions", "sch")
         osys = _gather(rep, fsys, "cmp_offset_sys", "sch")
+        sense = _gather(rep, fsense, "cmp_sense", "sch")
         mc = _gather(rep, {"tt_mm": fmc}, "cmp_offset", "sch").get("tt_mm")
         rep.times["schematic benches"] = time.monotonic() - t0
     for c in corners:
+        if c.name in sense:
+            _sense_line(rep, sense[c.name], "sch")
         if c.name in sch:
             _decision_lines(rep, sch[c.name], "sch")
         if c.name in osys:
@@ -158,45 +189,61 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
         return rep
 
     # 3. DRC (Magic full, KLayout mr deck) and the project's NPC check
-    for rid, step, check in (("cmp_drc_magic", "drc_magic", drc.magic_drc),
+    for rid, name, check in (("cmp_drc_magic", "drc_magic", drc.magic_drc),
                              ("cmp_drc_klayout", "drc_klayout", drc.klayout_drc),
                              ("cmp_npc", "layout_check", drc.npc_check)):
         try:
-            d = _timed(rep, "drc", check, layout_gds, cell, build / step)
-            rep.add_row(rid, d.count, step=step, note=_rules(d))
+            d = _timed(rep, "drc", check, layout_gds, cell, step(name))
+            rep.add_row(rid, d.count, step=name, note=_rules(d))
         except LvfError as e:
-            rep.add_error(step, str(e))
+            rep.add_error(name, str(e))
 
     # 4. LVS against the schematic the benches simulate
     try:
-        ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, cell, build / "lvs")
-        res = _timed(rep, "lvs", lvs.netgen_lvs, ext, cell, schematic, cell, build / "lvs")
+        lvsdir = step("lvs")
+        ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, cell, lvsdir)
+        res = _timed(rep, "lvs", lvs.netgen_lvs, ext, cell, schematic, cell, lvsdir)
         rep.add_row("cmp_lvs", res.faults, step="lvs", note=res.summary)
     except LvfError as e:
         rep.add_error("lvs", str(e))
 
-    # 5. parasitic extraction at each corner's RC style, then the decisions bench again
+    # 5. parasitic extraction at each corner's RC style, then the benches again
     def pex_and_bench(c):
-        net = extract.extract_pex(layout_gds, cell, build / f"pex_{c.name}", c.rc_style, pex_mode)
-        ports = netlist.read_subckt(net, cell, parasitics=True).ports
-        if sorted(p.lower() for p in ports) != sorted(p.lower() for p in sub.ports):
-            raise LvfError(f"extracted ports {ports} differ from the schematic's {sub.ports}")
+        net = pex_netlist(layout_gds, cell, step(f"extract_{c.name}"), c, pex_mode, sub.ports)
+        sen = bench_sense(net, c, "pex")
         dec = bench_decisions(net, c, "pex")
-        off = cbench.offset_sys(net, cell, build / f"offset_sys_pex_{c.name}", c.name)
-        return dec, off
+        off = bench_offset_sys(net, c, "pex")
+        return sen, dec, off
 
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {c.name: pool.submit(pex_and_bench, c) for c in corners}
         for c in corners:
             try:
-                r, off = futs[c.name].result()
+                sen, r, off = futs[c.name].result()
+                _sense_line(rep, sen, f"pex {pex_mode}")
                 _decision_lines(rep, r, f"pex {pex_mode}", ref=sch.get(c.name))
                 _offset_sys_line(rep, off, c.name, f"pex {pex_mode}", ref=osys.get(c.name))
             except LvfError as e:
                 rep.add_error("pex", str(e), c.name, f"pex {pex_mode}")
     rep.times["extraction + re-simulation"] = time.monotonic() - t0
     return rep
+
+
+def pex_netlist(gds, cell, rundir, corner, mode, ports):
+    """Parasitic extraction at the corner's RC style, refused (LvfError) when its ports differ from
+    the schematic's or when it does not carry the capacitance the layout implies (lvf.signoff.pexcheck):
+    a netlist without its parasitics would re-simulate like the schematic and pass for it."""
+    from . import extract, pexcheck
+
+    net = extract.extract_pex(gds, cell, rundir, corner.rc_style, mode)
+    have = netlist.read_subckt(net, cell, parasitics=True).ports
+    if sorted(p.lower() for p in have) != sorted(p.lower() for p in ports):
+        raise LvfError(f"extracted ports {have} differ from the schematic's {ports}")
+    caps = pexcheck.check(net, gds, cell, corner.rc_style)
+    if not caps.ok:
+        raise LvfError(f"extracted netlist {net.name}: {caps.summary}")
+    return net
 
 
 def _gather(rep, futures, step, view):
@@ -216,11 +263,18 @@ def _rules(d):
     return ", ".join(f"{k}: {v}" for k, v in sorted(d.rules.items())[:4])
 
 
+def _sense_line(rep, s, view):
+    rep.add_row("cmp_wrong", s.wrong, s.corner, view, step="cmp_sense",
+                note=f"outp high for inp > inn: 2 static decisions at +-{cbench.SENSE_LSB} LSB, "
+                     "ports wired by name")
+
+
 def _decision_lines(rep, r, view, ref=None):
     T = spec.period()
 
     rep.add_row("cmp_wrong", r.wrong, r.corner, view,
-                note=f"{r.n_pos} +, {r.n_neg} - decisions at +-{spec.condition('overdrive_lsb'):g} LSB"
+                note=f"{r.n_pos} +, {r.n_neg} -: +-{spec.condition('overdrive_lsb'):g} LSB, some after "
+                     f"+-{spec.condition('overdrive_recovery_lsb'):g} LSB"
                 + ("" if ref is None else f"; sch {ref.wrong}"))
     share = r.tcq_max / T if not math.isnan(r.tcq_max) else math.nan
     rep.add_row("cmp_tcq", r.tcq_max, r.corner, view, scale=1e9,

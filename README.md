@@ -54,12 +54,20 @@ grows this cell into the full two-stage comparator with RS latch.
 Benches (`lvf/benches/templates/*.cir.j2`, ngspice control scripts with placeholders only):
 
 - **decisions** — 200 MS/s clock, ±½ LSB alternating (8 of each sign after one warm-up
-  period), every decision must be right; the slowest clock-to-output delay and the power.
+  period), then four ±½ LSB decisions each right after a ±8 LSB one of the other sign (overdrive
+  recovery); every decision must be right; the slowest clock-to-output delay (the ±8 LSB
+  decisions are about 40 % faster, so the slowest stands apart from the fastest) and the power.
+- **sense** — the cell wired by its port names to nodes of other names, a static ±4 LSB input:
+  outp must be high when inp > inn. It does not share the decisions bench's wiring or its
+  expectations, so an inverted comparator cannot pass both.
 - **offset** — mismatch Monte Carlo on the `tt_mm` models (`setseed` + `mc_source`), each draw
   by bisection and by a slow ramp.
 
 Every figure is measured twice — `.meas` in ngspice and the raw waveform read in Python (or a
-second method), and the tests hold the two together.
+second method), and the tests hold the two together. The tests also read every rendered deck
+back (`tests/deckcheck.py`, independent of the templates) and hold its models, supply,
+temperature, clock, stimuli and load against the corner and conditions tables, and the included
+netlist against the step: the schematic, or this run's extraction at the corner's RC style.
 
 ## Specification as data
 
@@ -67,7 +75,16 @@ second method), and the tests hold the two together.
 the comparator's own rows (decisions, delay, power, offset, DRC, LVS, area), each with the
 brief's figure, the limit in force, the reason for a limit the brief does not give, kind,
 corners and bench. `corners.csv` pairs each corner (models, supply, temperature) with the
-wiring RC corner (Magic extraction style) of its re-simulation. `conditions.csv` holds the
+wiring RC corner (Magic extraction style) of its re-simulation.
+
+Every limit has one source, and the loader refuses a table that differs from it: a row with a
+figure from the brief holds exactly that figure (no brief row is eased or revised), and every
+other row's limit, sense and kind, and the whole corner table, are computed in `lvf/budget.py`
+from the brief's figures, the conditions and the budget's named choices (the power split, the
+delay share, the offset allocation, the floorplan, the supply tolerance and temperatures).
+`lvf spec` prints each row's source. The tests read the brief's own text
+(`../shared/reference/brief.txt`) and hold the brief's rows, senses, units, kinds and
+conditions to it. `conditions.csv` holds the
 provisional full scale (0.64 V differential, LSB 20 mV), clock, common mode and load, each
 with its reason; lab 1's milestone fixes them. `unmet.csv` is the one list of binding rows
 not yet met; CI prints it on every run, and no release is cut while it holds a row.
@@ -83,7 +100,14 @@ not yet met; CI prints it on every run, and no release is cut while it holds a r
 - `lvf/signoff/` — Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), the
   project's NPC check, Magic extraction + netgen LVS (read from netgen's JSON report), Magic
   parasitic extraction (C, or R+C with a repair of extresist's capacitances) at each corner's
-  RC style, and the re-simulation.
+  RC style, and the re-simulation. `pexcheck.py` holds each extracted netlist to the wiring
+  capacitance the layout implies (net by net, from KLayout connectivity and the kit's per-layer
+  area and fringe figures, within 0.7-2.5x): a netlist that lost its capacitors is an error,
+  not a re-simulation that passes like the schematic.
+- Each step empties its run folder first, so no file of an earlier run can stand in for this
+  run's; a layout handed in with `--gds` may not lie inside `build/<cell>/`.
+- `tech.py`'s rule values are checked against the kit's own decks (Magic's `drc(full)`
+  statements, the mr and full KLayout decks) by `tech.kit_mismatches()`.
 
 GDS, raw files, extraction output and logs are written under `build/` and never committed.
 
@@ -102,6 +126,20 @@ planted faults, each a test that passes only when its gate fails:
 | poly spacing cut | layout generator | Magic and KLayout DRC (`poly.2`) |
 | net shorted / net opened | layout generator | LVS |
 | reset switch opened | layout generator | LVS, and the extracted re-simulation (wrong decisions) |
+| bias replica XMR 0.42 → 0.75 µm | the test's netlist | `cmp_power` at ff (61.6 µW, limit 60) |
+| input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.5 mV, limit 2; 1.9 mV passes) |
+| latch pair at minimum size | the test's netlist | `cmp_offset_sigma` (20.6 mV, limit 20) |
+| input pair at minimum size | the test's netlist | `cmp_offset_worst` (60.5 mV, limit 60) |
+| outputs swapped inside the cell (inverted comparator) | the test's netlist | decisions bench (all wrong) and the sense bench |
+| every capacitor dropped from the extracted netlist | the test | the extraction step's capacitance check (ERROR) |
+| an n-tap without a contact | the test's layout | Magic `drc(full)` only (`nwell.4`, `LU.3`; `drc(fast)` passes it) |
+| a rule value one grid step off | the test's copy of `tech.RULES` | the check against the kit's decks |
+
+Every gate has cases on both sides of its limit: every spec row just past and at its limit;
+LVS widths at ±0.5 % (pass) and ±2 % (fail); device sizes at the kit minimum on grid (0.35 and
+0.42 µm pass, 0.345 and 0.415 µm are refused); a spec row, sense, kind or corner moved without
+its source is refused; a doubled overdrive or a wrong corner fails the deck check. The
+command's exit code is tested too: 1 on a planted DRC miss, 2 when ngspice fails.
 
 Test inputs the project writes itself are in `tests/cases/`; files taken from elsewhere would
 go in `tests/fixtures/`.
