@@ -1,6 +1,7 @@
 # lvf: the two commands of the README.
 #   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
-#   make test   set up, sign off the comparator, print the unmet list, run the tests
+#   make test   set up, print the budget and its behavioural Monte Carlo, sign off the comparator,
+#               print the unmet list, run the tests
 PY ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -8,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-.PHONY: setup demo test signoff unmet spec clean
+.PHONY: setup demo test signoff unmet spec budget clean
 
 setup: $(VENV)/.installed
 
@@ -28,7 +29,11 @@ unmet: setup
 spec: setup
 	$(BIN)/lvf spec
 
+budget: setup
+	$(BIN)/lvf budget
+
 test: setup
+	$(BIN)/lvf budget
 	$(BIN)/lvf signoff comparator
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests
 

@@ -1,6 +1,8 @@
 """The `lvf` command.
 
   lvf signoff comparator [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
+  lvf budget [--seed S] [--seeds N] [--markdown]
+                         the milestone's budget and its behavioural Monte Carlo
   lvf spec               the specification table, corners and conditions
   lvf unmet              the binding rows not yet met
 
@@ -43,6 +45,15 @@ def _parser():
     s.add_argument("--fault", choices=FAULTS, default=None,
                    help="plant a layout fault in the generated layout (to see a gate fail)")
 
+    b = sub.add_parser("budget", help="print the milestone's budget and its behavioural Monte Carlo",
+                       description="The converter's budget from hand analysis (docs/milestone.md) and a "
+                                   "behavioural Monte Carlo of the whole converter with it: each figure at "
+                                   "its worst seed, beside its row.")
+    b.add_argument("--seed", type=int, default=11, metavar="S", help="first seed (default 11)")
+    b.add_argument("--seeds", type=int, default=None, metavar="N",
+                   help="number of seeds (default: the brief's 30)")
+    b.add_argument("--markdown", action="store_true", help="print only the budget table, as Markdown")
+
     sub.add_parser("spec", help="print the specification table, corners and conditions")
     sub.add_parser("unmet", help="print the binding rows not yet met")
     return p
@@ -53,6 +64,8 @@ def main(argv=None) -> int:
     try:
         if args.cmd == "signoff":
             return _signoff(args)
+        if args.cmd == "budget":
+            return _budget(args)
         if args.cmd == "spec":
             print(format_spec())
             return 0
@@ -101,6 +114,44 @@ def _signoff(args) -> int:
     print(spec.format_unmet())
     (build / "signoff.txt").write_text(rep.table() + "\n")
     return rep.exit_code
+
+
+def _budget(args) -> int:
+    from . import budget
+
+    rows = spec.rows()
+    brief = {k: r.brief for k, r in rows.items() if r.brief is not None}
+    cond = spec.conditions()
+    if args.markdown:
+        print(budget.markdown(cond, brief))
+        return 0
+    n = budget.BEHAV_SEEDS if args.seeds is None else args.seeds
+    if n < 2:
+        raise LvfError("--seeds needs at least 2 seeds")
+    if args.seed < 0:
+        raise LvfError("--seed must be 0 or more")
+    print("Budget (lvf/budget.py, docs/milestone.md):")
+    for q in budget.analysis(cond, brief).values():
+        print(f"  {q.name:<20} {q.value:>10.4g} {q.unit:<11} {q.why}")
+    bad = budget.check_consistency(cond, brief)
+    for b in bad:
+        print(f"  BUDGET BROKEN: {b}")
+    mc, figs = budget.behavioural(cond, brief, n, args.seed)
+    print(f"Behavioural Monte Carlo: {n} seeds from {args.seed}; coherent bins {mc.m_low} and {mc.m_high} "
+          f"of {budget.N_FFT}; each figure at its worst seed")
+    miss = False
+    for f in figs:
+        if f.row:
+            r = rows[f.row]
+            ok = r.passes(f.value)
+            status = ("PASS" if ok else "FAIL") if r.kind == "binding" else ("INFO" if ok else "INFO miss")
+            miss |= r.kind == "binding" and not ok
+            limit = r.limit_text()
+        else:
+            status, limit = "INFO", "(printed)"
+        print(f"  {f.name:<38} {f.value:>9.4g} {f.unit:<6} {limit:<24} {status:<9} worst seed {f.seed}; "
+              f"{f.note}")
+    return 2 if bad else (1 if miss else 0)
 
 
 def format_spec() -> str:

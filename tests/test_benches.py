@@ -238,14 +238,16 @@ def _variant(name, edits):
 # Each comparator row not covered by another planted fault, failed just past its limit by a mis-sized
 # device (figures measured with seed 11, 5 draws): the bias replica XMR widened 0.42 -> 0.75 um gives
 # 61.6 uW at ff (limit 60); the input device XM2 widened by 4 % gives 2.5 mV of systematic offset
-# (limit 2; by 3 % it gives 1.9 mV and passes); the latch pair at minimum size gives a sigma of 20.6 mV
-# (limit 20); the input pair at minimum size gives a largest offset of 60.5 mV (limit 60).
+# (limit 2; by 3 % it gives 1.9 mV and passes); the latch pair at 0.75 um a finger (from 1 um) gives a
+# sigma of 13.8 mV (limit 13); the input pair at W 0.8 um (from 4 um) gives a largest offset of 39.5 mV
+# (limit 39), at W 0.84 um 38.4 mV, which passes.
 PLANTED = {
     "power": ("xmr_wide", [("XMR", dict(w=0.75))]),
     "offset_sys_fail": ("xm2_4pc", [("XM2", dict(w=4.16))]),
     "offset_sys_pass": ("xm2_3pc", [("XM2", dict(w=4.12))]),
-    "offset_sigma": ("latch_min", [("XM4", dict(w=0.42, nf=1)), ("XM5", dict(w=0.42, nf=1))]),
-    "offset_worst": ("input_min", [("XM1", dict(w=0.42, nf=1)), ("XM2", dict(w=0.42, nf=1))]),
+    "offset_sigma": ("latch_small", [("XM4", dict(w=1.5, nf=2)), ("XM5", dict(w=1.5, nf=2))]),
+    "offset_worst": ("input_080", [("XM1", dict(w=0.8, nf=1)), ("XM2", dict(w=0.8, nf=1))]),
+    "offset_worst_pass": ("input_084", [("XM1", dict(w=0.84, nf=1)), ("XM2", dict(w=0.84, nf=1))]),
 }
 
 
@@ -263,6 +265,8 @@ def planted(kit_ok):
                                         OUT / "planted" / "mc_sigma", 5, 11),
             "offset_worst": pool.submit(cb.offset_mc, nets["offset_worst"], "comparator",
                                         OUT / "planted" / "mc_worst", 5, 11),
+            "offset_worst_pass": pool.submit(cb.offset_mc, nets["offset_worst_pass"], "comparator",
+                                             OUT / "planted" / "mc_worst_pass", 5, 11),
         }
         return {k: f.result() for k, f in futs.items()}
 
@@ -287,14 +291,16 @@ def test_planted_input_asymmetry_fails_the_systematic_offset_row(planted):
 def test_planted_small_latch_pair_fails_the_offset_sigma_row(planted, offsets):
     row = spec.row("cmp_offset_sigma")
     s = planted["offset_sigma"].sigma * 1e3
-    assert not row.passes(s) and s < 1.2 * row.limit, s
+    assert not row.passes(s) and s < 1.1 * row.limit, s
     assert s > offsets.sigma * 1e3  # the same draws, larger devices: a smaller spread
 
 
 def test_planted_small_input_pair_fails_the_largest_offset_row(planted):
     row = spec.row("cmp_offset_worst")
     w = planted["offset_worst"].worst * 1e3
-    assert not row.passes(w) and w < 1.2 * row.limit, w
+    assert not row.passes(w) and w < 1.1 * row.limit, w
+    ok = planted["offset_worst_pass"].worst * 1e3
+    assert row.passes(ok) and ok > 0.9 * row.limit, ok  # a little larger: just inside
     assert planted["offset_worst"].worst_ramp * 1e3 == pytest.approx(w, abs=planted["offset_worst"].ramp_step * 1e3)
 
 

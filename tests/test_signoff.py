@@ -47,11 +47,17 @@ def _lines(out):
 
 def test_signoff_passes_and_prints_every_gate(signed):
     rc, out, _ = signed
-    assert rc == 0, out
-    assert "sign-off comparator: PASS" in out
-    assert out.rstrip().splitlines()[-7].startswith("UNMET: 6")
     rows = _lines(out)
-    assert not [r for r in rows if r[7] in ("FAIL", "ERROR")]
+    assert not [r for r in rows if r[7] == "ERROR"], out
+    # a miss is allowed only on a row the unmet list holds (before the first release), and it is
+    # the command's exit code 1
+    figures = {spec.row(rid).figure[:30]: rid for rid in spec.rows()}
+    failed = {figures[r[3][:30]] for r in rows if r[7] == "FAIL"}
+    assert failed <= set(spec.unmet()), failed
+    assert rc == (1 if failed else 0), out
+    assert f"sign-off comparator: {'FAIL' if failed else 'PASS'}" in out
+    unmet = [ln for ln in out.splitlines() if ln.startswith("UNMET:")]
+    assert unmet == [f"UNMET: {len(spec.unmet())} binding row(s) not yet met (no release while this list holds a row)"]
     by = {(r[3][:30], r[1], r[2]) for r in rows}
     for c in CORNERS:
         for view in ("sch", "pex rc"):

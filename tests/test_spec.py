@@ -2,8 +2,10 @@
 for revising a limit, corners, conditions and the unmet list."""
 import csv
 import dataclasses
+import io
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -103,7 +105,7 @@ def test_every_row_equals_its_source():
             assert (r.limit, r.sense, r.kind) == (d.limit, d.sense, d.kind), r.id
         else:
             assert r.brief is not None and r.limit == r.brief, r.id
-    assert budget.check_consistency(spec.conditions()) == []
+    assert budget.check_consistency(spec.conditions(), _brief()) == []
 
 
 @pytest.mark.parametrize("rid, change, why", [
@@ -155,11 +157,52 @@ def test_the_corners_exist_in_the_kit(kit_ok):
         assert c.rc_style in styles, c.name
 
 
+def _brief():
+    return {k: r.brief for k, r in spec.rows().items() if r.brief is not None}
+
+
 def test_budget_consistency_catches_a_broken_sum(monkeypatch):
-    monkeypatch.setitem(budget.POWER_SPLIT, "preamps", 0.6)
-    assert any("power split" in b for b in budget.check_consistency(spec.conditions()))
-    monkeypatch.setattr(budget, "SIGMA_CMP_AT_PREAMP_MV", 6.0)
-    assert any("trim range" in b for b in budget.check_consistency(spec.conditions()))
+    assert budget.check_consistency(spec.conditions(), _brief()) == []
+    monkeypatch.setitem(budget.POWER_ALLOC_MW, "preamps", 2.71)
+    assert any("sum to" in b for b in budget.check_consistency(spec.conditions(), _brief()))
+    monkeypatch.setitem(budget.POWER_ALLOC_MW, "preamps", 2.6)
+    assert any("preamps estimate" in b for b in budget.check_consistency(spec.conditions(), _brief()))
+    monkeypatch.setitem(budget.POWER_ALLOC_MW, "preamps", 2.7)
+    monkeypatch.setattr(budget, "PREAMP_W_UM", 1.0)  # a smaller pair: more offset than the trim covers
+    assert any("trim range covers" in b for b in budget.check_consistency(spec.conditions(), _brief()))
+
+
+def test_a_derived_limit_is_never_looser_than_the_one_first_written():
+    rows = spec.rows()
+    for rid, first in budget.WRITTEN.items():
+        r = rows[rid]
+        assert r.limit <= first if r.sense == "max" else r.limit >= first, rid
+
+
+def test_no_limit_has_eased_over_the_history():
+    """Every limit in the history of spec.csv: today's is the first landed or tighter."""
+    out = subprocess.run(["git", "-C", str(ROOT), "log", "--reverse", "--format=%H", "--",
+                          "lvf/data/spec.csv"], capture_output=True, text=True)
+    assert out.returncode == 0 and out.stdout.split(), out.stderr
+    first = {}
+    for sha in out.stdout.split():
+        text = subprocess.run(["git", "-C", str(ROOT), "show", f"{sha}:lvf/data/spec.csv"],
+                              capture_output=True, text=True).stdout
+        for r in csv.DictReader(io.StringIO(text)):
+            first.setdefault(r["id"], (float(r["limit"]), r["sense"]))
+    for rid, r in spec.rows().items():
+        if rid in first:
+            lim, sense = first[rid]
+            assert (r.limit <= lim) if sense == "max" else (r.limit >= lim), (rid, lim, r.limit)
+
+
+def test_the_milestone_document_carries_the_budget():
+    doc = (ROOT / "docs" / "milestone.md").read_text()
+    table = budget.markdown(spec.conditions(), _brief())
+    m = re.search(r"<!-- budget:begin -->\n(.*?)\n<!-- budget:end -->", doc, re.S)
+    assert m, "docs/milestone.md has no budget table between its markers"
+    assert m.group(1).strip() == table.strip(), "docs/milestone.md's budget table is stale: " \
+        "rewrite it with lvf budget --markdown"
 
 
 @pytest.mark.parametrize("rid", sorted(spec.rows()))
@@ -246,11 +289,11 @@ def test_conditions_and_lsb():
 
 def test_unmet_list_holds_the_six_brief_rows_and_only_binding_rows():
     un = spec.unmet()
-    assert set(un) == set(TABLE_PHRASES.values())
+    assert set(un) == set(TABLE_PHRASES.values()) | {"cmp_offset_sigma", "cmp_offset_worst"}
     for rid in un:
         assert spec.row(rid).kind == "binding"
     txt = spec.format_unmet()
-    assert txt.startswith("UNMET: 6 binding row(s)")
+    assert txt.startswith(f"UNMET: {len(un)} binding row(s)")
     for rid in TABLE_PHRASES.values():
         assert rid in txt
 

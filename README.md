@@ -28,6 +28,7 @@ lvf signoff comparator --gds mine.gds       # sign off your own layout of cell '
 lvf signoff comparator --mc 30 --seed 11    # a longer offset Monte Carlo
 lvf signoff comparator --fault reset_open   # plant a layout fault and watch its gate fail
 lvf spec                                    # the specification table, corners and conditions
+lvf budget [--seed S] [--seeds N]           # the milestone's budget and its behavioural Monte Carlo
 lvf unmet                                   # binding rows not yet met
 ```
 
@@ -84,10 +85,20 @@ from the brief's figures, the conditions and the budget's named choices (the pow
 delay share, the offset allocation, the floorplan, the supply tolerance and temperatures).
 `lvf spec` prints each row's source. The tests read the brief's own text
 (`../shared/reference/brief.txt`) and hold the brief's rows, senses, units, kinds and
-conditions to it. `conditions.csv` holds the
-provisional full scale (0.64 V differential, LSB 20 mV), clock, common mode and load, each
-with its reason; lab 1's milestone fixes them. `unmet.csv` is the one list of binding rows
-not yet met; CI prints it on every run, and no release is cut while it holds a row.
+conditions to it. `conditions.csv` holds the full scale (0.64 V differential, LSB 20 mV),
+clock, common modes and load, each with its source and reason. `unmet.csv` is the one list of
+binding rows not yet met; CI prints it on every run, and no release is cut while it holds a row.
+
+Lab 1's milestone, `docs/milestone.md`, is the converter's budget from hand analysis: full scale
+from the input pairs' headroom at ss, the ladder from the paper's kickback (eq. 1 and 2), the
+preamp's gain, bandwidth, input capacitance and offset, the trim's step, range and averaging,
+the comparator's noise, offset, delay and power, the split of the 6 mW, and the DNL, INL and
+SNDR it leads to. Its table is `lvf/budget.py`'s output, and a test holds the page to it.
+`lvf budget` prints the budget and a behavioural Monte Carlo of the whole converter over 30
+seeds (`lvf/behav.py`: 31 thresholds with the budget's offsets, the paper's trim search with the
+comparator's noise, DNL, INL and the SNDR of a coherent FFT near Nyquist and at a low frequency),
+each figure beside its row. The brief's six rows are confirmed at the brief's figures; none is
+eased.
 
 ## Layout and sign-off
 
@@ -128,8 +139,8 @@ planted faults, each a test that passes only when its gate fails:
 | reset switch opened | layout generator | LVS, and the extracted re-simulation (wrong decisions) |
 | bias replica XMR 0.42 → 0.75 µm | the test's netlist | `cmp_power` at ff (61.6 µW, limit 60) |
 | input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.5 mV, limit 2; 1.9 mV passes) |
-| latch pair at minimum size | the test's netlist | `cmp_offset_sigma` (20.6 mV, limit 20) |
-| input pair at minimum size | the test's netlist | `cmp_offset_worst` (60.5 mV, limit 60) |
+| latch pair at 0.75 µm a finger | the test's netlist | `cmp_offset_sigma` (13.8 mV, limit 13; 5 draws) |
+| input pair at W 0.8 µm (0.84 passes) | the test's netlist | `cmp_offset_worst` (39.5 mV, limit 39; 38.4 mV passes) |
 | outputs swapped inside the cell (inverted comparator) | the test's netlist | decisions bench (all wrong) and the sense bench |
 | every capacitor dropped from the extracted netlist | the test | the extraction step's capacitance check (ERROR) |
 | an n-tap without a contact | the test's layout | Magic `drc(full)` only (`nwell.4`, `LU.3`; `drc(fast)` passes it) |
