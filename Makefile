@@ -1,7 +1,8 @@
 # lvf: the two commands of the README.
 #   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
-#   make test   set up, print the budget and its behavioural Monte Carlo, sign off the comparator,
-#               print the unmet list, run the tests
+#   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade lab 1's
+#               reference (must pass) and its untouched template (must fail), sign off the
+#               comparator, print the unmet list, run the tests
 PY ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -34,7 +35,13 @@ budget: setup
 
 test: setup
 	$(BIN)/lvf budget
+	$(BIN)/lvf labs
+	$(BIN)/lvf grade 1 --ref
+	rm -rf build/ci-work
+	$(BIN)/lvf open 1 --work build/ci-work
+	$(BIN)/lvf grade 1 --work build/ci-work --mc 5; test $$? -eq 1  # the untouched template must fail
 	$(BIN)/lvf signoff comparator
+	$(BIN)/lvf unmet
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests
 
 clean:

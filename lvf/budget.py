@@ -32,15 +32,22 @@ COV_FF_UM = 0.25  # gate overlap capacitance per um of width, each side
 AVT_N_MV_UM = 5.46  # Pelgrom slope of nfet_01v8_lvt (toolchain facts)
 VGS_SS_HOT = 0.645  # V: nfet_01v8_lvt W 4 L 0.35 at 5 uA/um, Vds 0.4 V, ss 85 C (ngspice, milestone)
 GM_ID = 16.0  # 1/V: the preamp pairs' inversion level (moderate inversion at about 4 uA/um)
-RES_HIGH_PO_SQ = 300.0  # ohm/sq of res_high_po (toolchain facts)
 RES_MATCH_PCT_UM = 3.55  # res_high_po matching, % um / sqrt(W L)
 
 # ---------------------------------------------------------------- full scale and common modes
 VDSAT_TAIL = 0.12  # V: the preamp tail source's saturation voltage (long device)
 # ---------------------------------------------------------------- ladder
-LADDER_R = 1600.0  # ohm, the whole string of 32 segments
+LADDER_R = 1700.0  # ohm, the whole string of 32 segments, as the kit's model simulates it
 SEG_W_UM = 5.73  # res_high_po width of a segment (a kit fixed width)
+SEG_L_UM = 0.60  # each of the two parallel resistors of a segment: 52.0 ohm by the symbol's formula
+# (70.11 + 323.29 L / 5.73) / 2, 53.4 ohm in the kit's model (measured: its head resistance is 72.8 ohm)
+SEG_PARALLEL = 2
 KICK_DIFF_RESIDUAL = 0.10  # what the differential drive leaves of eq. 1's kickback (pair mismatch)
+LADDER_R_TOL = 0.10  # the string may come out this much above LADDER_R (the kit's head resistance)
+LADDER_SYS_LSB = 0.025  # systematic threshold error the ladder may add (equal segments give none)
+LADDER_SETTLE_LSB = 0.02  # a tap's error at the latch instant after a full-scale step's kickback
+LADDER_TAP_SIGMA_MV = 0.5  # a threshold's random ladder error: two taps' walks of 1.5 % segments
+MC_COVERAGE = 4.0  # a Monte Carlo row's limit: this many sigma of the budget's spread
 # ---------------------------------------------------------------- preamp
 PREAMP_GAIN = 4.0  # differential gain, at least
 PREAMP_W_UM, PREAMP_L_UM = 4.0, 0.5  # each input device
@@ -121,6 +128,11 @@ class Quantity:
     confirm: str  # the measurement that will confirm it
 
 
+def ladder_segment_sigma() -> float:
+    """Relative mismatch of a segment: the kit's matching of one resistor, over sqrt of the parallel count."""
+    return RES_MATCH_PCT_UM / math.sqrt(SEG_W_UM * SEG_L_UM) / 100 / math.sqrt(SEG_PARALLEL)
+
+
 def kickback(alpha: float) -> float:
     """The lead paper's eq. 1: mid-ladder kickback over the input, single-ended drive."""
     return alpha * (alpha + 32) / (alpha ** 2 + 32 * alpha + 128)
@@ -179,11 +191,9 @@ def analysis(cond: dict, brief: dict) -> dict:
     p_ladder = vdd * (fs_diff / 2) / LADDER_R
     put("ladder_power", p_ladder * 1e3, "mW", f"{vdd:g} V x {fs_diff / 2:g} V / {LADDER_R:g} ohm "
         "(the references come from the supply)", "lab 1 ladder power")
-    seg_r = LADDER_R / 2 ** n_bits
-    seg_l = seg_r / RES_HIGH_PO_SQ * SEG_W_UM
-    seg_sig = RES_MATCH_PCT_UM / math.sqrt(SEG_W_UM * seg_l) / 100
-    put("ladder_seg", seg_r, "ohm", f"res_high_po {SEG_W_UM:g} x {seg_l:.2f} um; mismatch "
-        f"{seg_sig * 100:.2f} % a segment", "lab 1 ladder Monte Carlo")
+    put("ladder_seg", LADDER_R / 2 ** n_bits, "ohm", f"two res_high_po {SEG_W_UM:g} x {SEG_L_UM:g} um in "
+        f"parallel (about 70 ohm of head resistance each); mismatch {ladder_segment_sigma():.2%} a segment",
+        "lab 1 ladder Monte Carlo")
     # the preamp
     drop = PREAMP_GAIN * 2 / GM_ID
     r_load = PREAMP_TAU_NS * 1e-9 / (PREAMP_CL_FF * 1e-15)
@@ -306,6 +316,8 @@ def derived(brief: dict, cond: dict) -> dict:
     period = 1.0 / cond["f_clk"]
     lsb = lsb_v(cond)
     a = analysis(cond, brief)
+    seg_v = cond["fs_diff"] / 2 / 2 ** int(cond["n_bits"])
+    seg_sig = ladder_segment_sigma()
     sigma = _tightest("cmp_offset_sigma", math.floor(a["cmp_sigma_derived"].value * 10) / 10)
     worst = _tightest("cmp_offset_worst", round(WORST_IN_SIGMA * sigma, 6))
     out = [
@@ -326,6 +338,23 @@ def derived(brief: dict, cond: dict) -> dict:
         Derived("cmp_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
         Derived("cmp_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
         Derived("cmp_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
+        Derived("lad_r", round(LADDER_R * (1 + LADDER_R_TOL), 6), "max", "binding",
+                f"the budget's {LADDER_R:g} ohm + {LADDER_R_TOL:.0%}: kickback (eq. 1) and settling were "
+                "budgeted at it"),
+        Derived("lad_dnl", LADDER_SYS_LSB, "max", "binding",
+                f"the ladder's systematic share of a threshold's {a['thr_sigma'].value:.3f} LSB budget"),
+        Derived("lad_inl", LADDER_SYS_LSB, "max", "binding",
+                f"the ladder's systematic share of a threshold's {a['thr_sigma'].value:.3f} LSB budget"),
+        Derived("lad_mc_dnl", round(MC_COVERAGE * math.sqrt(2) * seg_sig * seg_v / lsb, 6), "max", "binding",
+                f"{MC_COVERAGE:g} sigma of a DNL from two segments of {seg_sig:.2%} mismatch, "
+                f"{seg_v * 1e3:g} mV each"),
+        Derived("lad_mc_inl", round(MC_COVERAGE * LADDER_TAP_SIGMA_MV * 1e-3 / lsb, 6), "max", "binding",
+                f"{MC_COVERAGE:g} sigma of the budget's {LADDER_TAP_SIGMA_MV:g} mV threshold error "
+                "(the behavioural Monte Carlo's ladder term)"),
+        Derived("lad_settle", LADDER_SETTLE_LSB, "max", "binding",
+                "a tap's error at the latch instant: a small part of a threshold's budget"),
+        Derived("lad_power", POWER_ALLOC_MW["ladder"], "max", "binding",
+                f"the ladder's allocation of the {brief['power']:g} mW"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",
                 f"{SLICE_PITCH_UM:g} um slice pitch x {CMP_WIDTH_UM:g} um"),
         Derived("area", FLASH_AREA_MM2, "max", "stretch",
@@ -378,8 +407,6 @@ def markdown(cond: dict, brief: dict) -> str:
         lines.append(f"| {q.name} | {q.value:.4g} | {q.unit} | {q.why} | {q.confirm} |")
     return "\n".join(lines)
 
-
-LADDER_TAP_SIGMA_MV = 0.5  # a threshold's ladder error: two taps' random walks of 1.5 % segments
 
 
 @dataclass(frozen=True)

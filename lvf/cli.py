@@ -1,10 +1,14 @@
 """The `lvf` command.
 
+  lvf labs               the six labs: what each grades, built or not
+  lvf open N             copy lab N's task sheet and template into work/labN
+  lvf grade N [--ref] [--corners tt,ss,ff] [--mc M] [--seed S]
+                         netlist work/labN's schematic (or the reference) and grade it
   lvf signoff comparator [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
   lvf budget [--seed S] [--seeds N] [--markdown]
                          the milestone's budget and its behavioural Monte Carlo
   lvf spec               the specification table, corners and conditions
-  lvf unmet              the binding rows not yet met
+  lvf unmet              every binding row not met and every deliverable not built
 
 Exit codes: 0 every gate met, 1 a figure misses its limit, 2 an error (bad input,
 missing kit or tool, a simulation that failed or did not converge).
@@ -18,6 +22,7 @@ from . import __version__, spec
 from .errors import LvfError
 
 SIGNOFF_CELLS = ("comparator",)
+COMMANDS = ("labs", "open", "grade", "signoff", "budget", "spec", "unmet")
 FAULTS = ("poly_spacing", "short", "open", "reset_open")
 
 
@@ -29,6 +34,24 @@ def _parser():
     )
     p.add_argument("--version", action="version", version=f"lvf {__version__}")
     sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
+
+    sub.add_parser("labs", help="the six labs: what each grades, built or not")
+    o = sub.add_parser("open", help="copy lab N's task sheet and template into work/labN",
+                       description="Copy lab N's task sheet and schematic template into work/labN. "
+                                   "An existing work/labN is never touched.")
+    o.add_argument("lab", help="lab number (1 to 6)")
+    o.add_argument("--work", default="work", metavar="DIR", help="folder of the labs' work (default work/)")
+    g = sub.add_parser("grade", help="netlist lab N's schematic with xschem and grade it at each corner",
+                       description="Netlist work/labN's schematic (or, with --ref, the project's reference "
+                                   "solution) with xschem, run the lab's benches at each corner and print "
+                                   "every figure beside its limit.")
+    g.add_argument("lab", help="lab number (1 to 6)")
+    g.add_argument("--ref", action="store_true", help="grade the project's reference solution")
+    g.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
+    g.add_argument("--mc", type=int, default=30, metavar="M", help="Monte Carlo draws (default 30)")
+    g.add_argument("--seed", type=int, default=11, metavar="S", help="Monte Carlo seed (default 11)")
+    g.add_argument("--work", default="work", metavar="DIR", help="folder of the labs' work (default work/)")
+    g.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
 
     s = sub.add_parser("signoff", help="build GDS, DRC, LVS, extraction and re-simulation of a cell",
                        description="Sign a cell off: benches on the schematic at every corner, "
@@ -55,13 +78,33 @@ def _parser():
     b.add_argument("--markdown", action="store_true", help="print only the budget table, as Markdown")
 
     sub.add_parser("spec", help="print the specification table, corners and conditions")
-    sub.add_parser("unmet", help="print the binding rows not yet met")
+    u = sub.add_parser("unmet", help="every binding row not met and every deliverable of the brief not built",
+                       description="The one unmet list, computed: binding rows that no reference run of "
+                                   "the current sources shows met (evidence: results.json under the "
+                                   "build folder), and the brief's labs, blocks, views, faults, commands "
+                                   "and options not built yet.")
+    u.add_argument("--build", default="build", metavar="DIR", help="where the evidence lies (default build/)")
     return p
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = _parser().parse_args(argv)
+    args.argv = argv
     try:
+        if args.cmd == "labs":
+            print(format_labs())
+            return 0
+        if args.cmd == "open":
+            from .labs import work
+
+            dest = work.open_lab(args.lab, args.work)
+            print(f"lab {args.lab}: task sheet and template copied into {dest}; read {dest / 'README.md'}")
+            return 0
+        if args.cmd == "grade":
+            from .labs import work
+
+            return work.grade_command(args)
         if args.cmd == "signoff":
             return _signoff(args)
         if args.cmd == "budget":
@@ -70,7 +113,9 @@ def main(argv=None) -> int:
             print(format_spec())
             return 0
         if args.cmd == "unmet":
-            print(spec.format_unmet())
+            from . import unmet
+
+            print(unmet.format_unmet(unmet.compute([args.build])))
             return 0
         _parser().print_help()
         return 2
@@ -111,9 +156,22 @@ def _signoff(args) -> int:
     print(f"run time {total:.0f} s ({times})")
     verdict = {0: "PASS", 1: "FAIL (a binding figure misses its limit)", 2: "ERROR"}[rep.exit_code]
     print(f"sign-off {args.cell}: {verdict}")
-    print(spec.format_unmet())
-    (build / "signoff.txt").write_text(rep.table() + "\n")
+    rep.meta.update(command="lvf " + " ".join(args.argv), reference=args.gds is None and args.fault is None, n_mc=args.mc, seed=args.seed,
+                    corners=[c.name for c in corners])
+    out = rep.write(build)
+    print(f"results: {out}")
     return rep.exit_code
+
+
+def format_labs() -> str:
+    from . import labs
+
+    lines = ["Labs (lvf open N, then lvf grade N):"]
+    for lb in labs.LABS.values():
+        state = "ready" if lb.ready else "not yet"
+        lines.append(f"  {lb.n}  {lb.title:<66} {state}")
+        lines.append(f"     graded: {lb.graded}")
+    return "\n".join(lines)
 
 
 def _budget(args) -> int:

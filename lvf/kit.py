@@ -49,6 +49,11 @@ def magic_tech() -> Path:
     return _kit_file("libs.tech", "magic", f"{pdk_name()}.tech")
 
 
+def xschem_rc() -> Path:
+    """The kit's xschemrc: the symbol library path (sky130_fd_pr/*.sym) for headless netlisting."""
+    return _kit_file("libs.tech", "xschem", "xschemrc")
+
+
 def netgen_setup() -> Path:
     return _kit_file("libs.tech", "netgen", f"{pdk_name()}_setup.tcl")
 

@@ -31,6 +31,7 @@ class Row:
     corners: tuple
     bench: str
     views: tuple
+    draws: int = 0  # Monte Carlo draws (or seeds) a run needs for its pass to count; 0: any run
 
     def passes(self, value) -> bool:
         """True when value meets the limit. NaN or None never passes."""
@@ -80,6 +81,7 @@ def rows() -> dict:
             sense=r["sense"], brief=_num(r["brief"]), limit=float(r["limit"]),
             reason=r["reason"], kind=r["kind"], corners=tuple(r["corners"].split()),
             bench=r["bench"], views=tuple(r["views"].split()),
+            draws=int(r["draws"]) if r.get("draws") else 0,
         )
         if row.id in out:
             raise LvfError(f"spec.csv: row {row.id} appears twice")
@@ -193,26 +195,3 @@ def lsb() -> float:
 
 def period() -> float:
     return 1.0 / condition("f_clk")
-
-
-@lru_cache(maxsize=None)
-def unmet() -> dict:
-    """The one list of binding rows not yet met: id -> why."""
-    out = {}
-    table = rows()
-    for r in _read("unmet"):
-        if r["id"] not in table:
-            raise LvfError(f"unmet.csv: {r['id']!r} is not a spec row")
-        if table[r["id"]].kind != "binding":
-            raise LvfError(f"unmet.csv: {r['id']!r} is not binding; stretch rows gate nothing")
-        out[r["id"]] = r["why"]
-    return out
-
-
-def format_unmet() -> str:
-    lst = unmet()
-    lines = [f"UNMET: {len(lst)} binding row(s) not yet met (no release while this list holds a row)"]
-    for rid, why in lst.items():
-        r = row(rid)
-        lines.append(f"  {rid:<18} {r.figure} {r.limit_text()} {r.unit}: {why}")
-    return "\n".join(lines)

@@ -70,8 +70,9 @@ def test_fault_with_gds_is_refused(tmp_path):
 def test_spec_and_unmet_print():
     rc, out, _ = run("spec")
     assert rc == 0 and "cmp_tcq" in out and "ngspice(hrhc)" in out and "LSB = 20 mV" in out
-    rc, out, _ = run("unmet")
-    assert rc == 0 and out.startswith(f"UNMET: {len(spec.unmet())}")
+    rc, out, _ = run("unmet", "--build", "/nonexistent")
+    assert rc == 0 and out.startswith("UNMET: ")
+    assert "dnl_peak" in out and "cmd_trim" in out  # a row not measured, a command not built
 
 
 def test_report_exit_codes_tell_an_error_from_a_miss():
@@ -121,9 +122,9 @@ def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
     failed = [ln for ln in verdicts if re.search(r"\s(FAIL|ERROR)\b", ln)]
     drc = [ln for ln in failed if ln.startswith(("drc_magic", "drc_klayout"))]
     assert len(drc) == 2 and all("poly.2" in ln for ln in drc), failed
-    # anything else that fails is a row the unmet list already holds (2 offset draws here)
-    unmet = [spec.row(r).figure for r in spec.unmet()]
-    assert all(any(f in ln for f in unmet) for ln in failed if ln not in drc), failed
+    # anything else that fails is an offset row the spine misses (2 draws here; see test_signoff)
+    known = [spec.row(r).figure for r in ("cmp_offset_sigma", "cmp_offset_worst")]
+    assert all(any(f in ln for f in known) for ln in failed if ln not in drc), failed
     assert not [ln for ln in failed if re.search(r"\sERROR\b", ln)]
     assert "sign-off comparator: FAIL" in out
 

@@ -46,18 +46,17 @@ def _lines(out):
 
 
 def test_signoff_passes_and_prints_every_gate(signed):
-    rc, out, _ = signed
+    rc, out, run = signed
     rows = _lines(out)
     assert not [r for r in rows if r[7] == "ERROR"], out
-    # a miss is allowed only on a row the unmet list holds (before the first release), and it is
-    # the command's exit code 1
+    # the spine comparator misses its offset rows over enough draws (docs/comparator_signoff.txt);
+    # with the 3 draws here it may miss them, nothing else, and a miss is the command's exit code 1
     figures = {spec.row(rid).figure[:30]: rid for rid in spec.rows()}
     failed = {figures[r[3][:30]] for r in rows if r[7] == "FAIL"}
-    assert failed <= set(spec.unmet()), failed
+    assert failed <= {"cmp_offset_sigma", "cmp_offset_worst"}, failed
     assert rc == (1 if failed else 0), out
     assert f"sign-off comparator: {'FAIL' if failed else 'PASS'}" in out
-    unmet = [ln for ln in out.splitlines() if ln.startswith("UNMET:")]
-    assert unmet == [f"UNMET: {len(spec.unmet())} binding row(s) not yet met (no release while this list holds a row)"]
+    assert out.rstrip().splitlines()[-1] == f"results: {run / 'results.json'}"
     by = {(r[3][:30], r[1], r[2]) for r in rows}
     for c in CORNERS:
         for view in ("sch", "pex rc"):

@@ -287,28 +287,8 @@ def test_conditions_and_lsb():
         spec.condition("nope")
 
 
-def test_unmet_list_holds_the_six_brief_rows_and_only_binding_rows():
-    un = spec.unmet()
-    assert set(un) == set(TABLE_PHRASES.values()) | {"cmp_offset_sigma", "cmp_offset_worst"}
-    for rid in un:
-        assert spec.row(rid).kind == "binding"
-    txt = spec.format_unmet()
-    assert txt.startswith(f"UNMET: {len(un)} binding row(s)")
-    for rid in TABLE_PHRASES.values():
-        assert rid in txt
-
-
-def test_every_binding_row_is_measured_or_in_the_unmet_list():
-    """A binding row with no bench in this release must stand in the unmet list."""
-    measured = {"cmp_wrong", "cmp_tcq", "cmp_power", "cmp_offset_sigma", "cmp_offset_worst", "cmp_offset_sys",
-                "cmp_drc_magic", "cmp_drc_klayout", "cmp_npc", "cmp_lvs"}
-    for r in spec.rows().values():
-        if r.kind == "binding":
-            assert r.id in measured or r.id in spec.unmet(), r.id
-
-
 def test_spec_files_parse_with_no_stray_columns():
-    for name in ("spec", "corners", "conditions", "unmet"):
+    for name in ("spec", "corners", "conditions", "deliverables"):
         with open(spec.DATA / f"{name}.csv", newline="") as f:
             for row in csv.DictReader(f):
                 assert None not in row, (name, row)

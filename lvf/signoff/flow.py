@@ -10,78 +10,15 @@ import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import netlist, spec
 from ..benches import comparator as cbench
 from ..errors import LvfError
 from ..layout.gds import read_cell
+from ..report import Line, Report  # noqa: F401  (Line: for callers that build reports)
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
-
-
-@dataclass
-class Line:
-    step: str
-    corner: str
-    view: str
-    figure: str
-    value: float | None
-    unit: str
-    limit: str
-    status: str  # PASS, FAIL, ERROR; INFO / INFO miss for stretch rows, which gate nothing
-    note: str = ""
-    row: str = ""
-
-    def shown(self):
-        if self.value is None:
-            return "-"
-        if isinstance(self.value, float) and (math.isnan(self.value) or math.isinf(self.value)):
-            return "none" if math.isnan(self.value) else ("> range" if self.value > 0 else "< range")
-        v = self.value
-        return f"{v:.4g}" if isinstance(v, float) else str(v)
-
-
-@dataclass
-class Report:
-    cell: str
-    lines: list = field(default_factory=list)
-    times: dict = field(default_factory=dict)
-
-    def add_row(self, rid, value, corner="-", view="-", step=None, note="", scale=1.0):
-        """A line for spec row rid: value is in SI units of the bench; scale converts to the
-        row's unit (for example 1e9 for s -> ns)."""
-        r = spec.row(rid)
-        v = None if value is None else value * scale
-        ok = r.passes(v)
-        status = ("PASS" if ok else "FAIL") if r.kind == "binding" else ("INFO" if ok else "INFO miss")
-        self.lines.append(Line(step or r.bench, corner, view, r.figure, v, r.unit,
-                               r.limit_text(), status, note, rid))
-        return ok
-
-    def add_error(self, step, message, corner="-", view="-"):
-        self.lines.append(Line(step, corner, view, "", None, "", "", "ERROR", message))
-
-    @property
-    def exit_code(self):
-        if any(l.status == "ERROR" for l in self.lines):
-            return 2
-        if any(l.status == "FAIL" for l in self.lines):
-            return 1
-        return 0
-
-    def table(self) -> str:
-        head = ("step", "corner", "view", "figure", "value", "unit", "limit", "result")
-        rows = [head] + [(l.step, l.corner, l.view, l.figure, l.shown(), l.unit, l.limit,
-                          l.status + (f"  {l.note}" if l.note else "")) for l in self.lines]
-        widths = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
-        out = []
-        for i, r in enumerate(rows):
-            out.append("  ".join(c.ljust(w) for c, w in zip(r[:-1], widths)) + "  " + r[-1])
-            if i == 0:
-                out.append("-" * (sum(widths) + 2 * len(widths) + 6))
-        return "\n".join(out)
 
 
 def _timed(report, name, fn, *a, **k):

@@ -19,6 +19,42 @@ Both need the SKY130 kit (`PDK_ROOT`, default `/opt/pdk`, with `sky130A`) and ma
 netgen, ngspice 45 and klayout on `PATH`; `.ci/run` installs the tools from Debian if they are
 missing. A test that cannot find the kit fails with `nokit`.
 
+## Labs
+
+```sh
+lvf labs                                    # the six labs, what each grades, ready or not yet
+lvf open 1                                  # copies lab 1's task sheet and template into work/lab1
+lvf grade 1                                 # grades work/lab1/ladder.sch at tt, ss, ff, 30 draws
+lvf grade 1 --ref --corners tt --mc 5       # the reference solution, quickly
+```
+
+A lab is a folder `lvf/labs/labN/` with the student's task sheet (`README.md`) and xschem
+template (`template/`); its block is a folder `lvf/blocks/<block>/` with the reference xschem
+schematic, the benches (`benches.py` and `templates/`) and, later, the layout generator; the
+block's rows are in the one spec table. `lvf open N` never overwrites an existing `work/labN`.
+`lvf grade N` netlists the schematic with xschem (headless, the kit's symbols), refuses a
+schematic that does not netlist or lacks a pin the benches need (one line, exit 2), runs the
+benches at each corner and prints every figure beside its limit; exit 0 all met, 1 a miss (the
+figures still to fix are named), 2 an error. Its run folder, `build/labN/work/` (or `ref/`),
+keeps the netlist, every deck and `results.json`.
+
+Lab 1 (`lvf/blocks/ladder/`) grades the ladder's total resistance, the thresholds' DNL and INL
+at each corner and over the kit's resistor mismatch (the `tt_mm` models), the worst tap's error
+at the latch instant after a full-scale step's kickback, and the references' power; it also
+simulates the kickback beside the paper's eq. 1 and 2 for alpha from 0.01 to 100 (a table and
+a PNG in the run folder; gates nothing). The template is the whole string at the symbol's
+default size (12.6 kΩ); it fails until the student sizes it.
+
+## The unmet list
+
+`lvf unmet` computes the one unmet list; nothing in it is typed by hand. It holds every binding
+row that no reference run of the current sources shows met at every corner and view the row
+names (and, for a Monte Carlo row, with the draws it asks for), and every lab, block, view,
+planted fault, command and option of the brief not built yet (`lvf/data/deliverables.csv`
+names them with the brief's line). Evidence is the `results.json` a sign-off or grade of the
+project's own sources leaves in its run folder; one from other sources (any change under
+`lvf/`) is stale and does not count. CI prints the list after its runs.
+
 ## What `lvf` does
 
 ```sh
@@ -29,7 +65,7 @@ lvf signoff comparator --mc 30 --seed 11    # a longer offset Monte Carlo
 lvf signoff comparator --fault reset_open   # plant a layout fault and watch its gate fail
 lvf spec                                    # the specification table, corners and conditions
 lvf budget [--seed S] [--seeds N]           # the milestone's budget and its behavioural Monte Carlo
-lvf unmet                                   # binding rows not yet met
+lvf unmet                                   # binding rows not met, deliverables not built
 ```
 
 `lvf signoff comparator` prints one line per figure: step, corner, view (`sch` schematic,
@@ -158,5 +194,7 @@ go in `tests/fixtures/`.
 ## Packages
 
 numpy, scipy, pytest, klayout (the `klayout.db` module from PyPI) and jinja2, as the brief
-names them, all installed from PyPI into `.venv`. Schematics are written as SPICE netlists
-rather than xschem drawings (the brief allows either); xschem is not used yet.
+names them, and matplotlib, which the brief does not name, for the PNG plots (the kickback
+beside the paper's eq. 1 and 2); all installed from PyPI into `.venv`. The labs' schematics are
+xschem drawings with the kit's symbols, netlisted headless by xschem (`lvf/xschem.py`); the
+spine comparator is still a SPICE netlist (`lvf/cells/comparator.spice`) until lab 3 draws it.

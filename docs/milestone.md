@@ -42,12 +42,16 @@ One string of 32 equal segments between `refp` and `refn` spans FS/2 = 0.32 V; s
 against taps k and 32−k. Each tap carries two reference gates of the preamps, so the ladder sees
 C = 62 gate capacitances. The lead paper's eq. 1 (`000_9b35ba4dbd9d14ca.txt`, line 37) gives the
 mid-ladder kickback for a single-ended drive with α = π f R C; eq. 2 (lines 51-56) cancels it for the
-differential drive, to first order. With R = 1.6 kΩ and C = 0.76 pF, α = 0.34 at 90 MHz:
-eq. 1 gives 0.64 LSB single-ended — too much on its own — and with a tenth of it left by the pairs'
-mismatch in the differential drive, 0.06 LSB. A lower R would cost power: the references draw
-0.2 mA, 0.24 mW from the supply. A tap settles in the track phase many times over (the string's
-first mode is 0.12 ns, 20 time constants in 2.5 ns). Segments of `res_high_po` 5.73 × 0.96 µm
-(50 Ω) match to 1.5 %, far below an LSB's worth. *Confirmed by:* lab 1's kickback bench beside
+differential drive, to first order. With R = 1.7 kΩ and C = 0.76 pF, α = 0.36 at 90 MHz:
+eq. 1 gives 0.67 LSB single-ended — too much on its own — and with a tenth of it left by the pairs'
+mismatch in the differential drive, 0.07 LSB. A lower R would cost power: the references draw
+0.19 mA, 0.23 mW from the 1.2 V supply, and 0.24 mW at ff (1.26 V), inside the ladder's 0.25 mW.
+A tap settles in the track phase many times over (the string's first mode is 0.13 ns, 19 time
+constants in 2.5 ns). A `res_high_po` carries about 70 Ω of head resistance, so a 53 Ω segment is
+two 5.73 × 0.60 µm resistors in parallel (52.0 Ω by the symbol's formula; the kit's model puts
+72.8 Ω in each head and simulates 53.4 Ω, so the string is 1.71 kΩ); they match to 1.35 % (a DNL
+sigma of 0.01 LSB), far below an LSB's worth. A shorter resistor would go under the kit's 0.5 µm
+minimum length for `res_high_po_5p73`, and a 1.6 kΩ string would draw 0.252 mW at ff. *Confirmed by:* lab 1's kickback bench beside
 eq. 1 and 2, its settling bench and its ladder Monte Carlo.
 
 ## Preamp (lab 2)
@@ -89,24 +93,24 @@ average, 39 µs for the converter (stretch target 50 µs).
 |---|---|---|
 | 31 preamps | 2.70 mW | 2.66 mW (86 µW each) |
 | 31 comparators | 1.86 mW | 1.55 mW (the spine's 50 µW at ff) |
-| ladder | 0.25 mW | 0.24 mW |
+| ladder | 0.25 mW | 0.23 mW (0.24 at ff) |
 | 31 trim DACs | 0.40 mW | 0.37 mW (full-scale trim current) |
 | encoder | 0.25 mW | 0.22 mW (25 fF switched a slice a cycle) |
 | clock drivers | 0.54 mW | 0.54 mW (clk and clkb, 30 fF a slice) |
-| total | 6.00 mW | 5.58 mW |
+| total | 6.00 mW | 5.57 mW |
 
 ## DNL, INL and SNDR
 
 A trimmed threshold's error is the residual (uniform over a step: 2.2/√12 = 0.64 mV), the
-averaged trim noise (0.25 mV) and the differential kickback (0.06 LSB): 0.072 LSB sigma. A DNL is
+averaged trim noise (0.25 mV) and the differential kickback (0.07 LSB): 0.075 LSB sigma. A DNL is
 the difference of two thresholds, and the brief's peak over 30 seeds spans 900 codes, about
-3.3 sigma: **0.34 LSB expected against 0.5**. INL adds the ladder's random walk, a few hundredths
+3.3 sigma: **0.35 LSB expected against 0.5**. INL adds the ladder's random walk, a few hundredths
 of an LSB. The SNDR near Nyquist adds to the quantisation noise the threshold errors, the
 comparators' noise and the timing skew between slices (10 ps sigma at 90 MHz: 1.3 mV): **31.4 dB
 expected against 29** (ideal 31.9 dB). The SNDR row is binding at a coherent input near Nyquist
 (0.45 f_s: with no track-and-hold in the first release, the slices' skew and their overdrive
 recovery set it) and printed at a low one (f_s/64). The Walden figure of merit follows:
-6 mW / (2^4.92 × 200 MS/s) ≈ 990 fJ/conv-step, four times the stretch target of 250 fJ.
+6 mW / (2^4.91 × 200 MS/s) ≈ 995 fJ/conv-step, four times the stretch target of 250 fJ.
 
 The behavioural Monte Carlo (`lvf/behav.py`, printed by `lvf budget`) draws each slice's offset
 from the budget's sigmas, runs the paper's search with the comparator's noise, and computes DNL,
@@ -124,12 +128,12 @@ measured at transistor level in place of the drawn offsets once labs 2-4 exist.
 | fs_headroom | 0.74 | V | the largest full scale the input pairs' headroom allows at ss | lab 2 headroom at ss |
 | preamp_cin | 12.2 | fF | one reference gate: 2/3 Cox W L + Cov W = 2/3 x 8.4 x 4 x 0.5 + 0.25 x 4 | lab 2 input capacitance bench |
 | ladder_c | 0.7564 | pF | 2 gates on each of the 31 taps' slices: 2 x 31 x 12.2 fF | lab 2 input capacitance x 62 |
-| ladder_r | 1600 | ohm | alpha = pi f R C = 0.342 at 90 MHz | - |
-| kick_se | 0.6366 | LSB | eq. 1 at alpha 0.342: 0.0796 of the 0.16 V single-ended input amplitude | lab 1 kickback bench (single-ended) |
-| kick_diff | 0.06366 | LSB | eq. 2 cancels it; 0.1 of it is left by the pairs' mismatch | lab 1 kickback bench (differential) |
-| ladder_tau | 0.1226 | ns | the string's first mode R C / pi^2; a mid tap alone 14 ps; 20 time constants in the track phase | lab 1 settling bench |
-| ladder_power | 0.24 | mW | 1.2 V x 0.32 V / 1600 ohm (the references come from the supply) | lab 1 ladder power |
-| ladder_seg | 50 | ohm | res_high_po 5.73 x 0.96 um; mismatch 1.52 % a segment | lab 1 ladder Monte Carlo |
+| ladder_r | 1700 | ohm | alpha = pi f R C = 0.364 at 90 MHz | - |
+| kick_se | 0.6735 | LSB | eq. 1 at alpha 0.364: 0.0842 of the 0.16 V single-ended input amplitude | lab 1 kickback bench (single-ended) |
+| kick_diff | 0.06735 | LSB | eq. 2 cancels it; 0.1 of it is left by the pairs' mismatch | lab 1 kickback bench (differential) |
+| ladder_tau | 0.1303 | ns | the string's first mode R C / pi^2; a mid tap alone 15 ps; 19 time constants in the track phase | lab 1 settling bench |
+| ladder_power | 0.2259 | mW | 1.2 V x 0.32 V / 1700 ohm (the references come from the supply) | lab 1 ladder power |
+| ladder_seg | 53.12 | ohm | two res_high_po 5.73 x 0.6 um in parallel (about 70 ohm of head resistance each); mismatch 1.35% a segment | lab 1 ladder Monte Carlo |
 | preamp_gain | 4 | V/V | the comparator's offset and noise count 1/4 at the slice input | lab 2 gain bench |
 | preamp_vcm_out | 0.7 | V | gain = gm/Id x drop / 2: drop = 2 x 4 / 16 = 0.5 V | lab 2 output common mode; conditions vcm_cmp |
 | preamp_bw | 454.7 | MHz | R_L 14.0 kohm x 25 fF | lab 2 settling bench |
@@ -146,15 +150,15 @@ measured at transistor level in place of the drawn offsets once labs 2-4 exist.
 | cmp_power | 60 | uW | 1.86 mW over 31 slices | lab 3 power |
 | power_preamps | 2.7 | mW | allocation; estimate 2.66 mW | flash5 power bench |
 | power_comparators | 1.86 | mW | allocation; estimate 1.55 mW | flash5 power bench |
-| power_ladder | 0.25 | mW | allocation; estimate 0.24 mW | flash5 power bench |
+| power_ladder | 0.25 | mW | allocation; estimate 0.23 mW | flash5 power bench |
 | power_trim_DACs | 0.4 | mW | allocation; estimate 0.37 mW | flash5 power bench |
 | power_encoder | 0.25 | mW | allocation; estimate 0.22 mW | flash5 power bench |
 | power_clock_drivers | 0.54 | mW | allocation; estimate 0.54 mW | flash5 power bench |
-| thr_sigma | 0.07219 | LSB | a trimmed threshold's error: residual step/sqrt(12), the averaged trim noise and the differential kickback | the behavioural loop |
-| dnl_expected | 0.3369 | LSB | 3.3 sigma of a difference of two thresholds (900 codes over 30 seeds) | the behavioural loop; flash5 linearity |
-| sndr_expected | 31.37 | dB | ideal 31.86 dB with threshold errors, 10 ps skew at 90 MHz (1.28 mV) and noise | flash5 FFT |
+| thr_sigma | 0.07546 | LSB | a trimmed threshold's error: residual step/sqrt(12), the averaged trim noise and the differential kickback | the behavioural loop |
+| dnl_expected | 0.3522 | LSB | 3.3 sigma of a difference of two thresholds (900 codes over 30 seeds) | the behavioural loop; flash5 linearity |
+| sndr_expected | 31.35 | dB | ideal 31.86 dB with threshold errors, 10 ps skew at 90 MHz (1.28 mV) and noise | flash5 FFT |
 | f_high | 90 | MHz | 0.45 f_s (the coherent bin nearest it); binding | flash5 FFT |
 | f_low | 3.125 | MHz | f_s x 0.015625; printed | flash5 FFT |
-| fom_expected | 992 | fJ | P / (2^ENOB f_s), ENOB 4.92 | flash5 power and FFT |
+| fom_expected | 994.6 | fJ | P / (2^ENOB f_s), ENOB 4.91 | flash5 power and FFT |
 | cal_time_expected | 38.69 | us | 31 slices x 19.2 steps x (8 + 5) periods | the behavioural loop; lvf trim |
 <!-- budget:end -->

@@ -1,0 +1,43 @@
+# Tool and device facts measured by this project
+
+Measured on this machine (ngspice-45, xschem 3.4.7, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8,
+sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans on each says so.
+
+## ngspice and the kit's resistors
+
+- `sky130_fd_pr__res_high_po_5p73 ... L=0.6 mult=2 m=2` (xschem's netlist line) simulates as one
+  resistor, not two in parallel, when the model library is read before the instances: ngspice
+  passes `m=` into the nested `sky130_fd_pr__res_high_po` only if that subcircuit is called with
+  `m=` somewhere in the deck. The ladder's benches add an instance with both ends on ground
+  (`lad_common.cir.j2`), outside the block, so that `m=` works as xschem means it; tests fail
+  without it.
+- The model's head resistance is 72.8 ohm a resistor, where the symbol's formula
+  `(70.11 + 323.29 L / 5.73) / mult` has 70.11: two 5.73 x 0.60 um in parallel are 52.0 ohm by the
+  formula and 53.4 ohm in simulation (+2.7 %); 5.73 x 5.73 um is 397.3 against 393.4 ohm.
+- The `tt_mm` section's resistor mismatch gives 1.09 % for such a segment, where the kit's
+  documented 3.55 %·um/sqrt(WL) gives 1.44 % (the model: 2.06 %·um on the body plus a head term).
+- The string's resistance moves with temperature: 1.71 kohm at tt, a little more at ss (85 C)
+  and less at ff (-40 C); the ladder's power at ff (1.26 V) is 0.239 mW.
+
+## xschem
+
+- Only the last `--tcl` option takes effect: two of them silently comment the `.subckt` line out,
+  so `set lvs_netlist 1; set undo_type memory` go into one.
+- It exits 0 on a garbage file, on a missing symbol (it writes `* R2 - name IS MISSING !!!!`) and on
+  a schematic without pins (`.subckt name` with no ports): `lvf/xschem.py` checks all three.
+- It writes `~/.xschem` into an empty HOME and exits 1 when HOME is a file or missing; the project
+  points HOME at a folder inside the run folder. A netlist takes 0.04-0.07 s.
+
+## Devices (for the budget, docs/milestone.md)
+
+- `nfet_01v8_lvt` W 4 L 0.35, Vds 0.4 V, 20 uA (5 uA/um): Vgs 0.63 V at tt 27 C, 0.645 V at ss
+  85 C, 0.63 V at ff -40 C; gm/Id about 15-16 /V there.
+
+## The comparator's benches
+
+- At +-8 LSB the spine comparator decides in 0.25 ns (tt) against 0.42 ns at +-1/2 LSB: the
+  decisions bench mixes both so that the slowest delay stands apart from the fastest.
+- Planted sizes just past the comparator's rows (seed 11, 5 draws): XMR 0.75 um gives 61.6 uW at
+  ff; XM2 +4 % gives 2.5 mV of systematic offset (+3 %: 1.9 mV); the latch pair at 0.75 um a
+  finger gives a sigma of 13.8 mV; the input pair at W 0.8 um a largest offset of 39.5 mV
+  (0.84 um: 38.4 mV).
