@@ -35,6 +35,36 @@ def _parser():
     p.add_argument("--version", action="version", version=f"lvf {__version__}")
     sub = p.add_subparsers(dest="cmd", metavar="COMMAND")
 
+    # argument types: a bad value is an LvfError (one line, exit 2), raised before anything runs
+    mc_max = 1000  # Monte Carlo draws: a bound by count, so that a run cannot go on for hours
+
+    def whole(opt, text):
+        try:
+            return int(text)
+        except ValueError:
+            raise LvfError(f"{opt} takes a whole number, got {text!r}") from None
+
+    def mc_draws(text):
+        n = whole("--mc", text)
+        if n > mc_max:
+            raise LvfError(f"--mc {n}: at most {mc_max} draws")
+        return n
+
+    def ngspice_seed(text):
+        from . import sim
+
+        s = whole("--seed", text)
+        try:
+            return sim.check_seed(s)
+        except LvfError as e:
+            raise LvfError(f"--{e}") from None  # '--seed S: ...'
+
+    def numpy_seed(text):
+        s = whole("--seed", text)
+        if s < 0:
+            raise LvfError(f"--seed {s}: the seed must be 0 or more")
+        return s
+
     sub.add_parser("labs", help="the six labs: what each grades, built or not")
     o = sub.add_parser("open", help="copy lab N's task sheet and template into work/labN",
                        description="Copy lab N's task sheet and schematic template into work/labN. "
@@ -48,10 +78,14 @@ def _parser():
     g.add_argument("lab", help="lab number (1 to 6)")
     g.add_argument("--ref", action="store_true", help="grade the project's reference solution")
     g.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
-    g.add_argument("--mc", type=int, default=30, metavar="M", help="Monte Carlo draws (default 30)")
-    g.add_argument("--seed", type=int, default=11, metavar="S", help="Monte Carlo seed (default 11)")
+    g.add_argument("--mc", type=mc_draws, default=30, metavar="M",
+                   help=f"Monte Carlo draws, at most {mc_max} (default 30)")
+    g.add_argument("--seed", type=ngspice_seed, default=11, metavar="S",
+                   help="Monte Carlo seed, 1 to 2147483647 as ngspice's setseed takes it (default 11)")
     g.add_argument("--work", default="work", metavar="DIR", help="folder of the labs' work (default work/)")
     g.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
+    g.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
+    g.add_argument("--json", metavar="FILE", help="also write every line of the table to FILE as JSON")
 
     s = sub.add_parser("signoff", help="build GDS, DRC, LVS, extraction and re-simulation of a cell",
                        description="Sign a cell off: benches on the schematic at every corner, "
@@ -60,19 +94,23 @@ def _parser():
     s.add_argument("cell", help=f"cell to sign off ({', '.join(SIGNOFF_CELLS)})")
     s.add_argument("--gds", metavar="FILE", help="sign off this layout stream instead of the generated one")
     s.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
-    s.add_argument("--mc", type=int, default=5, metavar="N", help="Monte Carlo draws for the offset (default 5)")
-    s.add_argument("--seed", type=int, default=11, metavar="S", help="Monte Carlo seed (default 11)")
+    s.add_argument("--mc", type=mc_draws, default=5, metavar="N",
+                   help=f"Monte Carlo draws for the offset, at most {mc_max} (default 5)")
+    s.add_argument("--seed", type=ngspice_seed, default=11, metavar="S",
+                   help="Monte Carlo seed, 1 to 2147483647 as ngspice's setseed takes it (default 11)")
     s.add_argument("--jobs", type=int, default=None, metavar="N", help="parallel ngspice runs (default: cores, at most 4)")
     s.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
     s.add_argument("--pex", choices=("c", "rc"), default="rc", help="parasitics for the re-simulation (default rc)")
     s.add_argument("--fault", choices=FAULTS, default=None,
                    help="plant a layout fault in the generated layout (to see a gate fail)")
+    s.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
+    s.add_argument("--json", metavar="FILE", help="also write every line of the table to FILE as JSON")
 
     b = sub.add_parser("budget", help="print the milestone's budget and its behavioural Monte Carlo",
                        description="The converter's budget from hand analysis (docs/milestone.md) and a "
                                    "behavioural Monte Carlo of the whole converter with it: each figure at "
                                    "its worst seed, beside its row.")
-    b.add_argument("--seed", type=int, default=11, metavar="S", help="first seed (default 11)")
+    b.add_argument("--seed", type=numpy_seed, default=11, metavar="S", help="first seed, 0 or more (default 11)")
     b.add_argument("--seeds", type=int, default=None, metavar="N",
                    help="number of seeds (default: the brief's 30)")
     b.add_argument("--markdown", action="store_true", help="print only the budget table, as Markdown")
@@ -88,43 +126,94 @@ def _parser():
 
 
 def main(argv=None) -> int:
+    import os
+    import signal
+    import threading
+
+    from . import procs
+
     argv = sys.argv[1:] if argv is None else list(argv)
-    args = _parser().parse_args(argv)
-    args.argv = argv
+    # SIGINT, SIGTERM and SIGHUP: end every child (procs.stop_all), unwind the command with
+    # KeyboardInterrupt, print one line and exit 2. stop: [signal, saved stderr fd, groups ended]
+    stop, active = [], [True]
+
+    def on_signal(signum, frame):
+        if stop:
+            return  # a second signal while stopping: ignored
+        stop.append(signum)
+        # silence stderr until the one line: threads that unwind print nothing more
+        sys.stderr.flush()
+        saved = os.dup(2)
+        null = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(null, 2)
+        os.close(null)
+        stop.append(saved)
+        stop.append(procs.stop_all())
+        if active[0]:
+            procs.interrupt_main(KeyboardInterrupt())
+
+    handlers = {}
+    if threading.current_thread() is threading.main_thread():
+        for sig in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP):  # SIGHUP: the terminal closed
+            handlers[sig] = signal.signal(sig, on_signal)
+    code, error = 2, None
     try:
-        if args.cmd == "labs":
-            print(format_labs())
-            return 0
-        if args.cmd == "open":
-            from .labs import work
+        try:
+            args = _parser().parse_args(argv)
+            args.argv = argv
+            if args.cmd == "labs":
+                print(format_labs())
+                code = 0
+            elif args.cmd == "open":
+                from .labs import work
 
-            dest = work.open_lab(args.lab, args.work)
-            print(f"lab {args.lab}: task sheet and template copied into {dest}; read {dest / 'README.md'}")
-            return 0
-        if args.cmd == "grade":
-            from .labs import work
+                dest = work.open_lab(args.lab, args.work)
+                print(f"lab {args.lab}: task sheet and template copied into {dest}; read {dest / 'README.md'}")
+                code = 0
+            elif args.cmd == "grade":
+                from .labs import work
 
-            return work.grade_command(args)
-        if args.cmd == "signoff":
-            return _signoff(args)
-        if args.cmd == "budget":
-            return _budget(args)
-        if args.cmd == "spec":
-            print(format_spec())
-            return 0
-        if args.cmd == "unmet":
-            from . import unmet
+                code = work.grade_command(args)
+            elif args.cmd == "signoff":
+                code = _signoff(args)
+            elif args.cmd == "budget":
+                code = _budget(args)
+            elif args.cmd == "spec":
+                print(format_spec())
+                code = 0
+            elif args.cmd == "unmet":
+                from . import unmet
 
-            print(unmet.format_unmet(unmet.compute([args.build])))
-            return 0
-        _parser().print_help()
-        return 2
-    except LvfError as e:
-        print(f"lvf: error: {e}", file=sys.stderr)
-        return e.exit_code
+                print(unmet.format_unmet(unmet.compute([args.build])))
+                code = 0
+            else:
+                _parser().print_help()
+                code = 2
+        except LvfError as e:
+            code, error = e.exit_code, e
     except KeyboardInterrupt:
-        print("lvf: interrupted", file=sys.stderr)
+        if not stop:  # not from on_signal (no handler in this thread): end the children here
+            stop.extend([signal.SIGINT, None, procs.stop_all()])
+    except Exception:
+        if not stop:
+            raise  # after a stop, an error of the unwinding is not the user's: one line below
+    finally:
+        active[0] = False
+        for sig, old in handlers.items():
+            # after a stop the process is ending: a further signal must not raise a traceback
+            signal.signal(sig, signal.SIG_IGN if stop else old)
+    if stop:
+        signum, saved, n = stop
+        if saved is not None:
+            sys.stderr.flush()
+            os.dup2(saved, 2)
+            os.close(saved)
+        print(f"lvf: interrupted ({signal.Signals(signum).name}): stopped {n} process(es)",
+              file=sys.stderr, flush=True)
         return 2
+    if error is not None:
+        print(f"lvf: error: {error}", file=sys.stderr)
+    return code
 
 
 def _signoff(args) -> int:
@@ -140,17 +229,23 @@ def _signoff(args) -> int:
     from . import kit
     from .signoff import flow
 
+    from . import datasheet
+    from .runs import Progress, new_run
+
     kit.require_signoff()
 
-    build = Path(args.build) / args.cell
     if args.gds:
         flow.check_gds(args.gds, args.cell)  # a bad stream stops here, before any simulation
+    build = new_run(Path(args.build) / args.cell)
+    progress = Progress(5 + 1 + 2 * len(corners), quiet=args.quiet)
+    if not args.quiet:
+        print(f"lvf: sign-off of {args.cell} in {build}", file=sys.stderr, flush=True)
     t0 = time.monotonic()
     rep = flow.signoff_comparator(build, corners, n_mc=args.mc, seed=args.seed, gds=args.gds,
-                                  jobs=args.jobs, pex_mode=args.pex, fault=args.fault)
+                                  jobs=args.jobs, pex_mode=args.pex, fault=args.fault, progress=progress)
     total = time.monotonic() - t0
     print(f"sign-off of {args.cell}: corners {', '.join(c.name for c in corners)}; "
-          f"offset Monte Carlo {args.mc} draws, seed {args.seed}; run folders in {build}")
+          f"offset Monte Carlo {args.mc} draws, seed {args.seed}; run folder {build}")
     print(rep.table())
     times = ", ".join(f"{k} {v:.0f} s" for k, v in rep.times.items())
     print(f"run time {total:.0f} s ({times})")
@@ -159,6 +254,11 @@ def _signoff(args) -> int:
     rep.meta.update(command="lvf " + " ".join(args.argv), reference=args.gds is None and args.fault is None, n_mc=args.mc, seed=args.seed,
                     corners=[c.name for c in corners])
     out = rep.write(build)
+    sheet = datasheet.write_markdown(rep, build, extra={"gds": rep.meta.get("layout"),
+                                                        "plots": rep.meta.get("plots", {})})
+    print(f"datasheet: {sheet}")
+    if args.json:
+        print(f"json: {datasheet.write_json(rep, args.json)}")
     print(f"results: {out}")
     return rep.exit_code
 

@@ -9,13 +9,12 @@ from pathlib import Path
 from .errors import KitError
 
 PDK_DEFAULT = "sky130A"
+PDK_ROOT_DEFAULT = "/opt/pdk"  # the Makefile's default too: one rule with and without make
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("nokit: PDK_ROOT is not set (it should point at the folder holding sky130A)")
-    return Path(root)
+    """$PDK_ROOT, or /opt/pdk when it is unset or empty (the same default as the Makefile's)."""
+    return Path(os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT)
 
 
 def pdk_name() -> str:

@@ -16,6 +16,76 @@ from . import spec
 RESULTS = "results.json"
 
 
+TABLE_WIDTH = 120   # columns of the printed table
+FIGURE_MIN = 16     # the figure column is never narrower
+NOTE_MIN = 40       # a note wrapped below its line gets at least this many columns
+TABLE_HEAD = ("step", "corner", "view", "figure", "value", "unit", "limit", "result")
+
+
+def wrap(text, width):
+    """`text` in lines of at most `width` characters, broken at spaces; a word longer than a line
+    (a path, say) is split after its last '/' that fits, else at the width."""
+    lines, cur = [], ""
+    for word in text.split():
+        while len(word) > width:
+            if cur:
+                lines.append(cur)
+                cur = ""
+            cut = word.rfind("/", 0, width) + 1
+            if cut < width // 2:
+                cut = width
+            lines.append(word[:cut])
+            word = word[cut:]
+        if not cur:
+            cur = word
+        elif len(cur) + 1 + len(word) <= width:
+            cur += " " + word
+        else:
+            lines.append(cur)
+            cur = word
+    if cur or not lines:
+        lines.append(cur)
+    return lines
+
+
+def _table_lines(lines, width):
+    """Step, corner, view, value, unit, limit and status are never wrapped or cut; the figure
+    wraps within its column; a note follows the status when the whole line fits, else it wraps
+    onto the following lines, starting under the value column."""
+    cells = [(ln.step or "-", ln.corner or "-", ln.view or "-", " ".join(ln.figure.split()),
+              ln.shown(), ln.unit, ln.limit, ln.status) for ln in lines]
+    notes = [" ".join(ln.note.split()) for ln in lines]
+    w = [max([len(TABLE_HEAD[i])] + [len(c[i]) for c in cells]) for i in range(len(TABLE_HEAD))]
+    lead = w[0] + w[1] + w[2] + 6                     # where the figure column starts
+    rest = w[4] + w[5] + w[6] + w[7] + 8              # from the value column to the table's end
+    fig_room = min(width - lead - rest, width - lead - 2 - NOTE_MIN)
+    w[3] = max(FIGURE_MIN, len(TABLE_HEAD[3]), min(w[3], fig_room))
+    value_col = lead + w[3] + 2
+    total = value_col + rest - 2
+    note_w = max(NOTE_MIN, width - value_col)
+
+    def row(c):
+        return "  ".join(x.ljust(n) for x, n in zip(c, w))
+
+    rule = "-" * total
+    out = [row(TABLE_HEAD).rstrip(), rule]
+    for c, note in zip(cells, notes):
+        fig = wrap(c[3], w[3]) if len(c[3]) > w[3] else [c[3]]
+        first = row(c[:3] + (fig[0],) + c[4:]).rstrip()
+        below = []
+        if note and len(first) + 2 + len(note) <= width:
+            first += "  " + note
+        elif note:
+            below = wrap(note, note_w)
+        out.append(first)
+        for i in range(max(len(fig) - 1, len(below))):
+            f = fig[i + 1] if i + 1 < len(fig) else ""
+            n = below[i] if i < len(below) else ""
+            out.append((" " * lead + f.ljust(w[3]) + "  " + n).rstrip())
+    out.append(rule)
+    return out
+
+
 @dataclass
 class Line:
     step: str
@@ -30,11 +100,13 @@ class Line:
     row: str = ""
 
     def shown(self):
-        if self.value is None:
-            return "-"
-        if isinstance(self.value, float) and (math.isnan(self.value) or math.isinf(self.value)):
-            return "none" if math.isnan(self.value) else ("> range" if self.value > 0 else "< range")
+        """The value as printed: a missing delay (None or nan, unit ns) is 'no output edge', any other
+        missing value '-', an infinite one '> range' or '< range'."""
         v = self.value
+        if v is None or (isinstance(v, float) and math.isnan(v)):
+            return "no output edge" if self.unit == "ns" else "-"
+        if isinstance(v, float) and math.isinf(v):
+            return "> range" if v > 0 else "< range"
         return f"{v:.4g}" if isinstance(v, float) else str(v)
 
 
@@ -68,17 +140,9 @@ class Report:
             return 1
         return 0
 
-    def table(self) -> str:
-        head = ("step", "corner", "view", "figure", "value", "unit", "limit", "result")
-        rows = [head] + [(l.step, l.corner, l.view, l.figure, l.shown(), l.unit, l.limit,
-                          l.status + (f"  {l.note}" if l.note else "")) for l in self.lines]
-        widths = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]
-        out = []
-        for i, r in enumerate(rows):
-            out.append("  ".join(c.ljust(w) for c, w in zip(r[:-1], widths)) + "  " + r[-1])
-            if i == 0:
-                out.append("-" * (sum(widths) + 2 * len(widths) + 6))
-        return "\n".join(out)
+    def table(self, width=TABLE_WIDTH) -> str:
+        """The lines as a table of at most `width` columns (see _table_lines)."""
+        return "\n".join(_table_lines(self.lines, width))
 
     def to_dict(self) -> dict:
         from .unmet import sources_fingerprint

@@ -6,14 +6,13 @@ Results come back two ways: lines `RESULT name value` that the control script ec
 (from .meas), and the binary raw file that the control script writes.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
-from . import kit
-from .errors import SimError
+from . import kit, procs
+from .errors import LvfError, SimError
 
 TEMPLATES = Path(__file__).parent / "benches" / "templates"
 
@@ -27,14 +26,49 @@ _env = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
+# What ngspice 45 prints when a run fails, and why. Checked in this order, the first match names
+# the cause (a model bin error also prints "Error on line", a bad .param expression "Undefined
+# parameter", a failed DC sweep the failed operating point). tests/cases/ngspice_*.cir provokes each one.
 FAIL_PATTERNS = [
-    (re.compile(r"Timestep too small", re.I), "the transient did not converge (timestep too small)"),
-    (re.compile(r"simulation\(s\) aborted", re.I), "the simulation was aborted"),
-    (re.compile(r"no convergence", re.I), "the simulation did not converge"),
-    (re.compile(r"^\s*Fatal", re.I | re.M), "a device failed the model's parameter check"),
-    (re.compile(r"Could not find (?:a valid|include) |could not open", re.I), "a file the deck includes is missing"),
-    (re.compile(r"unknown subckt|Unable to find definition of model", re.I), "the netlist uses an undefined subcircuit or model"),
-    (re.compile(r"Error on line", re.I), "the netlist has a syntax error"),
+    (re.compile(r"Could not find include file"), "a file the deck includes (.include) is missing"),
+    (re.compile(r"section definition \S+ not found"),
+     "the model library has no section for the corner the deck asks for (.lib file section)"),
+    (re.compile(r"Could not find library file"), "the model library file (.lib) is missing"),
+    (re.compile(r"can't find model '|Unable to find definition of model"),
+     "a device names a model that no included file defines (a misspelt model or a missing .lib)"),
+    (re.compile(r"could not find a valid modelname"),
+     "no model bin covers a device's W and L (a sliver or an out-of-range transistor; the log names "
+     "the device)"),
+    (re.compile(r"unknown subckt"),
+     "the netlist calls a subcircuit that no included file defines (a misspelt cell or device name, "
+     "or a missing .include or .lib)"),
+    (re.compile(r"Too (?:few|many) parameters for subcircuit"),
+     "a subcircuit is called with the wrong number of ports"),
+    (re.compile(r"Mismatch of \.subckt \.\.\. \.ends"), "a .subckt has no matching .ends"),
+    (re.compile(r"not enough parameters in line"), "a device line has too few nodes or values"),
+    (re.compile(r"unknown parameter \("),
+     "a device line sets a parameter its model does not have (a misspelt name)"),
+    (re.compile(r"no such function '"), "an expression calls a function ngspice does not have"),
+    (re.compile(r"Expression err|Formula\(\) error"),
+     "the netlist has a malformed expression (an unclosed brace or parenthesis, a missing operand)"),
+    (re.compile(r"Undefined parameter \["), "the netlist uses a parameter that no .param defines"),
+    (re.compile(r"unimplemented dot command"), "the netlist has an unknown dot command"),
+    (re.compile(r"is not a valid \S+ instance line, ignored"),
+     "a device line was ignored (too few nodes or no value): the circuit is not the one written"),
+    (re.compile(r"is a shorted VSRC"), "a voltage source has both terminals on one node"),
+    (re.compile(r"^Fatal error: BSIM", re.M),
+     "a device's size is impossible for its model (effective length or width <= 0)"),
+    (re.compile(r"DC:\s+Timestep too small"), "the DC sweep did not converge at a point (the log names it)"),
+    (re.compile(r"Timestep too small; initial timepoint|OP:\s+Timestep too small|Transient op failed"
+                r"|operating point could not be simulated"),
+     "no DC operating point: gmin and source stepping failed to converge"),
+    (re.compile(r"Timestep too small"),
+     "the transient did not converge part-way (timestep too small; the log names the time and node)"),
+    (re.compile(r"^\S+: (?:No such file or directory|Permission denied)$", re.M),
+     "an output file could not be written (its folder is missing or read-only)"),
+    (re.compile(r"^\s*Fatal error", re.M), "a fatal error stopped the run (the log gives it)"),
+    (re.compile(r"Error on line \d+"), "a line of the netlist was refused (the log gives the line and why)"),
+    (re.compile(r"simulation\(s\) aborted"), "an analysis was aborted (the error above it in the log gives why)"),
 ]
 
 
@@ -59,8 +93,7 @@ def run(deck_text: str, rundir: Path, name: str = "bench") -> dict:
     log = rundir / f"{name}.log"
     ng = kit.tool("ngspice")
     with open(log, "w") as lf:
-        proc = subprocess.run([ng, "-b", deck.name], cwd=rundir, stdout=lf,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        proc = procs.run([ng, "-b", deck.name], cwd=rundir, stdout=lf)
     text = log.read_text(errors="replace")
     for pat, what in FAIL_PATTERNS:
         if pat.search(text):
@@ -73,6 +106,31 @@ def run(deck_text: str, rundir: Path, name: str = "bench") -> dict:
     if missing:
         raise SimError(f"ngspice wrote no value for {', '.join(missing[:4])} (see {log})")
     return results
+
+
+# ngspice 45's setseed takes 1 .. 2**31-1 as they are. It refuses 0, negatives and 2**31 .. 2**32
+# with "Cannot use N as seed!" and goes on unseeded (each run draws another sample); larger values
+# wrap modulo 2**32, without a word when they land in 1 .. 2**31-1 (9999999999 draws what
+# 1410065407 draws).
+SEED_MIN, SEED_MAX = 1, 2 ** 31 - 1
+_SEED_REFUSED = re.compile(r"Cannot use .* as seed|Command 'setseed .*' ignored", re.I)
+
+
+def check_seed(seed) -> int:
+    """The seed if ngspice's setseed takes it as it is; LvfError (one line) otherwise."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:
+        raise LvfError(f"seed {seed!r}: ngspice's setseed takes a whole number from {SEED_MIN} "
+                       f"to {SEED_MAX}")
+    return seed
+
+
+def check_seed_taken(log, seed, results=None):
+    """SimError unless the ngspice log `log` shows setseed taking `seed`: no refusal, and the
+    seed the deck echoed (RESULT seed, where it echoes $rndseed) is `seed`."""
+    text = Path(log).read_text(errors="replace")
+    echoed = None if results is None else results.get("seed")
+    if _SEED_REFUSED.search(text) or (results is not None and echoed != float(seed)):
+        raise SimError(f"ngspice did not take seed {seed} (see {log})")
 
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$", re.M)

@@ -173,6 +173,9 @@ def parse_corners(text: str) -> list:
     names = [c.strip() for c in text.split(",")]
     if not names or any(not n for n in names):
         raise LvfError(f"bad corner list {text!r}")
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise LvfError(f"corner {dup[0]!r} is named twice in {text!r}")
     return [corner(n) for n in names]
 
 

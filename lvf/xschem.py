@@ -26,7 +26,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import kit, procs
 from .errors import LvfError
 from .signoff.extract import subckt_ports
 
@@ -143,8 +143,7 @@ def netlist(sch, outdir, cell=None) -> Path:
     log = outdir / LOG
     try:
         with open(log, "w") as lf:
-            proc = subprocess.run(cmd, cwd=outdir, env=env, stdin=subprocess.DEVNULL, stdout=lf,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            proc = procs.run(cmd, cwd=outdir, stdout=lf, env=env, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         _fail(sch, f"xschem did not finish in {TIMEOUT_S} s (see {log})")
     if proc.returncode != 0:

@@ -1,4 +1,5 @@
 """Shared test helpers: the kit check and the build folder for test runs."""
+import re
 from pathlib import Path
 
 import pytest
@@ -21,3 +22,15 @@ def kit_ok():
     except KitError as e:
         msg = str(e)
     pytest.fail(msg, pytrace=False)
+
+
+_PROGRESS = re.compile(r"^(\[\d+/\d+\] |lvf: (sign-off|grade) of )")
+
+
+def one_line_error(rc, err, text):
+    """An error of the command line: exit 2 and one line 'lvf: error: ...' holding text; progress lines
+    (lvf.runs.Progress) may come before it, a traceback may not."""
+    assert rc == 2, err
+    assert "Traceback" not in err, err
+    lines = [ln for ln in err.strip().splitlines() if not _PROGRESS.match(ln)]
+    assert len(lines) == 1 and lines[0].startswith("lvf: error:") and text in lines[0], err

@@ -196,6 +196,59 @@ def test_offset_monte_carlo_is_reproducible_with_its_seed(offsets, kit_ok):
     assert again.bisect == offsets.bisect[:2]
     other = cb.offset_mc(SCH, "comparator", OUT / "offset_mc_seed12", n_mc=2, seed=12)
     assert other.bisect != offsets.bisect[:2]
+    for r in (offsets, again, other):  # ngspice took each seed
+        log = (r.rundir / "bench.log").read_text()
+        assert "Cannot use" not in log and "ignored" not in log
+        assert re.search(rf"^setseed {r.seed}$", (r.rundir / "bench.cir").read_text(), re.M)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2 ** 31, 2 ** 32, 2 ** 32 + 1, 9999999999, True, 11.0, "11"])
+def test_a_seed_ngspice_would_not_take_is_refused_before_any_run_folder(seed, tmp_path):
+    with pytest.raises(LvfError, match="setseed takes a whole number from 1 to 2147483647"):
+        cb.offset_mc(SCH, "comparator", tmp_path / "offset_mc", n_mc=2, seed=seed)
+    assert not (tmp_path / "offset_mc").exists()
+    assert sim.check_seed(1) == 1 and sim.check_seed(2 ** 31 - 1) == 2 ** 31 - 1
+
+
+def _seed_deck(seed):
+    return (f"* setseed {seed}\n* EXPECT seed\n* EXPECT r\nV1 a 0 1\nR1 a 0 1k\n.control\n"
+            f"op\nsetseed {seed}\necho \"RESULT seed $rndseed\"\nlet r = sgauss(0)\necho \"RESULT r $&r\"\n"
+            ".endc\n.end\n")
+
+
+def test_check_seed_holds_ngspice_s_own_range(tmp_path, kit_ok):
+    """ngspice 45 itself: the ends of check_seed's range are taken as they are and draw apart; just
+    past them it refuses (and the run's check says so); 2**32 + 1 wraps to 1 without a word."""
+    got = {}
+    for seed in (1, 2 ** 31 - 1, 0, 2 ** 31, 2 ** 32 + 1):
+        d = tmp_path / str(seed)
+        res = sim.run(_seed_deck(seed), d)
+        log = d / "bench.log"
+        got[seed] = res["r"]
+        if seed in (1, 2 ** 31 - 1):
+            assert res["seed"] == seed
+            sim.check_seed_taken(log, seed, res)
+            sim.check_seed(seed)
+        else:
+            with pytest.raises(LvfError):
+                sim.check_seed(seed)
+        if seed in (0, 2 ** 31):
+            assert f"Cannot use {seed} as seed" in log.read_text()
+            with pytest.raises(SimError, match=f"did not take seed {seed}"):
+                sim.check_seed_taken(log, seed)
+    assert got[1] != got[2 ** 31 - 1]
+    assert res["seed"] == 1 and got[2 ** 32 + 1] == got[1]  # the silent wrap check_seed refuses
+    with pytest.raises(SimError, match="did not take seed"):
+        sim.check_seed_taken(log, 2 ** 32 + 1, res)  # the echoed seed is not the one asked for
+
+
+def test_a_seed_ngspice_refuses_fails_the_monte_carlo_run(tmp_path, kit_ok, monkeypatch):
+    """Past check_seed (patched out here), ngspice refuses -1 and goes on unseeded: the run's own
+    check of its log fails it instead of reporting an unseeded sample."""
+    monkeypatch.setattr(sim, "check_seed", lambda s: s)
+    with pytest.raises(SimError, match="did not take seed -1"):
+        cb.offset_mc(SCH, "comparator", tmp_path / "mc", n_mc=2, seed=-1, n_bisect=3, n_ramp=4)
+    assert "Cannot use -1 as seed" in (tmp_path / "mc" / "bench.log").read_text()
 
 
 def test_ramp_offset_arithmetic():

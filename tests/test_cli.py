@@ -7,8 +7,11 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from lvf import spec
+from lvf import kit, spec
 from lvf.signoff import flow
+
+from conftest import ROOT, one_line_error
+from tables import parse_table
 
 
 def run(*args, env=None):
@@ -26,28 +29,22 @@ def test_help_lists_the_commands():
     assert rc == 0 and "--gds" in out and "--mc" in out and "--seed" in out
 
 
-def _one_line_error(rc, err, text):
-    assert rc == 2
-    lines = err.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("lvf: error:") and text in lines[0], err
-
-
 def test_unknown_cell_is_an_error():
-    _one_line_error(*run("signoff", "flash9")[::2], "unknown cell 'flash9'")
+    one_line_error(*run("signoff", "flash9")[::2], "unknown cell 'flash9'")
 
 
 def test_unknown_corner_is_an_error_never_a_default():
-    _one_line_error(*run("signoff", "comparator", "--corners", "tt,sf")[::2], "unknown corner 'sf'")
+    one_line_error(*run("signoff", "comparator", "--corners", "tt,sf")[::2], "unknown corner 'sf'")
 
 
 def test_missing_gds_is_an_error():
-    _one_line_error(*run("signoff", "comparator", "--gds", "/nonexistent/x.gds")[::2], "not found")
+    one_line_error(*run("signoff", "comparator", "--gds", "/nonexistent/x.gds")[::2], "not found")
 
 
 def test_unreadable_gds_is_an_error(tmp_path):
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"this is not a layout stream\n")
-    _one_line_error(*run("signoff", "comparator", "--gds", str(bad))[::2], "cannot read")
+    one_line_error(*run("signoff", "comparator", "--gds", str(bad))[::2], "cannot read")
 
 
 def test_gds_without_the_cell_is_an_error(tmp_path):
@@ -56,15 +53,15 @@ def test_gds_without_the_cell_is_an_error(tmp_path):
     top.shapes(ly.layer(68, 20)).insert(kdb.Box(0, 0, 1000, 1000))
     p = tmp_path / "other.gds"
     ly.write(str(p))
-    _one_line_error(*run("signoff", "comparator", "--gds", str(p))[::2], "no cell named 'comparator'")
+    one_line_error(*run("signoff", "comparator", "--gds", str(p))[::2], "no cell named 'comparator'")
 
 
 def test_too_few_monte_carlo_draws_is_an_error():
-    _one_line_error(*run("signoff", "comparator", "--mc", "1")[::2], "--mc")
+    one_line_error(*run("signoff", "comparator", "--mc", "1")[::2], "--mc")
 
 
 def test_fault_with_gds_is_refused(tmp_path):
-    _one_line_error(*run("signoff", "comparator", "--gds", "x.gds", "--fault", "short")[::2], "--fault")
+    one_line_error(*run("signoff", "comparator", "--gds", "x.gds", "--fault", "short")[::2], "--fault")
 
 
 def test_spec_and_unmet_print():
@@ -105,10 +102,16 @@ def test_a_missing_kit_is_reported_as_nokit(tmp_path):
                        capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     assert p.returncode == 2
     assert p.stderr.strip().startswith("lvf: error: nokit:"), p.stderr
-    env.pop("PDK_ROOT")
-    p = subprocess.run([sys.executable, "-c", "from lvf import kit; kit.model_lib()"],
+    env.pop("PDK_ROOT")  # unset: the Makefile's default, /opt/pdk, with and without make
+    p = subprocess.run([sys.executable, "-c", "from lvf import kit; print(kit.pdk_root())"],
                        capture_output=True, text=True, env=env)
-    assert p.returncode != 0 and "nokit: PDK_ROOT is not set" in p.stderr
+    assert p.returncode == 0 and p.stdout.strip() == kit.PDK_ROOT_DEFAULT
+    mk = (ROOT / "Makefile").read_text()
+    assert f"PDK_ROOT ?= {kit.PDK_ROOT_DEFAULT}" in mk
+    env["PDK"] = "nokit"
+    p = subprocess.run([sys.executable, "-m", "lvf.cli", "signoff", "comparator", "--build", str(tmp_path)],
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    assert p.returncode == 2 and p.stderr.strip().startswith("lvf: error: nokit:"), p.stderr
 
 
 def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
@@ -117,15 +120,14 @@ def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
     rc, out, err = run("signoff", "comparator", "--fault", "poly_spacing", "--corners", "tt", "--mc", "2",
                        "--build", str(tmp_path))
     assert rc == 1, out + err
-    verdicts = [ln for ln in out.splitlines() if re.search(r"\s(PASS|FAIL|ERROR)\b", ln)
-                and not ln.startswith("sign-off")]
-    failed = [ln for ln in verdicts if re.search(r"\s(FAIL|ERROR)\b", ln)]
-    drc = [ln for ln in failed if ln.startswith(("drc_magic", "drc_klayout"))]
-    assert len(drc) == 2 and all("poly.2" in ln for ln in drc), failed
+    rows = parse_table(out)           # (step, corner, view, figure, value, unit, limit, result, note)
+    failed = [r for r in rows if r[7] in ("FAIL", "ERROR")]
+    drc = [r for r in failed if r[0] in ("drc_magic", "drc_klayout")]
+    assert len(drc) == 2 and all("poly.2" in r[8] for r in drc), failed
     # anything else that fails is an offset row the spine misses (2 draws here; see test_signoff)
     known = [spec.row(r).figure for r in ("cmp_offset_sigma", "cmp_offset_worst")]
-    assert all(any(f in ln for f in known) for ln in failed if ln not in drc), failed
-    assert not [ln for ln in failed if re.search(r"\sERROR\b", ln)]
+    assert all(r[3] in known for r in failed if r not in drc), failed
+    assert not [r for r in failed if r[7] == "ERROR"]
     assert "sign-off comparator: FAIL" in out
 
 
@@ -141,4 +143,5 @@ def test_signoff_command_exits_2_when_a_simulation_fails(kit_ok, tmp_path):
                        env=env)
     assert rc == 2, out + err
     assert "sign-off comparator: ERROR" in out
-    assert re.search(r"ERROR\s+ngspice: the netlist has a syntax error", out), out
+    assert any(r[7] == "ERROR" and r[8].startswith("ngspice: a line of the netlist was refused (the log "
+                                                   "gives the line and why)") for r in parse_table(out)), out

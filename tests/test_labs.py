@@ -11,19 +11,14 @@ import pytest
 from lvf import labs, spec, unmet
 from lvf.errors import LvfError
 
-from conftest import BUILD
+from conftest import BUILD, one_line_error
+from tables import parse_table
 
 
 def run(*args, cwd):
     p = subprocess.run([sys.executable, "-m", "lvf.cli", *args], capture_output=True, text=True,
                        stdin=subprocess.DEVNULL, cwd=cwd)
     return p.returncode, p.stdout, p.stderr
-
-
-def _one_line_error(rc, err, text):
-    assert rc == 2, err
-    lines = err.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("lvf: error:") and text in lines[0], err
 
 
 def test_labs_lists_six_and_says_which_are_ready(tmp_path):
@@ -50,20 +45,20 @@ def test_open_copies_the_task_sheet_and_template_and_never_overwrites(tmp_path):
     (lab / "ladder.sch").write_text((lab / "ladder.sch").read_text() + "\n* my edit\n")
     (lab / "notes.txt").write_text("mine")
     before = _tree(lab)
-    _one_line_error(*run("open", "1", cwd=tmp_path)[::2], "exists already")
+    one_line_error(*run("open", "1", cwd=tmp_path)[::2], "exists already")
     assert _tree(lab) == before  # byte for byte as it was
 
 
 @pytest.mark.parametrize("n, why", [("2", "not built yet"), ("7", "unknown lab '7'"), ("x", "unknown lab 'x'"),
                                     ("0", "unknown lab")])
 def test_open_refuses_an_unknown_or_unbuilt_lab(tmp_path, n, why):
-    _one_line_error(*run("open", n, cwd=tmp_path)[::2], why)
+    one_line_error(*run("open", n, cwd=tmp_path)[::2], why)
     assert not (tmp_path / "work").exists()
 
 
 def test_grade_without_open_says_what_to_do(tmp_path):
-    _one_line_error(*run("grade", "1", cwd=tmp_path)[::2], "run lvf open 1 first")
-    _one_line_error(*run("grade", "3", cwd=tmp_path)[::2], "not built yet")
+    one_line_error(*run("grade", "1", cwd=tmp_path)[::2], "run lvf open 1 first")
+    one_line_error(*run("grade", "3", cwd=tmp_path)[::2], "not built yet")
 
 
 @pytest.fixture(scope="module")
@@ -78,10 +73,11 @@ def test_the_reference_passes_and_prints_the_kickback_beside_eq1(graded_ref):
     d, (rc, out, err) = graded_ref
     assert rc == 0, out + err
     assert "lab 1: PASS" in out
+    figures = {r[3] for r in parse_table(out)}
     for rid in ("lad_r", "lad_dnl", "lad_inl", "lad_mc_dnl", "lad_mc_inl", "lad_settle", "lad_power"):
-        assert spec.row(rid).figure in out, rid
+        assert spec.row(rid).figure in figures, rid
     assert "eq. 1" in out and "se/eq1" in out
-    res = d / "build" / "lab1" / "ref"
+    res = d / "build" / "lab1" / "ref" / "latest"
     assert (res / "results.json").is_file() and (res / "netlist" / "ladder.spice").is_file()
     assert (res / "kick_tt" / "kickback.png").is_file()
 
@@ -103,6 +99,8 @@ def test_the_untouched_template_fails_naming_what_to_fix(kit_ok, tmp_path):
     last = [ln for ln in out.splitlines() if ln.startswith("lab 1:")][0]
     assert last.startswith("lab 1: FAIL; still to fix:")
     assert spec.row("lad_r").figure in last and spec.row("lad_settle").figure in last
+    failed = {r[3] for r in parse_table(out) if r[7] == "FAIL"}
+    assert failed == {spec.row("lad_r").figure, spec.row("lad_settle").figure}, failed
     # a student's run is not evidence for the unmet list
     assert "lad_r" in {i.id for i in unmet.compute([tmp_path / "build"])}
 
@@ -112,7 +110,7 @@ def test_a_schematic_that_does_not_netlist_is_one_line_naming_it(kit_ok, tmp_pat
     sch = tmp_path / "work" / "lab1" / "ladder.sch"
     sch.write_text("this is not a schematic\n")
     rc, _, err = run("grade", "1", "--corners", "tt", "--mc", "2", cwd=tmp_path)
-    _one_line_error(rc, err, "ladder.sch")
+    one_line_error(rc, err, "ladder.sch")
 
 
 def test_a_schematic_without_a_pin_the_benches_need_is_refused(kit_ok, tmp_path):
@@ -123,12 +121,12 @@ def test_a_schematic_without_a_pin_the_benches_need_is_refused(kit_ok, tmp_path)
     assert len(lines) == len(text.splitlines()) - 1
     sch.write_text("\n".join(lines) + "\n")
     rc, _, err = run("grade", "1", "--corners", "tt", "--mc", "2", cwd=tmp_path)
-    _one_line_error(rc, err, "lacks the pin(s) t5")
+    one_line_error(rc, err, "lacks the pin(s) t5")
 
 
 def test_grade_refuses_bad_options(tmp_path):
-    _one_line_error(*run("grade", "1", "--ref", "--mc", "1", cwd=tmp_path)[::2], "--mc")
-    _one_line_error(*run("grade", "1", "--ref", "--corners", "tt,sf", cwd=tmp_path)[::2], "unknown corner 'sf'")
+    one_line_error(*run("grade", "1", "--ref", "--mc", "1", cwd=tmp_path)[::2], "--mc")
+    one_line_error(*run("grade", "1", "--ref", "--corners", "tt,sf", cwd=tmp_path)[::2], "unknown corner 'sf'")
 
 
 def test_the_lab_registry_refuses_unknown_labs():

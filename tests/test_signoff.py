@@ -16,6 +16,7 @@ from lvf.signoff import extract, lvs
 
 import deckcheck
 from conftest import BUILD, ROOT
+from tables import MISSING, parse_table
 
 SCH = ROOT / "lvf" / "cells" / "comparator.spice"
 OUT = BUILD / "signoff"
@@ -32,24 +33,20 @@ def signed(kit_ok):
     with contextlib.redirect_stdout(buf):
         rc = cli.main(["signoff", "comparator", "--gds", str(student), "--mc", "3", "--seed", "11",
                        "--build", str(OUT / "run")])
-    return rc, buf.getvalue(), OUT / "run" / "comparator"
+    return rc, buf.getvalue(), (OUT / "run" / "comparator" / "latest").resolve()
 
 
 def _lines(out):
-    """Parse the printed table into (step, corner, view, figure, value, unit, result) rows."""
-    rows = []
-    for line in out.splitlines():
-        m = re.match(r"^(\S+)\s+(\S+)\s+(-|sch|pex rc|pex c)\s+(.*?)\s{2,}(\S+)\s+(\S+)\s+(.*?)\s{2,}(PASS|FAIL|ERROR|INFO)", line)
-        if m:
-            rows.append(m.groups())
-    return rows
+    """The printed table as (step, corner, view, figure, value, unit, limit, result, note) rows,
+    wrapped figures and notes joined back; any table line it cannot place fails the test."""
+    return parse_table(out)
 
 
 def test_signoff_passes_and_prints_every_gate(signed):
     rc, out, run = signed
     rows = _lines(out)
     assert not [r for r in rows if r[7] == "ERROR"], out
-    # the spine comparator misses its offset rows over enough draws (docs/comparator_signoff.txt);
+    # the spine comparator misses its offset rows over enough draws (docs/comparator/datasheet.md);
     # with the 3 draws here it may miss them, nothing else, and a miss is the command's exit code 1
     figures = {spec.row(rid).figure[:30]: rid for rid in spec.rows()}
     failed = {figures[r[3][:30]] for r in rows if r[7] == "FAIL"}
@@ -69,10 +66,12 @@ def test_signoff_passes_and_prints_every_gate(signed):
 
 def test_printed_limits_are_the_spec_tables(signed):
     _, out, _ = signed
-    for line in out.splitlines():
-        for r in spec.rows().values():
-            if r.figure[:40] in line:
-                assert r.limit_text() in line, (r.id, line)
+    by_figure = {r.figure: r for r in spec.rows().values()}
+    rows = _lines(out)
+    assert rows
+    for row in rows:
+        if row[7] != "ERROR":                   # an error line has no figure (test above)
+            assert row[3] in by_figure and row[6] == by_figure[row[3]].limit_text(), row
 
 
 def test_every_deck_used_its_corner_and_rc_pair(signed):
@@ -139,7 +138,7 @@ def test_reported_figures_match_an_independent_reading(signed):
     ngspice echoed (sample sigma; the largest magnitude)."""
     _, out, run = signed
     rows = _lines(out)
-    val = {(r[3][:30], r[1], r[2]): float(r[4]) for r in rows if r[4] not in ("-", "none")}
+    val = {(r[3][:30], r[1], r[2]): float(r[4]) for r in rows if r[4] not in MISSING}
     tcq = spec.row("cmp_tcq").figure[:30]
     for name in CORNERS:
         for view, folder in (("sch", "sch"), ("pex rc", "pex")):
@@ -158,7 +157,7 @@ def test_reported_figures_match_an_independent_reading(signed):
 def test_extracted_figures_sit_beside_the_schematic_ones(signed):
     _, out, _ = signed
     rows = _lines(out)
-    val = {(r[3][:30], r[1], r[2]): float(r[4]) for r in rows if r[4] not in ("-", "none")}
+    val = {(r[3][:30], r[1], r[2]): float(r[4]) for r in rows if r[4] not in MISSING}
     tcq = spec.row("cmp_tcq").figure[:30]
     pw = spec.row("cmp_power").figure[:30]
     for c in CORNERS:

@@ -278,6 +278,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     still measured; a draw beyond the range reports +-inf (and fails the limit)."""
     if mismatch and n_mc < 2:
         raise SimError("the offset Monte Carlo needs at least 2 draws")
+    if mismatch:
+        sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner)
     if v_range is None:
         v_range = round(4 / 3 * spec.row("cmp_offset_worst").limit * 1e-3, 6)
@@ -298,6 +300,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
         expect=[f"bis{k}" for k in range(n_mc)],
     )
     res = sim.run(deck, rundir)
+    if mismatch:
+        sim.check_seed_taken(rundir / "bench.log", seed, res)  # a refused seed draws another sample each run
     resolution = 2 * v_range / 2 ** n_bisect
     bis, ramp = [], []
     for k in range(n_mc):

@@ -44,19 +44,24 @@ def schematic_of(lb, work, ref) -> Path:
     return sch
 
 
-def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="build", argv=()) -> Report:
-    """Grade lab n: returns the Report (its lines, its exit code) and leaves it in the run folder."""
+def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="build", argv=(),
+          quiet=True) -> Report:
+    """Grade lab n: returns the Report (its lines, its exit code) and leaves it in a new run folder
+    under build/labN/ref or build/labN/work (build/labN/<ref|work>/latest points at it)."""
     from .. import xschem
+    from ..runs import Progress, new_run
     from ..signoff.extract import subckt_ports
-    from ..signoff.flow import fresh
 
     lb = built(n)
     corners = corners or spec.parse_corners("tt,ss,ff")
     if n_mc < 2:
         raise LvfError("--mc needs at least 2 draws")
     sch = schematic_of(lb, work, ref)
-    rundir = fresh(Path(build).resolve() / f"lab{lb.n}" / ("ref" if ref else "work"))
-    net = xschem.netlist(sch, rundir / "netlist", cell=lb.cell)
+    rundir = new_run(Path(build).resolve() / f"lab{lb.n}" / ("ref" if ref else "work"))
+    progress = Progress(2, quiet=quiet)
+    if not quiet:
+        print(f"lvf: grade of lab {lb.n} in {rundir}", file=sys.stderr, flush=True)
+    net = progress.wrap("netlist (xschem)", xschem.netlist, sch, rundir / "netlist", cell=lb.cell)
     netlist.read_subckt(net, lb.cell)  # kit devices only: no ideal element inside the block
     ports = [p.lower() for p in subckt_ports(net, lb.cell)]
     missing = [p for p in lb.ports if p not in ports]
@@ -64,7 +69,8 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
         raise LvfError(f"{sch}: the cell {lb.cell} lacks the pin(s) {', '.join(missing)} the benches need")
     rep = Report(lb.cell)
     t0 = time.monotonic()
-    rows = lb.benches().grade(net, lb.cell, corners, n_mc, seed, rundir)
+    rows = progress.wrap(f"benches at {', '.join(c.name for c in corners)}", lb.benches().grade, net, lb.cell,
+                         corners, n_mc, seed, rundir)
     for rid, corner, view, value, note in rows:
         rep.add_row(rid, value, corner, view, note=note)
     rep.times["benches"] = time.monotonic() - t0
@@ -78,7 +84,7 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
 def grade_command(args) -> int:
     lb = lab(args.lab)
     rep = grade(args.lab, work=args.work, ref=args.ref, corners=spec.parse_corners(args.corners),
-                n_mc=args.mc, seed=args.seed, build=args.build, argv=args.argv)
+                n_mc=args.mc, seed=args.seed, build=args.build, argv=args.argv, quiet=args.quiet)
     what = "the reference solution" if args.ref else f"{Path(args.work) / f'lab{lb.n}' / lb.schematic}"
     print(f"grade of lab {lb.n} ({lb.title}): {what}; corners {args.corners}; "
           f"Monte Carlo {args.mc} draws, seed {args.seed}")
@@ -88,6 +94,13 @@ def grade_command(args) -> int:
     missed = sorted({ln.figure for ln in rep.lines if ln.status == "FAIL"})
     verdict = {0: "PASS", 1: "FAIL", 2: "ERROR"}[rep.exit_code]
     print(f"lab {lb.n}: {verdict}" + (f"; still to fix: {'; '.join(missed)}" if missed else ""))
+    from .. import datasheet
+
+    folder = Path(rep.meta["results"]).parent
+    plots = {f"kickback beside eq. 1 and 2 ({p.parent.name})": p for p in sorted(folder.glob("kick_*/*.png"))}
+    print(f"datasheet: {datasheet.write_markdown(rep, folder, extra={'plots': plots})}")
+    if args.json:
+        print(f"json: {datasheet.write_json(rep, args.json)}")
     print(f"results: {rep.meta['results']}")
     sys.stdout.flush()
     return rep.exit_code

@@ -16,12 +16,11 @@ import collections
 import os
 import re
 import shlex
-import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import kit, procs
 from ..errors import LvfError
 from ..layout import tech
 from ..layout.gds import read_cell
@@ -155,8 +154,7 @@ def magic_drc(gds, cell, rundir, style=MAGIC_STYLE) -> DrcResult:
                                         sentinel=MAGIC_SENTINEL, rerun=rerun))
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), script.name]
     with open(log, "w") as lf:
-        proc = subprocess.run(cmd, cwd=rundir, stdin=subprocess.DEVNULL, stdout=lf,
-                              stderr=subprocess.STDOUT, env=_tool_env())
+        proc = procs.run(cmd, cwd=rundir, stdout=lf, env=_tool_env())
     out = log.read_text(errors="replace")
     if MAGIC_SENTINEL not in out.splitlines():
         raise LvfError(f"magic DRC of {cell} did not finish (no sentinel line, exit {proc.returncode}); "
@@ -204,8 +202,7 @@ def klayout_drc(gds, cell, rundir, threads: int = 2) -> DrcResult:
                       ", written by lvf.signoff.drc.klayout_drc. Rerun from this folder.\n" +
                       "klayout " + " ".join(shlex.quote(a) for a in args) + "\n")
     with open(log, "w") as lf:
-        proc = subprocess.run([klayout] + args, cwd=rundir, stdin=subprocess.DEVNULL, stdout=lf,
-                              stderr=subprocess.STDOUT, env=_tool_env())
+        proc = procs.run([klayout] + args, cwd=rundir, stdout=lf, env=_tool_env())
     out = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise LvfError(f"klayout DRC of {cell} failed (exit {proc.returncode}); see {log}")
@@ -284,3 +281,35 @@ def npc_check(gds, cell, rundir=None) -> DrcResult:
     rules = {"licon.15": len(bad)} if bad else {}
     msg = {"licon.15": "npc enclosure of poly licon < 0.1 um (project check)"} if bad else {}
     return DrcResult("npc", cell, len(bad), rules, report, None, msg, markers)
+
+
+# ---------------------------------------------------------------- short summary
+
+def _shown_path(path) -> str:
+    """A path relative to the working folder when it lies inside it, else absolute."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+def brief(*results: DrcResult, n: int = 4) -> str:
+    """One line for the report: the rules with the most items first ('poly.2: 6'), at most `n`,
+    how many more rules and items there are, and the reports' paths. With several results each
+    rule is prefixed with its tool ('klayout poly.2: 4')."""
+    counts = collections.Counter()
+    for r in results:
+        for rule, k in r.rules.items():
+            counts[f"{r.tool} {rule}" if len(results) > 1 else rule] += k
+    ranked = sorted(counts.items(), key=lambda kv: (-kv[1], kv[0]))
+    shown = ", ".join(f"{rule}: {k}" for rule, k in ranked[:n]) or "no violations"
+    more = ranked[n:]
+    if more:
+        items = sum(k for _, k in more)
+        shown += (f", +{len(more)} more rule{'s' if len(more) > 1 else ''} "
+                  f"({items} item{'s' if items > 1 else ''})")
+    paths = [_shown_path(r.report) for r in results if r.report is not None]
+    if not paths:
+        return shown
+    return f"{shown}; report{'s' if len(paths) > 1 else ''} {', '.join(paths)}"

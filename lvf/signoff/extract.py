@@ -13,10 +13,9 @@ kit's ``.option scale=1.0u`` wants; capacitors carry an ``f`` suffix, which that
 """
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import kit, procs
 from ..layout.gds import read_cell
 from ..netlist import logical_lines
 from ..errors import LvfError
@@ -58,6 +57,10 @@ class ExtractedNetlist(type(Path())):
         return set(self.ports) == set(self.pin_labels)
 
 
+class NoSubckt(LvfError):
+    """A netlist without the cell's .subckt: Magic writes none for a layout without pins."""
+
+
 def subckt_ports(spice_path, cell) -> list:
     """Port names of ``.subckt <cell>`` in a SPICE file, in order ('+' continuations joined; the
     subckt name is matched case-insensitively). Parameters (``k=v``, ``params:``) are not ports.
@@ -73,7 +76,7 @@ def subckt_ports(spice_path, cell) -> list:
                     break
                 ports.append(t)
             return ports
-    raise LvfError(f"subckt_ports: no .subckt {cell} in {p}")
+    raise NoSubckt(f"subckt_ports: no .subckt {cell} in {p}")
 
 
 def pin_labels(gds, cell) -> list:
@@ -135,9 +138,7 @@ def _run_magic(script: Path, rundir: Path, outputs) -> str:
     env["PDK"] = kit.pdk_name()
     log = script.with_suffix(".log")
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), script.name]
-    with open(os.devnull) as devnull:
-        proc = subprocess.run(cmd, cwd=rundir, stdin=devnull, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, env=env, text=True, errors="replace")
+    proc = procs.run(cmd, cwd=rundir, env=env)
     text = proc.stdout
     log.write_text(text)
     lines = [ln.strip() for ln in text.splitlines()]

@@ -18,11 +18,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import kit, procs
 from ..errors import LvfError
 from .extract import subckt_ports
 
@@ -234,10 +233,7 @@ def netgen_lvs(layout_spice, layout_cell, schematic_spice, schematic_cell, rundi
     (rundir / f"{base}.netgen.sh").write_text(
         "#!/bin/sh\n# Written by lvf.signoff.lvs: rerun this LVS in this folder.\n"
         "netgen -batch " + " ".join(f'"{a}"' if " " in a else a for a in args) + " </dev/null\n")
-    with open(os.devnull) as devnull:
-        proc = subprocess.run([netgen, "-batch"] + args, cwd=rundir, stdin=devnull,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              errors="replace")
+    proc = procs.run([netgen, "-batch"] + args, cwd=rundir)
     log.write_text(proc.stdout)
     if not report.is_file() or not jreport.is_file():
         raise LvfError(f"lvs: netgen wrote no report (exit code {proc.returncode}; log: {log})")
@@ -306,3 +302,96 @@ def netgen_lvs(layout_spice, layout_cell, schematic_spice, schematic_cell, rundi
         res.summary = (f"{head} ok, {res.devices[0]} devices, {res.nets[0]} nets, {res.pins} pins "
                        f"match uniquely")
     return res
+
+
+# ---------------------------------------------------------------- short summary
+
+_NO_MATCH = ("", "(no matching net)", "(no matching instance)", "(no matching pin)")
+
+
+def _auto_named(name: str) -> bool:
+    """A name Magic or netgen made up (a_n565_1010#, x1/a_35_2074#, net12, 7, a device ':27')."""
+    base = name.rsplit("/", 1)[-1]
+    return "#" in base or bool(re.fullmatch(r"(?:net|n)?\d+|[a-z]_n?\d+_n?\d+", base))
+
+
+def _short_path(path) -> str:
+    """A path relative to the working folder when it lies inside it, else absolute."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+def _differing(res: "LvsResult"):
+    """(nets that differ, devices that differ, names in order of mention) from the JSON report:
+    a group counts the larger of its two sides; names are nets, then devices, pins, properties."""
+    try:
+        cells = json.loads(Path(res.json_report).read_text(errors="replace"))
+    except (OSError, TypeError, ValueError):
+        cells = []
+    if not isinstance(cells, list):
+        cells = []
+    nets = devices = 0
+    names = []
+    for c in cells:
+        for group in c.get("badnets", []):
+            sides = [[n for n in side if n not in _NO_MATCH] for side in _badnet_names(group)]
+            nets += max(len(s) for s in sides)
+            names += [n for s in sides for n in s]
+    for c in cells:
+        for group in c.get("badelements", []):
+            try:
+                sides = [[d[0].split(":", 1)[-1] for d in side if d[0] not in _NO_MATCH] for side in group]
+            except (IndexError, TypeError, AttributeError):
+                continue
+            devices += max([len(s) for s in sides] or [0])
+            names += [d for s in reversed(sides) for d in s]          # schematic names first
+        pins = c.get("pins") or []
+        if len(pins) == 2:
+            for pa, pb in zip(*pins):
+                if "(no matching pin)" in (pa, pb):
+                    names += [p for p in (pa, pb) if p not in _NO_MATCH]
+        for pair in c.get("properties", []):
+            try:
+                names += [dev.split(":", 1)[-1] for dev, _ in reversed(pair)]
+            except (ValueError, TypeError, AttributeError):
+                continue
+    return nets, devices, names + list(res.unknown_cells)
+
+
+def _count(n, what):
+    if n == 1:
+        return f"1 {what}"
+    return f"{n} properties" if what == "property" else f"{n} {what}s"
+
+
+def brief(res: "LvsResult", width: int = 200) -> str:
+    """One line for the report: verdict, net and device counts (layout/schematic), how many nets,
+    devices, pins and properties differ, the first three names that differ (named nets before
+    auto-named ones) and netgen's report. Names are dropped to keep it within `width`; the path
+    never is."""
+    report = f"report {_short_path(res.report)}" if res.report else "no report"
+    sizes = f"{res.nets[0]}/{res.nets[1]} nets, {res.devices[0]}/{res.devices[1]} devices"
+    if res.ok:
+        return f"LVS ok: {sizes}, {res.pins} pins match uniquely; {report}"
+    nets, devices, names = _differing(res)
+    seen, ordered = set(), []
+    for n in sorted(names, key=_auto_named):                  # stable: named ones first
+        if n.lower() not in seen and not n.isdigit():         # a bare number names no device
+            seen.add(n.lower())
+            ordered.append(n)
+    head = "LVS FAIL"
+    if res.unknown_cells:
+        head += f" (unknown cell treated as a black box: {res.unknown_cells[0]})"
+    differ = ", ".join(_count(n, what) for n, what in ((nets, "net"), (devices, "device"),
+                                                       (len(res.pin_errors), "pin"),
+                                                       (len(res.property_errors), "property")))
+    counts = f"{head}: {sizes} (layout/schematic); differ: {differ}"
+    for k in (3, 2, 1, 0):
+        first = f"; first: {', '.join(ordered[:k])}" if k and ordered else ""
+        line = f"{counts}{first}; {report}"
+        if len(line) <= width:
+            return line
+    return line

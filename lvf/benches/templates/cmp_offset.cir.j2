@@ -33,6 +33,7 @@ Coutn outn 0 {{ c_out }}
 .control
 set num_threads=1
 {% if mismatch %}setseed {{ seed }}
+echo "RESULT seed $rndseed"
 {% endif %}let k = 0
 repeat {{ n_mc }}
 {% if mismatch %}  mc_source

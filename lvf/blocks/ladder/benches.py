@@ -193,6 +193,7 @@ def mismatch(netlist_path, cell, n, seed, rundir, corner="tt") -> Mismatch:
     mc_source + op per draw); per draw the peak threshold DNL and INL."""
     if n < 2:
         raise LvfError(f"the ladder Monte Carlo needs at least 2 draws (asked for {n})")
+    sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner) if isinstance(corner, str) else corner
     ports = _ports(netlist_path, cell)
     rundir = _fresh(rundir, netlist_path)
@@ -201,11 +202,8 @@ def mismatch(netlist_path, cell, n, seed, rundir, corner="tt") -> Mismatch:
                    models=c.mc_models, dut_ports=ports, n=n, seed=seed, expect=expect,
                    **_common(cell, c, netlist_path))
     res = sim.run(deck, rundir)
-    log = (rundir / "bench.log").read_text(errors="replace")
-    # ngspice refuses some seeds with a warning and goes on unseeded; it echoes the seed it holds
-    taken = "Cannot use" not in log and res.get("seed") == float(seed)
-    if not taken:
-        raise SimError(f"ngspice did not take seed {seed} (see {rundir / 'bench.log'})")
+    # ngspice refuses some seeds with a warning and goes on unseeded; the deck echoes the seed it holds
+    sim.check_seed_taken(rundir / "bench.log", seed, res)
     vn = _refs()[1]
     taps, dp, ip = [], [], []
     for k in range(n):
@@ -215,7 +213,7 @@ def mismatch(netlist_path, cell, n, seed, rundir, corner="tt") -> Mismatch:
         dp.append(float(np.max(np.abs(dnl))))
         ip.append(float(np.max(np.abs(inl))))
     return Mismatch(corner=c.name, seed=seed, n=n, taps=taps, dnl_peak=dp, inl_peak=ip,
-                    seed_taken=taken, rundir=rundir)
+                    seed_taken=True, rundir=rundir)  # check_seed_taken raised otherwise
 
 
 @dataclass

@@ -12,12 +12,48 @@ a miss. Later labs add blocks to the same chain.
 
 ```sh
 make demo     # sets up .venv and signs off the comparator: lvf signoff comparator
-make test     # sets up, signs off the comparator, then runs the tests (pytest); CI runs this
+make test     # sets up, prints the budget, grades lab 1, signs off the comparator, prints the
+              # unmet list, then runs the tests (pytest); CI runs this
 ```
 
-Both need the SKY130 kit (`PDK_ROOT`, default `/opt/pdk`, with `sky130A`) and magic 8.3,
-netgen, ngspice 45 and klayout on `PATH`; `.ci/run` installs the tools from Debian if they are
-missing. A test that cannot find the kit fails with `nokit`.
+Both need the SKY130 kit and magic 8.3, netgen, ngspice 45, xschem and klayout on `PATH`;
+`.ci/run` installs the tools from Debian if they are missing. A test that cannot find the kit
+fails with `nokit`.
+
+## Running lvf
+
+- **On your PATH.** `make demo` (or `make setup`) installs `lvf` into `.venv/bin`; run
+  `source .venv/bin/activate`, or `export PATH="$PWD/.venv/bin:$PATH"`, and `lvf` works from
+  any folder (it writes its runs under `build/` of the folder you are in, and `lvf open` into
+  `work/`).
+- **The kit.** One rule, with and without make: `PDK_ROOT` names the folder holding the kit
+  (default `/opt/pdk` when unset), `PDK` the kit (default `sky130A`).
+- **Run folders.** Every run gets a folder of its own: `build/<cell>/run-NNNN/` for a sign-off,
+  `build/labN/ref/run-NNNN/` or `build/labN/work/run-NNNN/` for a grade, with `latest` pointing
+  at the newest. Two runs started together never share one, and no run overwrites an earlier
+  run's files, so a deck you edited by hand stays as you left it. Each run folder holds every
+  bench's deck, `.spiceinit`, log and raw file (`cd build/comparator/latest/sch_ss && ngspice -b
+  bench.cir` reruns one), `report.txt` (the table), `results.json` (the evidence `lvf unmet`
+  reads), `datasheet.md` (command, source revision, seed, draws, corners, layout stream and its
+  sha256, tool versions, date, verdict, each figure with its limit and margin) and, for a
+  sign-off, `plots/` (the decisions waveform at the slowest corner, the offset histogram with its
+  Gaussian fit, the layout). `make clean` removes `build/`. The spine comparator's datasheet
+  from a 30-draw run is committed as `docs/comparator/datasheet.md` with its plots.
+- **Progress** goes to stderr, a line per finished step with the time and what remains;
+  `--quiet` stops it. The table fits 120 columns; long figures and notes wrap.
+- **Stopping.** Ctrl-C (SIGINT) or SIGTERM stops every ngspice, magic, netgen and klayout of
+  the run, prints one line and exits 2.
+- **Options.** `lvf signoff comparator [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
+  [--jobs N] [--build DIR] [--pex rc|c] [--fault NAME] [--quiet] [--json FILE]`;
+  `lvf grade N [--ref] [--corners ...] [--mc M] [--seed S] [--work DIR] [--build DIR] [--quiet]
+  [--json FILE]`; `lvf open N [--work DIR]`; `lvf budget [--seed S] [--seeds N] [--markdown]`;
+  `lvf unmet [--build DIR]`; `lvf labs`; `lvf spec`. `lvf COMMAND --help` says what each does,
+  with the bounds (for example the largest `--mc`) and the seeds ngspice accepts.
+- **Exit codes.** 0 every binding figure met; 1 a figure missed its limit (a broken or empty
+  layout is a miss too: its DRC and LVS fail, and they run before the long benches); 2 an error:
+  bad input, a folder that cannot be written, a missing kit or tool, a simulation that failed
+  (with its cause: a missing include, no model bin for a device's W/L, a timestep too small, ...),
+  an interrupt.
 
 ## Labs
 
@@ -35,8 +71,8 @@ block's rows are in the one spec table. `lvf open N` never overwrites an existin
 `lvf grade N` netlists the schematic with xschem (headless, the kit's symbols), refuses a
 schematic that does not netlist or lacks a pin the benches need (one line, exit 2), runs the
 benches at each corner and prints every figure beside its limit; exit 0 all met, 1 a miss (the
-figures still to fix are named), 2 an error. Its run folder, `build/labN/work/` (or `ref/`),
-keeps the netlist, every deck and `results.json`.
+figures still to fix are named), 2 an error. Its run folder, `build/labN/work/run-NNNN/` (or
+`ref/`), keeps the netlist, every deck, `results.json` and `datasheet.md`.
 
 Lab 1 (`lvf/blocks/ladder/`) grades the ladder's total resistance, the thresholds' DNL and INL
 at each corner and over the kit's resistor mismatch (the `tt_mm` models), the worst tap's error
@@ -74,9 +110,9 @@ the brief does not give or that was revised) and PASS/FAIL/ERROR. Exit code 0: e
 figure met; 1: a figure missed its limit; 2: an error (bad input, a missing kit or tool, a
 simulation that failed or did not converge). Stretch rows print `INFO` and gate nothing.
 
-Each run leaves its deck beside its results under `build/comparator/<step>_<corner>/`
+Each run leaves its deck beside its results under `build/comparator/run-NNNN/<step>_<corner>/`
 (`bench.cir`, `.spiceinit`, log, raw file), so a bench can be rerun by hand with
-`cd build/comparator/sch_ss && ngspice -b bench.cir`.
+`cd build/comparator/latest/sch_ss && ngspice -b bench.cir`.
 
 ## The comparator
 

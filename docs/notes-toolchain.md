@@ -41,3 +41,17 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
   ff; XM2 +4 % gives 2.5 mV of systematic offset (+3 %: 1.9 mV); the latch pair at 0.75 um a
   finger gives a sigma of 13.8 mV; the input pair at W 0.8 um a largest offset of 39.5 mV
   (0.84 um: 38.4 mV).
+
+## ngspice's setseed (measured with ngspice-45, `setseed N`, then `echo $rndseed` and `sgauss(0)`)
+
+- Taken as given: 1 to 2147483647 (2**31-1); `+5` and `007` read as 5 and 7.
+- Refused with `Warning: Cannot use N as seed!` / `Command 'setseed N' ignored.`: 0, -1, 2147483648
+  to 4294967296 (2**31 to 2**32), `0x10`, `abc`, 99999999999999999999. The run goes on with exit 0.
+- Wrapped modulo 2**32 without a word: 4294967297 runs as seed 1, 6442450943 as 2147483647,
+  9999999999 as 1410065407 (same draws as that seed).
+- `1e3` and `1.5` pass without a word, `$rndseed` then reads 1 (it seems to read the digits before
+  the first other character). lvf only writes whole numbers.
+- After a refusal a trivial deck draws as seed 1, but the comparator's `mc_source` loop drew
+  another sample on each of two runs with seed -1: a refused seed is not reproducible.
+- So `lvf.sim.check_seed` takes 1 .. 2147483647 only (`--seed` of `signoff` and `grade`; `budget`,
+  numpy only, refuses negatives), and each Monte Carlo run reads its log for the refusal.
