@@ -1,7 +1,7 @@
 # lvf: the two commands of the README.
 #   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
-#   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade lab 1's
-#               reference (must pass) and its untouched template (must fail), sign off the
+#   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade labs 1 and
+#               3 (references must pass, untouched templates must fail), sign off the
 #               comparator, print the unmet list, run the tests
 PY ?= python3
 VENV := .venv
@@ -40,6 +40,9 @@ test: setup
 	rm -rf build/ci-work
 	$(BIN)/lvf open 1 --work build/ci-work
 	$(BIN)/lvf grade 1 --work build/ci-work --mc 5; test $$? -eq 1  # the untouched template must fail
+	$(BIN)/lvf grade 3 --ref
+	$(BIN)/lvf open 3 --work build/ci-work
+	$(BIN)/lvf grade 3 --work build/ci-work --corners tt --mc 2; test $$? -eq 1  # lab 3's template must fail
 	$(BIN)/lvf signoff comparator
 	$(BIN)/lvf unmet
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests

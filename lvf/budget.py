@@ -9,6 +9,7 @@ Inputs: the brief's figures (the spec table's `brief` column), the conditions ta
 budget's own choices below, each with its reason.  A derived limit is never looser than a limit
 once written for its row (WRITTEN): the milestone may tighten a provisional limit, never ease it.
 """
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -63,6 +64,8 @@ TRIM_AVG = 5  # comparisons per trim decision (majority vote)
 # ---------------------------------------------------------------- comparator
 TCQ_SHARE = 0.25  # of the period: full-swing halfway through the latch phase; the other half
 # of the latch phase is left for lab 3's second stage and RS latch
+TCQ_SHARE_FULL = 0.5  # lab 3's full comparator: its RS latch holds the decision by the end of the
+# latch phase, and the track phase is left to the encoder's flops
 WORST_IN_SIGMA = 3.0  # no Monte Carlo draw beyond 3 sigma of the budget
 SYS_OFFSET_LSB = 0.1  # systematic offset: a tenth of an LSB
 PREAMP_NOISE_MV = 0.4  # preamp input-referred noise over the comparator's bandwidth
@@ -320,13 +323,14 @@ def derived(brief: dict, cond: dict) -> dict:
     seg_sig = ladder_segment_sigma()
     sigma = _tightest("cmp_offset_sigma", math.floor(a["cmp_sigma_derived"].value * 10) / 10)
     worst = _tightest("cmp_offset_worst", round(WORST_IN_SIGMA * sigma, 6))
+    cmp_power = Derived("cmp_power", round(POWER_ALLOC_MW["comparators"] / n * 1e3, 6), "max", "binding",
+                        f"{POWER_ALLOC_MW['comparators']:g} mW of the {brief['power']:g} mW over {n:g} slices")
     out = [
         Derived("cmp_wrong", brief["decisions"], "max", "binding",
                 "the brief's decisions row, applied to the spine comparator"),
         Derived("cmp_tcq", round(TCQ_SHARE * period * 1e9, 9), "max", "binding",
                 f"{TCQ_SHARE:g} x the {period * 1e9:g} ns period"),
-        Derived("cmp_power", round(POWER_ALLOC_MW["comparators"] / n * 1e3, 6), "max", "binding",
-                f"{POWER_ALLOC_MW['comparators']:g} mW of the {brief['power']:g} mW over {n:g} slices"),
+        cmp_power,
         Derived("cmp_offset_sigma", sigma, "max", "binding",
                 f"the tighter of {WRITTEN['cmp_offset_sigma']:g} mV (first written) and "
                 f"{a['cmp_sigma_derived'].value:.2f} mV: {a['cmp_sigma_derived'].why}"),
@@ -355,6 +359,13 @@ def derived(brief: dict, cond: dict) -> dict:
                 "a tap's error at the latch instant: a small part of a threshold's budget"),
         Derived("lad_power", POWER_ALLOC_MW["ladder"], "max", "binding",
                 f"the ladder's allocation of the {brief['power']:g} mW"),
+        Derived("fcmp_tcq", round(TCQ_SHARE_FULL * period * 1e9, 9), "max", "binding",
+                f"{TCQ_SHARE_FULL:g} x the {period * 1e9:g} ns period: decided and latched within the latch phase"),
+        dataclasses.replace(cmp_power, id="fcmp_power"),
+        Derived("fcmp_offset_sigma", sigma, "max", "binding", "as cmp_offset_sigma: the same budget"),
+        Derived("fcmp_offset_worst", worst, "max", "binding", "as cmp_offset_worst: the same budget"),
+        Derived("fcmp_sat", 0, "max", "binding",
+                "every tail, input and load device saturated in the track phase at ss: none in triode"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",
                 f"{SLICE_PITCH_UM:g} um slice pitch x {CMP_WIDTH_UM:g} um"),
         Derived("area", FLASH_AREA_MM2, "max", "stretch",

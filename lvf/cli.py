@@ -65,6 +65,17 @@ def _parser():
             raise LvfError(f"--seed {s}: the seed must be 0 or more")
         return s
 
+    def run_options(q, mc_default, mc_what):
+        """The options every command that runs benches shares."""
+        q.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
+        q.add_argument("--mc", type=mc_draws, default=mc_default, metavar="N",
+                       help=f"{mc_what}, at most {mc_max} (default {mc_default})")
+        q.add_argument("--seed", type=ngspice_seed, default=11, metavar="S",
+                       help="Monte Carlo seed, 1 to 2147483647 as ngspice's setseed takes it (default 11)")
+        q.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
+        q.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
+        q.add_argument("--json", metavar="FILE", help="also write every line of the table to FILE as JSON")
+
     sub.add_parser("labs", help="the six labs: what each grades, built or not")
     o = sub.add_parser("open", help="copy lab N's task sheet and template into work/labN",
                        description="Copy lab N's task sheet and schematic template into work/labN. "
@@ -77,15 +88,10 @@ def _parser():
                                    "every figure beside its limit.")
     g.add_argument("lab", help="lab number (1 to 6)")
     g.add_argument("--ref", action="store_true", help="grade the project's reference solution")
-    g.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
-    g.add_argument("--mc", type=mc_draws, default=30, metavar="M",
-                   help=f"Monte Carlo draws, at most {mc_max} (default 30)")
-    g.add_argument("--seed", type=ngspice_seed, default=11, metavar="S",
-                   help="Monte Carlo seed, 1 to 2147483647 as ngspice's setseed takes it (default 11)")
     g.add_argument("--work", default="work", metavar="DIR", help="folder of the labs' work (default work/)")
-    g.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
-    g.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
-    g.add_argument("--json", metavar="FILE", help="also write every line of the table to FILE as JSON")
+    g.add_argument("--no-noise", action="store_true",
+                   help="lab 3: run the decision benches with the noise sources off (to see why that fails)")
+    run_options(g, 30, "Monte Carlo draws")
 
     s = sub.add_parser("signoff", help="build GDS, DRC, LVS, extraction and re-simulation of a cell",
                        description="Sign a cell off: benches on the schematic at every corner, "
@@ -93,18 +99,11 @@ def _parser():
                                    "check, netgen LVS, parasitic extraction and re-simulation.")
     s.add_argument("cell", help=f"cell to sign off ({', '.join(SIGNOFF_CELLS)})")
     s.add_argument("--gds", metavar="FILE", help="sign off this layout stream instead of the generated one")
-    s.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
-    s.add_argument("--mc", type=mc_draws, default=5, metavar="N",
-                   help=f"Monte Carlo draws for the offset, at most {mc_max} (default 5)")
-    s.add_argument("--seed", type=ngspice_seed, default=11, metavar="S",
-                   help="Monte Carlo seed, 1 to 2147483647 as ngspice's setseed takes it (default 11)")
+    run_options(s, 5, "Monte Carlo draws for the offset")
     s.add_argument("--jobs", type=int, default=None, metavar="N", help="parallel ngspice runs (default: cores, at most 4)")
-    s.add_argument("--build", default="build", metavar="DIR", help="run folder root (default build/)")
     s.add_argument("--pex", choices=("c", "rc"), default="rc", help="parasitics for the re-simulation (default rc)")
     s.add_argument("--fault", choices=FAULTS, default=None,
                    help="plant a layout fault in the generated layout (to see a gate fail)")
-    s.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
-    s.add_argument("--json", metavar="FILE", help="also write every line of the table to FILE as JSON")
 
     b = sub.add_parser("budget", help="print the milestone's budget and its behavioural Monte Carlo",
                        description="The converter's budget from hand analysis (docs/milestone.md) and a "

@@ -26,9 +26,10 @@ def test_labs_lists_six_and_says_which_are_ready(tmp_path):
     assert rc == 0
     lines = [ln for ln in out.splitlines() if re.match(r"^\s+\d\s", ln)]
     assert [int(ln.split()[0]) for ln in lines] == [1, 2, 3, 4, 5, 6]
-    assert lines[0].rstrip().endswith("ready")
-    assert all(ln.rstrip().endswith("not yet") for ln in lines[1:])
-    assert labs.lab(1).ready and not labs.lab(2).ready
+    ready = {int(ln.split()[0]) for ln in lines if ln.rstrip().endswith(" ready")}
+    not_yet = {int(ln.split()[0]) for ln in lines if ln.rstrip().endswith("not yet")}
+    assert ready == {n for n in labs.LABS if labs.lab(n).ready} == {1, 3}
+    assert not_yet == {2, 4, 5, 6}
 
 
 def _tree(folder):
@@ -58,7 +59,8 @@ def test_open_refuses_an_unknown_or_unbuilt_lab(tmp_path, n, why):
 
 def test_grade_without_open_says_what_to_do(tmp_path):
     one_line_error(*run("grade", "1", cwd=tmp_path)[::2], "run lvf open 1 first")
-    one_line_error(*run("grade", "3", cwd=tmp_path)[::2], "not built yet")
+    one_line_error(*run("grade", "4", cwd=tmp_path)[::2], "not built yet")
+    one_line_error(*run("grade", "3", cwd=tmp_path)[::2], "run lvf open 3 first")
 
 
 @pytest.fixture(scope="module")
@@ -134,3 +136,33 @@ def test_the_lab_registry_refuses_unknown_labs():
         labs.lab(0)
     with pytest.raises(LvfError, match="not built yet"):
         labs.built(2)
+
+
+# ---------------------------------------------------------------- lab 3
+
+
+def test_lab3_reference_passes_and_the_untouched_template_fails_on_noise(kit_ok, tmp_path):
+    """The reference at tt meets every row with the noise on; the template (minimum-size pairs) misses the
+    brief's noise row, and the grade names it."""
+    rc, out, err = run("grade", "3", "--ref", "--corners", "tt", "--mc", "2", "--quiet", cwd=tmp_path)
+    assert rc == 0, out + err
+    rows = {r[3]: r for r in parse_table(out)}
+    noise = rows[spec.row("cmp_noise").figure]
+    assert noise[7] == "PASS" and ".noise estimate" in noise[8] and "95 % interval" in noise[8]
+    assert rows[spec.row("decisions").figure][7] == "PASS"
+    assert "XM0" in out  # the headroom table of every device
+    assert run("open", "3", cwd=tmp_path)[0] == 0
+    rc, out, err = run("grade", "3", "--corners", "tt", "--mc", "2", "--quiet", cwd=tmp_path)
+    assert rc == 1, out + err
+    failed = {r[3] for r in parse_table(out) if r[7] == "FAIL"}
+    assert spec.row("cmp_noise").figure in failed, failed
+    last = [ln for ln in out.splitlines() if ln.startswith("lab 3:")][0]
+    assert last.startswith("lab 3: FAIL; still to fix:") and spec.row("cmp_noise").figure in last
+
+
+def test_lab3_with_the_noise_off_fails_and_says_why(kit_ok, tmp_path):
+    rc, out, err = run("grade", "3", "--ref", "--corners", "tt", "--mc", "2", "--quiet", "--no-noise",
+                       cwd=tmp_path)
+    assert rc == 1, out + err
+    noise = [r for r in parse_table(out) if r[3] == spec.row("cmp_noise").figure]
+    assert len(noise) == 1 and noise[0][7] == "FAIL" and noise[0][8].startswith("noise off:"), noise

@@ -8,6 +8,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
 from .. import kit, netlist, sim, spec
@@ -19,6 +20,7 @@ N_RECOVERY = 4  # then pairs: a large overdrive, and half an LSB of the other si
 N_DECISIONS = N_ALTERNATING + 2 * N_RECOVERY  # counted decisions
 T_SAMPLE_BEFORE_FALL = 0.1e-9  # decisions are read this long before the clock falls
 T_STEP = 10e-12  # transient step and maximum step
+NOISE_DELAY_EDGES = 4  # an input noise sample changes this many edge times after the period starts
 
 
 @dataclass
@@ -35,6 +37,8 @@ class Decisions:
     power_py: float = math.nan  # W, from the supply charge integrated in Python
     power_q: float = math.nan  # W, from .meas INTEG of the supply current
     rundir: Path = None
+    noise_sigma_v: float = 0.0  # V rms of the noise source in series with inp (0: none)
+    noise_seed: int = None  # its .options seed
 
     @property
     def expected(self):
@@ -88,8 +92,45 @@ def _pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> Decisions:
-    """Run the decisions bench at one corner; return .meas figures and Python checks."""
+def _noise(noise_sigma_v, noise_seed, noise_source, T, t_d):
+    """The noise source of a decisions run, or None: noise_source as given, or lab 3's seeded
+    TRRANDOM source (lvf.blocks.comparator.noise.source) made from noise_sigma_v and noise_seed,
+    changing t_d after each period starts."""
+    if noise_source is not None:
+        return noise_source
+    if isinstance(noise_sigma_v, bool) or not isinstance(noise_sigma_v, (int, float)) \
+            or not math.isfinite(noise_sigma_v) or noise_sigma_v < 0:
+        raise SimError(f"noise_sigma_v {noise_sigma_v!r}: a voltage >= 0 (V rms)")
+    if noise_sigma_v == 0:
+        return None
+    from ..blocks.comparator import noise
+
+    return noise.source(noise_sigma_v, noise_seed, period=T, delay=t_d)
+
+
+def _render(template, **params):
+    """A bench deck from this folder's templates, or from a template file given by its path (a
+    block's own deck, which takes the same placeholders)."""
+    if isinstance(template, Path):
+        env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template.parent)),
+                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        try:
+            return env.get_template(template.name).render(**params)
+        except jinja2.UndefinedError as e:
+            raise SimError(f"bench {template}: {e}") from None
+    return sim.render(template, **params)
+
+
+def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pattern=None,
+              noise_sigma_v=0.0, noise_seed=None, noise_source=None, template=None) -> Decisions:
+    """Run the decisions bench at one corner; return .meas figures and Python checks.
+
+    pattern: the differential input of each period (V), the first N_WARM of them not counted;
+    default _pattern(). noise_sigma_v > 0 (with noise_seed) or a noise_source puts a seeded
+    Gaussian noise voltage in series with inp (one sample a period, changing where the inputs
+    change, at the start of the track phase); it needs a template that places it (a Path, such
+    as lab 3's fcmp_decisions.cir.j2: this bench's deck with the noise source), default this
+    bench's cmp_decisions.cir.j2."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
     rundir = Path(rundir)
     T = spec.period()
@@ -97,8 +138,19 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> 
     vcm = spec.condition("vcm_cmp")
     if overdrive is None:
         overdrive = spec.condition("overdrive_lsb") * spec.lsb()
-    vd = _pattern(overdrive, spec.condition("overdrive_recovery_lsb") * spec.lsb())
+    if pattern is None:
+        vd = _pattern(overdrive, spec.condition("overdrive_recovery_lsb") * spec.lsb())
+    else:
+        vd = [float(v) for v in pattern]
+        if len(vd) <= N_WARM or any(v == 0 or not math.isfinite(v) for v in vd):
+            raise SimError("decisions: the pattern needs more than the warm-up period and no zero input")
     n = len(vd)
+    # the noise steps at the start of the track phase, just after the inputs' own edge (2 to 3
+    # t_edge): a step at or just before the inputs' breakpoint stopped ngspice ("timestep too
+    # small" there, seed 11, at tt with 2 t_edge and at ff with 1.5 t_edge)
+    noise = _noise(noise_sigma_v, noise_seed, noise_source, T, NOISE_DELAY_EDGES * t_edge)
+    if noise is not None and template is None:
+        raise SimError("decisions: a noise source needs a deck template that places it (template=)")
     t_d = 2 * t_edge  # inputs change this long after the clock fell (start of track)
     pts_p, pts_n = [(0.0, vcm + vd[0] / 2)], [(0.0, vcm - vd[0] / 2)]
     for k in range(1, n):
@@ -108,15 +160,15 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> 
     t_sample = [(k + 1) * T - T_SAMPLE_BEFORE_FALL for k in range(n)]
     t_track = [k * T for k in range(n)]
     expect = [f"{p}{k}" for k in range(N_WARM, n) for p in ("dp", "dn")] + ["iavg", "qsup"]
-    deck = sim.render(
-        "cmp_decisions.cir.j2",
+    deck = _render(
+        "cmp_decisions.cir.j2" if template is None else Path(template),
         title=f"lvf {cell} decisions {c.name} {view}", corner=c.name, models=c.models,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
         dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, f_clk=1 / T,
         t_period=T, t_half=T / 2, t_edge=t_edge, pwl_inp=_pwl(pts_p), pwl_inn=_pwl(pts_n),
         c_out=spec.condition("c_out"), t_step=T_STEP, t_stop=n * T, n_warm=N_WARM,
         n_periods=n, t_sample=t_sample, t_track=t_track, vd=vd, t_power_from=N_WARM * T,
-        raw="bench.raw", expect=expect,
+        raw="bench.raw", expect=expect, noise=noise,
     )
     res = sim.run(deck, rundir)
     vh = c.vdd / 2
@@ -128,7 +180,8 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None) -> 
     window = (n - N_WARM) * T
     out = Decisions(corner=c.name, view=view, vd=vd, decided=decided, tcq=tcq,
                     power=-res["iavg"] * c.vdd, power_q=-res["qsup"] * c.vdd / window,
-                    rundir=rundir)
+                    rundir=rundir, noise_sigma_v=noise.sigma_v if noise else 0.0,
+                    noise_seed=noise.seed if noise else None)
     _check_from_raw(out, rundir / "bench.raw", c.vdd, T, N_WARM * T, n * T)
     return out
 
@@ -271,11 +324,12 @@ N_RAMP = 64
 
 
 def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=None,
-              mismatch=True, n_bisect=N_BISECT, n_ramp=N_RAMP) -> Offsets:
+              mismatch=True, n_bisect=N_BISECT, n_ramp=N_RAMP, template=None) -> Offsets:
     """Input offset of n_mc mismatch draws (the corner's _mm models), by bisection and by ramp.
 
     The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
-    still measured; a draw beyond the range reports +-inf (and fails the limit)."""
+    still measured; a draw beyond the range reports +-inf (and fails the limit). template: a
+    deck template file (Path) with this bench's placeholders, default cmp_offset.cir.j2."""
     if mismatch and n_mc < 2:
         raise SimError("the offset Monte Carlo needs at least 2 draws")
     if mismatch:
@@ -287,8 +341,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     T = spec.period()
     t_edge = spec.condition("t_edge")
     t_ramp = n_ramp * T
-    deck = sim.render(
-        "cmp_offset.cir.j2",
+    deck = _render(
+        "cmp_offset.cir.j2" if template is None else Path(template),
         title=f"lvf {cell} offset {c.name}" + (f" seed {seed}" if mismatch else " (no mismatch)"),
         corner=c.name, models=c.mc_models if mismatch else c.models, mismatch=mismatch,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,

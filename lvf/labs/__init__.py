@@ -68,8 +68,10 @@ LABS = {
            "gain, threshold accuracy, settling, .noise, offset by Monte Carlo, input capacitance",
            "preamp", "preamp.sch", "preamp", ()),
     3: Lab(3, "two-stage regenerative comparator with reset switch and RS latch",
-           "noise from trnoise sources sized by .noise, decisions and overdrive recovery at 200 MS/s",
-           "comparator", "comparator.sch", "comparator", ()),
+           "noise (the static case with noise sources sized by .noise), decisions and overdrive "
+           "recovery at 200 MS/s with the noise on, delay, power, offset by Monte Carlo, headroom at ss",
+           "comparator", "comparator.sch", "comparator",
+           ("vdd", "vss", "clk", "clkb", "inp", "inn", "outp", "outn")),
     4: Lab(4, "16-cell current trim DAC and its search",
            "step and range, the step-down then step-up search, residual after trim",
            "trim", "trim.sch", "trim", ()),

@@ -7,6 +7,7 @@ xschem into a run folder of its own, checks that the cell has the pins the bench
 block's grade() at each corner and prints every figure beside its limit; the run folder keeps the
 netlist, every deck and the results.json evidence.
 """
+import inspect
 import shutil
 import sys
 import time
@@ -45,7 +46,7 @@ def schematic_of(lb, work, ref) -> Path:
 
 
 def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="build", argv=(),
-          quiet=True) -> Report:
+          quiet=True, noise=True) -> Report:
     """Grade lab n: returns the Report (its lines, its exit code) and leaves it in a new run folder
     under build/labN/ref or build/labN/work (build/labN/<ref|work>/latest points at it)."""
     from .. import xschem
@@ -53,6 +54,11 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
     from ..signoff.extract import subckt_ports
 
     lb = built(n)
+    opts = {}
+    if not noise:
+        if "noise_on" not in inspect.signature(lb.benches().grade).parameters:
+            raise LvfError(f"lab {lb.n} has no noise sources to switch off (--no-noise is for lab 3)")
+        opts["noise_on"] = False
     corners = corners or spec.parse_corners("tt,ss,ff")
     if n_mc < 2:
         raise LvfError("--mc needs at least 2 draws")
@@ -70,7 +76,7 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
     rep = Report(lb.cell)
     t0 = time.monotonic()
     rows = progress.wrap(f"benches at {', '.join(c.name for c in corners)}", lb.benches().grade, net, lb.cell,
-                         corners, n_mc, seed, rundir)
+                         corners, n_mc, seed, rundir, **opts)
     for rid, corner, view, value, note in rows:
         rep.add_row(rid, value, corner, view, note=note)
     rep.times["benches"] = time.monotonic() - t0
@@ -84,7 +90,8 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
 def grade_command(args) -> int:
     lb = lab(args.lab)
     rep = grade(args.lab, work=args.work, ref=args.ref, corners=spec.parse_corners(args.corners),
-                n_mc=args.mc, seed=args.seed, build=args.build, argv=args.argv, quiet=args.quiet)
+                n_mc=args.mc, seed=args.seed, build=args.build, argv=args.argv, quiet=args.quiet,
+                noise=not args.no_noise)
     what = "the reference solution" if args.ref else f"{Path(args.work) / f'lab{lb.n}' / lb.schematic}"
     print(f"grade of lab {lb.n} ({lb.title}): {what}; corners {args.corners}; "
           f"Monte Carlo {args.mc} draws, seed {args.seed}")

@@ -1,0 +1,415 @@
+"""Lab 3's block, the full comparator (lvf/blocks/comparator/comparator.sch): netlisted by xschem
+within the device rules; right decisions at every corner with the noise off and with a noise source
+of the cmp_noise row's size; recovery from full scale both ways; delay and power within their
+rows; the offset Monte Carlo; every tail, input and load device saturated in the track phase.
+Each figure beside an independent measurement, and planted cases that must fail: a tail in
+triode, the template's minimum pairs, a second stage without its reset switches."""
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lvf import netlist, sim, spec, xschem
+from lvf.benches import comparator as cb
+from lvf.blocks.comparator import benches as fb
+from lvf.errors import LvfError, SimError
+
+import deckcheck
+from conftest import BUILD, ROOT
+
+REF = ROOT / "lvf" / "blocks" / "comparator" / "comparator.sch"
+TPL = ROOT / "lvf" / "labs" / "lab3" / "template" / "comparator.sch"
+SPINE = ROOT / "lvf" / "cells" / "comparator.spice"
+OUT = BUILD / "comparator_block"
+CORNERS = ("tt", "ss", "ff")
+SEED = 11
+# the spine's devices that the full comparator keeps, by name
+KEPT = ("XMR", "XMB", "XM0", "XM1", "XM2", "XM4", "XM5", "XM6", "XM7", "XL1", "XL2")
+
+
+def _noise():
+    return spec.row("cmp_noise").limit * 1e-3  # V rms: the most noise the brief's row allows
+
+
+@pytest.fixture(scope="module")
+def net(kit_ok):
+    return xschem.netlist(REF, OUT / "netlist", cell="comparator")
+
+
+@pytest.fixture(scope="module")
+def tpl_net(kit_ok):
+    return xschem.netlist(TPL, OUT / "netlist_template", cell="comparator")
+
+
+@pytest.fixture(scope="module")
+def runs(net):
+    """Decisions at every corner, noise off and noise on (seed 11), two ngspice at once."""
+    jobs = {(c, nz): (net, "comparator", c, OUT / f"dec_{c}_{'noise' if nz else 'quiet'}",
+                      _noise() if nz else 0.0, SEED if nz else None)
+            for c in CORNERS for nz in (False, True)}
+    with ThreadPoolExecutor(2) as pool:
+        futs = {k: pool.submit(fb.decisions, *a) for k, a in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.fixture(scope="module")
+def offsets(net):
+    return fb.offset(net, "comparator", OUT / "offset_mc", n_mc=5, seed=SEED)
+
+
+@pytest.fixture(scope="module")
+def headroom(net):
+    with ThreadPoolExecutor(2) as pool:
+        futs = {c: pool.submit(fb.headroom, net, "comparator", c, OUT / f"headroom_{c}") for c in CORNERS}
+        return {c: f.result() for c, f in futs.items()}
+
+
+def _edit(src, dest, keep=lambda tok: True, **resizes):
+    """A copy of a netlist without the device lines `keep` refuses, with devices resized."""
+    text = "".join(ln + "\n" for ln in Path(src).read_text().splitlines() if keep(ln.split()))
+    for dev, sizes in resizes.items():
+        text = netlist.resize(text, dev, **sizes)
+    dest = Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(text)
+    return dest
+
+
+# ---------------------------------------------------------------------------------------------
+# the schematic
+
+def test_the_reference_netlists_with_xschem_within_the_device_rules(net):
+    sub = netlist.read_subckt(net, "comparator")  # kit devices only: no ideal element inside
+    netlist.check_devices(sub)
+    assert tuple(p.lower() for p in sub.ports) == fb.PORTS
+    names = {d.name.upper() for d in sub.devices}
+    assert set(KEPT) <= names, sorted(set(KEPT) - names)
+    assert len(sub.devices) >= 30  # two latch stages, an RS latch and the delayed clock
+    for d in sub.devices:  # nf for fingers, the kit's diffusion geometry for the total width
+        geo = netlist.diffusion_geometry(d.w, d.nf)
+        assert float(d.params["ad"]) == pytest.approx(geo["ad"], rel=1e-4), d.name
+        assert float(d.params["ps"]) == pytest.approx(geo["ps"], rel=1e-4), d.name
+    text = Path(net).read_text()
+    assert not re.search(r"(?im)^x.*\b(m|mult)=", text)  # check_devices refuses them anyway
+
+
+def test_the_template_is_the_same_cell_with_minimum_pairs(net, tpl_net):
+    ref, tpl = netlist.read_subckt(net, "comparator"), netlist.read_subckt(tpl_net, "comparator")
+    netlist.check_devices(tpl)
+    assert tpl.ports == ref.ports
+    r = {d.name: d for d in ref.devices}
+    t = {d.name: d for d in tpl.devices}
+    assert r.keys() == t.keys()
+    differ = sorted(n for n in r if (r[n].w, r[n].l, r[n].nf, r[n].nodes) != (t[n].w, t[n].l, t[n].nf, t[n].nodes))
+    assert differ == ["XM1", "XM2", "XM4", "XM5"]
+    assert all((t[n].w, t[n].l) == (netlist.W_MIN, netlist.L_MIN) for n in differ)
+
+
+def test_the_pattern_alternates_and_recovers_from_full_scale_both_ways():
+    vd = fb.pattern()
+    half = spec.condition("overdrive_lsb") * spec.lsb()
+    fs = spec.condition("fs_diff") / 2
+    assert fs == pytest.approx(0.32) and half == pytest.approx(0.01)
+    counted = vd[cb.N_WARM:]
+    assert all(a * b < 0 for a, b in zip(vd, vd[1:]))  # every decision moves the RS latch
+    assert sorted({round(abs(v), 9) for v in vd}) == [round(half, 9), round(fs, 9)]
+    halves = [v for v in counted[:fb.N_ALTERNATING]]
+    assert len(halves) >= 64 and all(abs(v) == pytest.approx(half) for v in halves)
+    after = [(a, b) for a, b in zip(vd, vd[1:]) if abs(a) == pytest.approx(fs)]
+    assert {(a > 0, b > 0) for a, b in after} == {(True, False), (False, True)}
+    assert all(abs(b) == pytest.approx(half) for _, b in after)
+    with pytest.raises(LvfError):
+        fb.pattern(n_alternating=63)
+
+
+# ---------------------------------------------------------------------------------------------
+# decisions, recovery, hold
+
+@pytest.mark.parametrize("noise", [False, True], ids=["quiet", "noise"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_decisions_are_right_at_every_corner(runs, corner, noise):
+    r = runs[(corner, noise)]
+    assert r.counted >= 64 + 2 * 2
+    assert r.run.n_pos >= 32 and r.run.n_neg >= 32
+    assert spec.row("decisions").passes(r.wrong), (r.run.decided, r.held)
+    assert r.run.wrong == 0 and r.hold_wrong == 0
+    # independently, from the waveform: the output that rose first after the clock edge, and one
+    # output high at the end of the latch phase
+    assert r.run.decided_py == r.run.decided == r.expected
+    assert r.run.noise_sigma_v == (pytest.approx(_noise()) if noise else 0.0)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_recovery_from_full_scale_both_ways(runs, corner):
+    for noise in (False, True):
+        rec = runs[(corner, noise)].recovery
+        assert len(rec) == fb.N_RECOVERY_BLOCKS
+        assert {(big > 0, small > 0) for big, small, _, _ in rec} == {(True, False), (False, True)}
+        assert all(d == e for _, _, d, e in rec), rec
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_decision_holds_until_the_next_one(runs, corner):
+    """The RS latch: the outputs at the end of the next track phase still show the decision."""
+    r = runs[(corner, False)]
+    assert r.held[:-1] == r.expected[:-1] and r.held[-1] is None
+
+
+def test_a_second_stage_without_its_reset_switches_keeps_its_last_decision(net):
+    """Without S7/S8 nothing erases ya/yb: stage 2 keeps the first decision (hysteresis) and the
+    recovery pattern, among others, decides wrong."""
+    bad = _edit(net, OUT / "planted" / "no_stage2_reset.spice",
+                keep=lambda t: not t or t[0].upper() not in ("XS7", "XS8"))
+    assert len(netlist.read_subckt(bad, "comparator").devices) == \
+        len(netlist.read_subckt(net, "comparator").devices) - 2
+    r = fb.decisions(bad, "comparator", "tt", OUT / "planted" / "dec_no_stage2_reset")
+    assert len(set(r.run.decided)) == 1  # stuck on one answer
+    assert r.run.wrong >= r.counted // 2 and r.recovery_wrong >= 1
+    assert not spec.row("decisions").passes(r.wrong)
+
+
+def test_the_sense_outp_high_when_inp_is_above_inn(net):
+    """Outside the decisions bench (which alternates): the cell wired by port name to other nodes,
+    the same sign held for two periods: a toggling latch or swapped outputs fail here."""
+    s = fb.sense(net, "comparator", "tt", OUT / "sense_tt")
+    vdd = spec.corner("tt").vdd
+    assert s.wrong == 0
+    assert s.outp[0] > 0.9 * vdd > 0.1 * vdd > s.outn[0]
+    assert s.outn[1] > 0.9 * vdd > 0.1 * vdd > s.outp[1]
+
+
+# ---------------------------------------------------------------------------------------------
+# delay and power
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_and_power_within_their_rows(runs, corner):
+    assert spec.row("fcmp_tcq").limit * 1e-9 == pytest.approx(spec.period() / 2)
+    for noise in (False, True):
+        r = runs[(corner, noise)]
+        assert spec.row("fcmp_tcq").passes(r.tcq_max * 1e9), r.run.tcq
+        assert spec.row("fcmp_power").passes(r.power * 1e6), r.power
+        assert r.tcq_max > 0.1e-9 and r.power > 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_and_power_both_ways(runs, corner):
+    """Delay by .meas TRIG/TARG and by interpolated crossings in Python; power by .meas AVG, by
+    .meas INTEG over the window and by Python's trapezoid of the supply current."""
+    for noise in (False, True):
+        r = runs[(corner, noise)].run
+        assert r.tcq_max == pytest.approx(r.tcq_max_py, rel=0.01)
+        for a, b in zip(r.tcq, r.tcq_py):
+            assert a == pytest.approx(b, rel=0.01, abs=2e-12)
+        assert max(r.tcq_py) > min(r.tcq_py)  # the slowest, not any
+        assert r.power == pytest.approx(r.power_py, rel=0.005)
+        assert r.power == pytest.approx(r.power_q, rel=0.005)
+
+
+def test_corners_order_as_a_designer_expects(runs):
+    d = {c: runs[(c, False)] for c in CORNERS}
+    assert d["ff"].tcq_max < d["tt"].tcq_max < d["ss"].tcq_max
+    assert d["ss"].power < d["tt"].power < d["ff"].power
+
+
+def test_the_decks_use_the_corner_table_the_conditions_and_the_pattern(runs):
+    """Each deck read back, independently of its template: models, temperature, supply, clock;
+    the input of each period at its sampling instant, common mode and load; the noise source."""
+    T = spec.period()
+    for (c, noise), r in runs.items():
+        deck = (r.rundir / "bench.cir").read_text()
+        f = deckcheck.check_corner(deck, c)
+        assert deckcheck.included_netlist(deck) == Path(r.rundir.parent / "netlist" / "comparator.spice").resolve()
+        vinp, vinn = f["v"]["vinp"], f["v"]["vinn"]
+        for k, v in enumerate(fb.pattern()):
+            ts = (k + 1) * T - 0.1e-9
+            p, m = deckcheck.pwl_at(vinp[2], ts), deckcheck.pwl_at(vinn[2], ts)
+            assert p - m == pytest.approx(v, abs=1e-9)
+            assert (p + m) / 2 == pytest.approx(spec.condition("vcm_cmp"), abs=1e-9)
+        assert sorted(x[2] for x in f["c"].values()) == [spec.condition("c_out")] * 2
+        if noise:
+            src = f["v"]["vnoise"]
+            assert src[:2] == ("inp", "inp_dc") and vinp[0] == "inp_dc"
+            args = re.fullmatch(r"dc 0 trrandom\((.*)\)", src[2]).group(1).split()
+            assert [float(a) for a in args] == pytest.approx(
+                [2, T, cb.NOISE_DELAY_EDGES * spec.condition("t_edge"), _noise(), 0])
+            assert re.search(rf"(?m)^\.options seed={SEED}$", deck)
+            assert r.seed_echoed == SEED
+        else:
+            assert "vnoise" not in f["v"] and vinp[0] == "inp" and "trrandom" not in deck
+
+
+# ---------------------------------------------------------------------------------------------
+# the noise source
+
+def test_the_noise_source_is_seeded_and_changes_at_the_start_of_the_track_phase(net, runs):
+    """Two runs with seed 11 inject the same samples (and decide the same), seed 12 others; one
+    sample a period, stepping at the start of the track phase (just after the inputs' own edge),
+    with about the sigma asked."""
+    with ThreadPoolExecutor(2) as pool:
+        same = pool.submit(fb.decisions, net, "comparator", "tt", OUT / "noise_seed11_again", _noise(), SEED)
+        other = pool.submit(fb.decisions, net, "comparator", "tt", OUT / "noise_seed12", _noise(), SEED + 1)
+        same, other = same.result(), other.result()
+    a = fb.noise_trace(runs[("tt", True)].rundir)
+    b, o = fb.noise_trace(same.rundir), fb.noise_trace(other.rundir)
+    assert len(a.samples) == len(fb.pattern())
+    assert np.array_equal(a.samples, b.samples)
+    assert same.run.decided == runs[("tt", True)].run.decided
+    assert np.all(a.samples != o.samples)
+    assert 0.6 * _noise() < np.std(a.samples, ddof=1) < 1.4 * _noise()
+    assert 0.6 * _noise() < np.std(o.samples, ddof=1) < 1.4 * _noise()
+    T, td = spec.period(), cb.NOISE_DELAY_EDGES * spec.condition("t_edge")
+    assert 3 * spec.condition("t_edge") < td < T / 8  # after the inputs' edge, early in the track phase
+    k = np.round((a.change_times - td) / T)
+    assert np.all(np.abs(a.change_times - td - k * T) < 2e-12)  # at k T + td only
+    assert len(a.change_times) >= len(a.samples) - 2
+    with pytest.raises(SimError):
+        fb.noise_trace(runs[("tt", False)].rundir)
+
+
+def test_a_noise_source_needs_a_seed_ngspice_takes(net):
+    for bad in (0, -1, 2 ** 31, None):
+        with pytest.raises(LvfError):
+            fb.decisions(net, "comparator", "tt", OUT / "noise_bad_seed", _noise(), bad)
+    with pytest.raises(SimError):
+        fb.decisions(net, "comparator", "tt", OUT / "noise_bad_sigma", -1e-3, SEED)
+
+
+# ---------------------------------------------------------------------------------------------
+# offset
+
+def test_the_offset_monte_carlo_meets_its_rows(offsets):
+    o = offsets
+    assert o.n_mc == 5 and o.seed == SEED
+    assert spec.row("fcmp_offset_sigma").passes(o.sigma * 1e3), o.bisect
+    assert spec.row("fcmp_offset_worst").passes(o.worst * 1e3), o.bisect
+    assert len({round(v, 6) for v in o.bisect}) == o.n_mc  # mismatch on: every draw differs
+    # each draw by bisection and, independently, by the slow ramp (within the ramp's step)
+    for bis, ramp in zip(o.bisect, o.ramp):
+        assert abs(bis - ramp) <= o.ramp_step + o.resolution, (bis, ramp)
+    assert o.sigma_ramp == pytest.approx(o.sigma, abs=o.ramp_step)
+
+
+# ---------------------------------------------------------------------------------------------
+# headroom
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_tail_input_and_load_device_is_saturated_in_the_track_phase(headroom, corner):
+    h = headroom[corner]
+    assert h.n_unsat == 0, h.table()
+    if corner in spec.row("fcmp_sat").corners:
+        assert spec.row("fcmp_sat").passes(h.n_unsat)
+    for name in fb.MUST_SAT:
+        d = h.device(name)
+        assert d.vds > d.vdsat > 0 and d.id > 0
+    # vds and vgs again from the node voltages (a swapped terminal or a sign error shows here)
+    for d in h.devices:
+        assert d.vds == pytest.approx(d.vds_nodes, abs=0.01), d
+        assert d.vgs == pytest.approx(d.vgs_nodes, abs=0.01), d
+    table = (h.rundir / "headroom.txt").read_text()
+    assert all(re.search(rf"(?m)^{d.name}\b", table) for d in h.devices)
+    log = (h.rundir / "bench.log").read_text()
+    assert all(re.search(rf"(?m)^{d.name} ", log) for d in h.devices)  # ngspice prints each
+
+
+def test_the_headroom_bench_catches_a_tail_in_triode(net, kit_ok):
+    """The spine's tail (a small mirror under a series switch) is in triode, and so is a tail
+    mirror of the reference made four times narrower with its bias diode."""
+    spine = fb.headroom(SPINE, "comparator", "ss", OUT / "planted" / "headroom_spine_ss",
+                        must_sat=("XM0", "XM1", "XM2", "XL1", "XL2"))
+    assert "XM0" in spine.unsat and not spec.row("fcmp_sat").passes(spine.n_unsat)
+    narrow = _edit(net, OUT / "planted" / "tail_narrow.spice",
+                   XMB=dict(w=0.42, nf=1), XM0=dict(w=2.94, nf=1))
+    with ThreadPoolExecutor(2) as pool:
+        hs = {c: pool.submit(fb.headroom, narrow, "comparator", c, OUT / "planted" / f"headroom_narrow_{c}")
+              for c in ("tt", "ff")}
+        hs = {c: f.result() for c, f in hs.items()}
+    for c, h in hs.items():
+        assert h.unsat == ["XM0"], (c, h.table())
+        d = h.device("XM0")
+        assert d.vds < d.vdsat
+
+
+def test_the_template_misses_rows(tpl_net):
+    """The minimum input pair: its larger Vgs puts the tail in triode at ss, and at ss its small
+    gm decides too late."""
+    with ThreadPoolExecutor(2) as pool:
+        h = pool.submit(fb.headroom, tpl_net, "comparator", "ss", OUT / "template_headroom_ss")
+        d = pool.submit(fb.decisions, tpl_net, "comparator", "ss", OUT / "template_dec_ss")
+        h, d = h.result(), d.result()
+    assert "XM0" in h.unsat and not spec.row("fcmp_sat").passes(h.n_unsat)
+    assert not spec.row("decisions").passes(d.wrong)
+
+
+# ---------------------------------------------------------------------------------------------
+# the grade
+
+def test_grade_gives_the_block_rows(net):
+    rows = fb.grade(net, "comparator", ["tt"], 2, SEED, OUT / "grade", workers=2)
+    ids = [r[0] for r in rows]
+    assert ids == ["cmp_noise", "decisions", "fcmp_tcq", "fcmp_power", "fcmp_offset_sigma", "fcmp_offset_worst"]
+    for rid, corner, view, value, note in rows:
+        spec.row(rid)  # every row is in the spec table
+        assert corner == "tt" and view == "sch" and math.isfinite(value) and note
+    vals = {r[0]: r[3] for r in rows}
+    assert vals["decisions"] == 0
+    assert spec.row("fcmp_tcq").passes(vals["fcmp_tcq"]) and spec.row("fcmp_power").passes(vals["fcmp_power"])
+    assert vals["fcmp_tcq"] == pytest.approx(rows.decisions["tt"].tcq_max * 1e9)
+    # the decisions ran with the noise .noise gave, and the static case measured it back
+    dens, st = rows.noise["tt"]
+    assert rows.decisions["tt"].run.noise_sigma_v == pytest.approx(dens.sigma_v)
+    assert vals["cmp_noise"] == pytest.approx(st.sigma * 1e3)
+    lo, hi = st.sigma_ci
+    assert lo <= dens.sigma_v <= hi and spec.row("cmp_noise").passes(vals["cmp_noise"])
+    assert "XM0" in rows.extra_text() and rows.sense.wrong == 0
+
+
+def _memory(static):
+    """P(one | previous one) - P(one | previous zero) at the level nearest zero input."""
+    d = static.decisions[int(np.argmin(np.abs(static.levels)))]
+    prev, nxt = d[:-1], d[1:]
+    return float(np.mean(nxt[prev == 1] == 1) - np.mean(nxt[prev == 0] == 1))
+
+
+def test_no_memory_of_the_last_decision_at_ss(net):
+    """At ss, with the noise .noise gives, each decision near zero input is as likely one after a one
+    as after a zero, and the static case measures the injected noise back; with the first stage's
+    reset switch at minimum size (0.42 um, as first drawn) the last decision is remembered: hysteresis,
+    which narrows the static case's fitted sigma to about half the injected one."""
+    from lvf.blocks.comparator import noise
+
+    small = OUT / "reset_min" / "comparator.spice"
+    small.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(net).read_text()
+    for dev in ("XM7", "XM7N"):
+        text = netlist.resize(text, dev, w=0.42)
+    small.write_text(text)
+    sigma = noise.density(net, "comparator", "ss", OUT / "memory_density_ss").sigma_v
+    with ThreadPoolExecutor(2) as pool:
+        good = pool.submit(noise.static, net, "comparator", "ss", OUT / "memory_ss", sigma, SEED, jobs=1,
+                           held=True)
+        bad = pool.submit(noise.static, small, "comparator", "ss", OUT / "memory_ss_reset_min", sigma, SEED,
+                          jobs=1, held=True)
+        good, bad = good.result(), bad.result()
+    assert abs(_memory(good)) < 0.25, _memory(good)
+    assert noise.check(good, injected=sigma) is None
+    assert _memory(bad) > 0.4, _memory(bad)
+    assert noise.check(bad, injected=sigma) is not None and bad.sigma < 0.75 * sigma
+
+
+def test_a_comparator_with_memory_fails_the_noise_row_and_says_why(net):
+    """The grade on the cell with its first reset switch at minimum size, at ss: the noise row is not
+    measurable (the static case does not hold the injected noise) and fails with that reason."""
+    small = OUT / "reset_min_grade" / "comparator.spice"
+    small.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(net).read_text()
+    for dev in ("XM7", "XM7N"):
+        text = netlist.resize(text, dev, w=0.42)
+    small.write_text(text)
+    rows = fb.grade(small, "comparator", ["ss"], 2, SEED, OUT / "grade_reset_min", workers=2)
+    noise_rows = [r for r in rows if r[0] == "cmp_noise"]
+    assert len(noise_rows) == 1 and noise_rows[0][3] is None
+    assert "not measurable" in noise_rows[0][4] and "memory" in noise_rows[0][4]
+    assert not spec.row("cmp_noise").passes(noise_rows[0][3])

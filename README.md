@@ -62,6 +62,7 @@ lvf labs                                    # the six labs, what each grades, re
 lvf open 1                                  # copies lab 1's task sheet and template into work/lab1
 lvf grade 1                                 # grades work/lab1/ladder.sch at tt, ss, ff, 30 draws
 lvf grade 1 --ref --corners tt --mc 5       # the reference solution, quickly
+lvf grade 3 --no-noise                      # lab 3 with its noise sources off: see why it fails
 ```
 
 A lab is a folder `lvf/labs/labN/` with the student's task sheet (`README.md`) and xschem
@@ -80,6 +81,22 @@ at the latch instant after a full-scale step's kickback, and the references' pow
 simulates the kickback beside the paper's eq. 1 and 2 for alpha from 0.01 to 100 (a table and
 a PNG in the run folder; gates nothing). The template is the whole string at the symbol's
 default size (12.6 kΩ); it fails until the student sizes it.
+
+Lab 3 (`lvf/blocks/comparator/`, `docs/lab3-design.md`, `docs/lab3-noise.md`) is the paper's
+two-stage regenerative comparator with reset switches and an RS latch, drawn flat in xschem (43
+lvt devices). Its noise is the brief's way: `.noise` at the first stage's track-phase operating
+point gives the input-referred density, integrated over the first stage's noise bandwidth
+(pi/2 times its output pole); a seeded TRRANDOM source of that sigma, a new sample each period, is
+on in every decision bench; the static case holds the input at five levels around zero for 200
+decisions each and fits the fraction of ones by a Gaussian CDF: its sigma (with its 95 %
+interval, beside the `.noise` estimate) is the `cmp_noise` row. With the noise off
+(`lvf grade 3 --no-noise`) the static case sees no noise at the input and the row fails with
+that reason. The grade also runs 76 decisions per corner (64 at ±½ LSB alternating and four
+recoveries from full scale to ½ LSB of the other sign, both ways) with the noise on, the delay to
+the RS latch's output, the power, the offset Monte Carlo, and the headroom of every device in the
+track phase (a table; the tails, input pairs and loads must be saturated at ss). The template has
+both pairs at minimum size: it misses the noise row. The `decisions` and `cmp_noise` rows leave
+the unmet list only once the extracted layout meets them too.
 
 ## The unmet list
 
@@ -215,6 +232,10 @@ planted faults, each a test that passes only when its gate fails:
 | input pair at W 0.8 µm (0.84 passes) | the test's netlist | `cmp_offset_worst` (39.5 mV, limit 39; 38.4 mV passes) |
 | outputs swapped inside the cell (inverted comparator) | the test's netlist | decisions bench (all wrong) and the sense bench |
 | every capacitor dropped from the extracted netlist | the test | the extraction step's capacitance check (ERROR) |
+| lab 3: the second stage's reset switches removed | the test's netlist | the recovery pattern (hysteresis) |
+| lab 3: the first stage's reset switch at minimum size | the test's netlist | the static case at ss (memory of the last decision) |
+| lab 3: the noise sources off | `lvf grade 3 --no-noise` | the noise row ("noise off") |
+| lab 1: tap t16 shorted to t17 | the test's netlist | the ladder's DNL row (the LVS half waits for the ladder's layout) |
 | an n-tap without a contact | the test's layout | Magic `drc(full)` only (`nwell.4`, `LU.3`; `drc(fast)` passes it) |
 | a rule value one grid step off | the test's copy of `tech.RULES` | the check against the kit's decks |
 
