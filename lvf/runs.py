@@ -7,6 +7,7 @@ earlier run stays as it is.
 """
 import os
 import re
+import shutil
 import sys
 import threading
 import time
@@ -47,6 +48,21 @@ def new_run(root) -> Path:
     except OSError:
         pass  # a file system without symlinks: the numbered folder is what counts
     return run
+
+
+def fresh(folder, keep=()) -> Path:
+    """Empty a step's folder before the step, so that no file of an earlier run can stand in for
+    this run's. Refuses (LvfError) to empty a folder holding one of the `keep` files (the netlist
+    under test, a layout the user handed in)."""
+    folder = Path(folder).resolve()
+    for k in keep:
+        if k is not None and folder in Path(k).resolve().parents:
+            raise LvfError(f"{k} lies in the run folder {folder}, which is emptied before the step; "
+                           "move it out of there first")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
 
 
 class Progress:

@@ -20,11 +20,15 @@ TEMPLATES = Path(__file__).parent / "benches" / "templates"
 # without it some multi-finger lvt devices fall into a wrong bin and fail parameter checks.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-_env = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
+_ENVS = {}
+
+
+def _env_for(folder) -> jinja2.Environment:
+    folder = str(Path(folder).resolve())
+    if folder not in _ENVS:
+        _ENVS[folder] = jinja2.Environment(loader=jinja2.FileSystemLoader(folder),
+                                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return _ENVS[folder]
 
 # What ngspice 45 prints when a run fails, and why. Checked in this order, the first match names
 # the cause (a model bin error also prints "Error on line", a bad .param expression "Undefined
@@ -72,9 +76,13 @@ FAIL_PATTERNS = [
 ]
 
 
-def render(template: str, **params) -> str:
+def render(template, folder=TEMPLATES, **params) -> str:
+    """A bench deck from a template: a name in `folder` (default the comparator's benches), or a
+    template file given by its path. A placeholder left unset is an error."""
+    if isinstance(template, Path):
+        folder, template = template.parent, template.name
     try:
-        return _env.get_template(template).render(**params)
+        return _env_for(folder).get_template(template).render(**params)
     except jinja2.UndefinedError as e:  # a bench left a placeholder unset
         raise SimError(f"bench {template}: {e}") from None
 

@@ -8,7 +8,6 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .. import kit, netlist, sim, spec
@@ -108,19 +107,6 @@ def _noise(noise_sigma_v, noise_seed, noise_source, T, t_d):
     return noise.source(noise_sigma_v, noise_seed, period=T, delay=t_d)
 
 
-def _render(template, **params):
-    """A bench deck from this folder's templates, or from a template file given by its path (a
-    block's own deck, which takes the same placeholders)."""
-    if isinstance(template, Path):
-        env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template.parent)),
-                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-        try:
-            return env.get_template(template.name).render(**params)
-        except jinja2.UndefinedError as e:
-            raise SimError(f"bench {template}: {e}") from None
-    return sim.render(template, **params)
-
-
 def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pattern=None,
               noise_sigma_v=0.0, noise_seed=None, noise_source=None, template=None) -> Decisions:
     """Run the decisions bench at one corner; return .meas figures and Python checks.
@@ -160,7 +146,7 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pat
     t_sample = [(k + 1) * T - T_SAMPLE_BEFORE_FALL for k in range(n)]
     t_track = [k * T for k in range(n)]
     expect = [f"{p}{k}" for k in range(N_WARM, n) for p in ("dp", "dn")] + ["iavg", "qsup"]
-    deck = _render(
+    deck = sim.render(
         "cmp_decisions.cir.j2" if template is None else Path(template),
         title=f"lvf {cell} decisions {c.name} {view}", corner=c.name, models=c.models,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
@@ -341,7 +327,7 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     T = spec.period()
     t_edge = spec.condition("t_edge")
     t_ramp = n_ramp * T
-    deck = _render(
+    deck = sim.render(
         "cmp_offset.cir.j2" if template is None else Path(template),
         title=f"lvf {cell} offset {c.name}" + (f" seed {seed}" if mismatch else " (no mismatch)"),
         corner=c.name, models=c.mc_models if mismatch else c.models, mismatch=mismatch,

@@ -7,7 +7,6 @@ Stretch rows are measured and printed and gate nothing.
 """
 import math
 import os
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +16,7 @@ from ..benches import comparator as cbench
 from ..errors import LvfError
 from ..layout.gds import read_cell
 from ..report import Line, Report  # noqa: F401  (Line: for callers that build reports)
+from ..runs import fresh
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 
@@ -31,21 +31,6 @@ def _timed(report, name, fn, *a, **k):
 
 def default_jobs():
     return max(1, min(os.cpu_count() or 1, 4))
-
-
-def fresh(folder: Path, keep=()) -> Path:
-    """Empty a step's run folder before the step, so that no file of an earlier run can stand in
-    for this run's. Refuses (LvfError) to empty a folder holding one of the `keep` files (a layout
-    the user handed in)."""
-    folder = Path(folder).resolve()
-    for k in keep:
-        if k is not None and folder in Path(k).resolve().parents:
-            raise LvfError(f"{k} lies in the run folder {folder}, which the sign-off empties; "
-                           "move it out of the build folder first")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
 
 
 def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=None,

@@ -19,18 +19,17 @@ latch phase until the next decision.
 
 Every deck is left in its run folder with its .spiceinit (`ngspice -b bench.cir` reruns it).
 """
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import noise
 from ... import kit, netlist, sim, spec
 from ...benches import comparator as cb
 from ...errors import LvfError, SimError
+from ...runs import fresh
 
 TEMPLATES = Path(__file__).parent / "templates"
 DECISIONS_TEMPLATE = TEMPLATES / "fcmp_decisions.cir.j2"
@@ -44,18 +43,8 @@ MUST_SAT = ("XM0", "XM1", "XM2", "XL1", "XL2", "XMB")
 WORKERS = 2  # ngspice processes at once
 T_READ_BEFORE = cb.T_SAMPLE_BEFORE_FALL
 
-_env = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
-
-
 def _render(template, **params):
-    try:
-        return _env.get_template(template).render(**params)
-    except jinja2.UndefinedError as e:  # a bench left a placeholder unset
-        raise SimError(f"bench {template}: {e}") from None
+    return sim.render(template, TEMPLATES, **params)
 
 
 def _ports(netlist_path, cell):
@@ -66,18 +55,6 @@ def _ports(netlist_path, cell):
         raise LvfError(f"{netlist_path}: subckt {cell} ports are {' '.join(ports)}, not "
                        f"{' '.join(PORTS)} in this order")
     return ports
-
-
-def _fresh(rundir, netlist_path):
-    """Empty the run folder first, so that no file of an earlier run stands in for this run's;
-    refused when the netlist lies inside it."""
-    rundir = Path(rundir).resolve()
-    if rundir in Path(netlist_path).resolve().parents:
-        raise LvfError(f"{netlist_path} lies in the run folder {rundir}, which the bench empties")
-    if rundir.exists():
-        shutil.rmtree(rundir)
-    rundir.mkdir(parents=True)
-    return rundir
 
 
 def tcq_limit() -> float:
@@ -177,7 +154,7 @@ def decisions(netlist_path, cell, corner, rundir, noise_sigma_v=0.0, noise_seed=
     """The decisions bench at one corner with this block's pattern (or `vd`), noise optional."""
     _ports(netlist_path, cell)
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     vd = pattern() if vd is None else vd
     r = cb.decisions(netlist_path, cell, c, rundir, view=view, pattern=vd,
                      noise_sigma_v=noise_sigma_v, noise_seed=noise_seed, noise_source=noise_source,
@@ -220,13 +197,13 @@ def offset(netlist_path, cell, rundir, n_mc=5, seed=11, corner="tt") -> cb.Offse
     the first period, so the ramp's first positive decision is looked for after it (a draw whose
     offset lies below the ramp's start then reads +inf, not -inf: beyond the range either way)."""
     _ports(netlist_path, cell)
-    return cb.offset_mc(netlist_path, cell, _fresh(rundir, netlist_path), n_mc=n_mc, seed=seed,
+    return cb.offset_mc(netlist_path, cell, fresh(rundir, keep=(netlist_path,)), n_mc=n_mc, seed=seed,
                         corner=corner, template=OFFSET_TEMPLATE)
 
 
 def sense(netlist_path, cell, corner, rundir) -> cb.Sense:
     _ports(netlist_path, cell)
-    return cb.sense(netlist_path, cell, corner, _fresh(rundir, netlist_path))
+    return cb.sense(netlist_path, cell, corner, fresh(rundir, keep=(netlist_path,)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -296,7 +273,7 @@ def headroom(netlist_path, cell, corner, rundir, must_sat=MUST_SAT) -> Headroom:
     if missing:
         raise LvfError(f"headroom: {cell} has no device {', '.join(missing)} (must be saturated)")
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     ports = set(PORTS)
     inner = sorted({n.lower() for d in sub.devices for n in d.nodes} - ports)
     devs = [dict(name=d.name, ref=f"@m.xdut.{d.name.lower()}.m{d.model}") for d in sub.devices]

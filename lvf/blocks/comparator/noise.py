@@ -17,18 +17,17 @@ sources sized from .noise and checked on a static case."
 Every deck is left in its run folder with its .spiceinit (`ngspice -b bench.cir` reruns it).
 """
 import math
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy import optimize, special, stats
 
 from ... import kit, netlist, sim, spec, xschem
 from ...errors import LvfError, SimError
+from ...runs import fresh
 
 TEMPLATES = Path(__file__).parent / "templates"
 PORTS = ("vdd", "vss", "clk", "clkb", "inp", "inn", "outp", "outn")
@@ -51,34 +50,12 @@ CONF = 0.95  # confidence of the sigma interval
 NOISE_OFF_V = 1e-9  # V rms: injected samples below this read back as no noise
 JOBS = 2  # ngspice processes at once in static()
 
-_env = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
-
-
 def _render(template, **params):
-    try:
-        return _env.get_template(template).render(**params)
-    except jinja2.UndefinedError as e:  # a bench left a placeholder unset
-        raise SimError(f"bench {template}: {e}") from None
+    return sim.render(template, TEMPLATES, **params)
 
 
 def _corner(corner):
     return spec.corner(corner) if isinstance(corner, str) else corner
-
-
-def _fresh(rundir, dut=None):
-    """Empty the run folder first, so that no file of an earlier run stands in for this run's;
-    refused when the netlist lies inside it."""
-    rundir = Path(rundir).resolve()
-    if dut is not None and rundir in Path(dut).resolve().parents:
-        raise LvfError(f"{dut} lies in the run folder {rundir}, which the bench empties")
-    if rundir.exists():
-        shutil.rmtree(rundir)
-    rundir.mkdir(parents=True)
-    return rundir
 
 
 def _dut(dut, cell, rundir):
@@ -216,7 +193,7 @@ def density(dut, cell, corner, rundir, out=OUT_NODES, f_start=F_START, f_stop=F_
                        f"with at least 10 points a decade")
     if len(out) != 2:
         raise LvfError(f"density: give two output nodes (the first stage's differential output), not {out!r}")
-    rundir = _fresh(rundir, dut)
+    rundir = fresh(rundir, keep=(dut,))
     path, ports = _dut(dut, cell, rundir)
     sub = netlist.read_subckt(path, cell, parasitics=True)
     devs, pair = _hand_devices(sub, out)
@@ -343,7 +320,7 @@ def source_run(sigma_v, seed, n, rundir, period=None, delay=None) -> SourceRun:
     src = source(sigma_v, seed, period, delay, plus="nz", minus="nref")
     if isinstance(n, bool) or not isinstance(n, int) or n < 2:
         raise LvfError(f"noise source run: n {n!r} must be a whole number >= 2")
-    rundir = _fresh(rundir)
+    rundir = fresh(rundir)
     t_stop = src.delay + n * src.period
     deck = _render("cmp_noise_source.cir.j2", title=f"lvf noise source seed {seed}", n=n,
                    t_period=src.period, sigma_v=src.sigma_v, delay=src.delay,
@@ -524,7 +501,7 @@ def static(dut, cell, corner, rundir, sigma_v, seed, levels=LEVELS, n_per_level=
     vds = [v * level_scale for v in lv]
     c = _corner(corner)
     t_start = time.monotonic()
-    rundir = _fresh(rundir, dut)
+    rundir = fresh(rundir, keep=(dut,))
     path, ports = _dut(dut, cell, rundir)
     T = spec.period()
     t_edge = spec.condition("t_edge")

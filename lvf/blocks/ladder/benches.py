@@ -17,16 +17,15 @@ about vcm_in the thresholds step by one LSB (fs_diff/32).
 Every deck is left in its run folder with its .spiceinit (`ngspice -b bench.cir` reruns it).
 """
 import math
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from ... import budget, kit, netlist, sim, spec
 from ...errors import LvfError, SimError
+from ...runs import fresh
 
 TEMPLATES = Path(__file__).parent / "templates"
 N_SEG = 32
@@ -39,18 +38,8 @@ T_SETTLE_STEP = 1e-12  # transient step and maximum step of the settling bench
 SETTLE_RELTOL = 1e-6  # tight tolerances: the error at the latch instant is nanovolts
 SETTLE_VNTOL = 1e-12
 
-_env = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
-
-
 def _render(template, **params):
-    try:
-        return _env.get_template(template).render(**params)
-    except jinja2.UndefinedError as e:  # a bench left a placeholder unset
-        raise SimError(f"bench {template}: {e}") from None
+    return sim.render(template, TEMPLATES, **params)
 
 
 def _ports(netlist_path, cell):
@@ -62,18 +51,6 @@ def _ports(netlist_path, cell):
         raise LvfError(f"{netlist_path}: subckt {cell} ports are not refp refn vss t1 ... t31 in order "
                        f"(found {' '.join(ports[:6])}{' ...' if len(ports) > 6 else ''}, {len(ports)} ports)")
     return ports
-
-
-def _fresh(rundir, netlist_path):
-    """Empty the run folder first, so that no file of an earlier run stands in for this run's;
-    refused when the netlist lies inside it."""
-    rundir = Path(rundir).resolve()
-    if rundir in Path(netlist_path).resolve().parents:
-        raise LvfError(f"{netlist_path} lies in the run folder {rundir}, which the bench empties")
-    if rundir.exists():
-        shutil.rmtree(rundir)
-    rundir.mkdir(parents=True)
-    return rundir
 
 
 def _refs():
@@ -150,7 +127,7 @@ def static(netlist_path, cell, corner, rundir) -> Static:
     """Operating point with ideal references: taps, thresholds, DNL/INL, R, power."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
     ports = _ports(netlist_path, cell)
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     expect = ["irefp", "irefn", "ivss"] + [f"d{k}" for k in TAPS]
     deck = _render("lad_static.cir.j2", title=f"lvf {cell} static {c.name}", models=c.models,
                    dut_ports=ports, raw="bench.raw", expect=expect, **_common(cell, c, netlist_path))
@@ -196,7 +173,7 @@ def mismatch(netlist_path, cell, n, seed, rundir, corner="tt") -> Mismatch:
     sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner) if isinstance(corner, str) else corner
     ports = _ports(netlist_path, cell)
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     expect = [f"d{j}_{k}" for k in range(n) for j in TAPS]
     deck = _render("lad_mismatch.cir.j2", title=f"lvf {cell} mismatch {c.name} seed {seed}",
                    models=c.mc_models, dut_ports=ports, n=n, seed=seed, expect=expect,
@@ -263,7 +240,7 @@ def kickback(netlist_path, cell, c_total, rundir, alphas=N_ALPHA, r_total=None, 
     if not c_total > 0:
         raise LvfError(f"kickback bench: c_total must be positive (got {c_total!r})")
     grid = alpha_grid(alphas)
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     if r_total is None:
         r_total = static(netlist_path, cell, c, rundir / "static").r_total
     freqs = [a / (math.pi * r_total * c_total) for a in grid]
@@ -356,7 +333,7 @@ def settling(netlist_path, cell, corner, c_total, rundir) -> Settling:
     _ports(netlist_path, cell)
     if not c_total > 0:
         raise LvfError(f"settling bench: c_total must be positive (got {c_total!r})")
-    rundir = _fresh(rundir, netlist_path)
+    rundir = fresh(rundir, keep=(netlist_path,))
     T = spec.period()
     t_edge = spec.condition("t_edge")
     vcm, fs = spec.condition("vcm_in"), spec.condition("fs_diff")
