@@ -18,7 +18,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import __version__, spec
+from . import __version__, sim, spec
 from .errors import LvfError
 
 SIGNOFF_CELLS = ("comparator",)
@@ -218,8 +218,7 @@ def main(argv=None) -> int:
 def _signoff(args) -> int:
     if args.cell not in SIGNOFF_CELLS:
         raise LvfError(f"unknown cell {args.cell!r} (known: {', '.join(SIGNOFF_CELLS)})")
-    if args.mc < 2:
-        raise LvfError("--mc needs at least 2 draws")
+    sim.check_draws(args.mc, "--mc")
     if args.jobs is not None and args.jobs < 1:
         raise LvfError("--jobs must be at least 1")
     if args.gds and args.fault:

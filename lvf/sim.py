@@ -124,6 +124,13 @@ SEED_MIN, SEED_MAX = 1, 2 ** 31 - 1
 _SEED_REFUSED = re.compile(r"Cannot use .* as seed|Command 'setseed .*' ignored", re.I)
 
 
+def check_draws(n, what="the Monte Carlo") -> int:
+    """A Monte Carlo's draw count: at least 2 (a sigma needs two), else LvfError in one line."""
+    if isinstance(n, bool) or not isinstance(n, int) or n < 2:
+        raise LvfError(f"{what} needs at least 2 draws (asked for {n!r})")
+    return n
+
+
 def check_seed(seed) -> int:
     """The seed if ngspice's setseed takes it as it is; LvfError (one line) otherwise."""
     if isinstance(seed, bool) or not isinstance(seed, int) or not SEED_MIN <= seed <= SEED_MAX:

@@ -168,6 +168,17 @@ def corner(name: str) -> Corner:
     return table[name]
 
 
+def corner_names(corners) -> list:
+    """Names of a list of corners (Corner objects or names); an empty list or an unknown name is an
+    LvfError."""
+    names = [c.name if isinstance(c, Corner) else c for c in corners]
+    if not names:
+        raise LvfError("no corners given")
+    for n in names:
+        corner(n)
+    return names
+
+
 def parse_corners(text: str) -> list:
     """'tt,ss,ff' -> [Corner, ...]; an unknown or empty name is an error, never a default."""
     names = [c.strip() for c in text.split(",")]

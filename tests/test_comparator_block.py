@@ -366,6 +366,17 @@ def test_grade_gives_the_block_rows(net):
     assert "XM0" in rows.extra_text() and rows.sense.wrong == 0
 
 
+def _reset_min(net, folder):
+    """The cell with its first stage's reset switch XM7/XM7N at minimum size (0.42 um, as first drawn)."""
+    small = OUT / folder / "comparator.spice"
+    small.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(net).read_text()
+    for dev in ("XM7", "XM7N"):
+        text = netlist.resize(text, dev, w=0.42)
+    small.write_text(text)
+    return small
+
+
 def _memory(static):
     """P(one | previous one) - P(one | previous zero) at the level nearest zero input."""
     d = static.decisions[int(np.argmin(np.abs(static.levels)))]
@@ -380,12 +391,7 @@ def test_no_memory_of_the_last_decision_at_ss(net):
     which narrows the static case's fitted sigma to about half the injected one."""
     from lvf.blocks.comparator import noise
 
-    small = OUT / "reset_min" / "comparator.spice"
-    small.parent.mkdir(parents=True, exist_ok=True)
-    text = Path(net).read_text()
-    for dev in ("XM7", "XM7N"):
-        text = netlist.resize(text, dev, w=0.42)
-    small.write_text(text)
+    small = _reset_min(net, "reset_min")
     sigma = noise.density(net, "comparator", "ss", OUT / "memory_density_ss").sigma_v
     with ThreadPoolExecutor(2) as pool:
         good = pool.submit(noise.static, net, "comparator", "ss", OUT / "memory_ss", sigma, SEED, jobs=1,
@@ -402,12 +408,7 @@ def test_no_memory_of_the_last_decision_at_ss(net):
 def test_a_comparator_with_memory_fails_the_noise_row_and_says_why(net):
     """The grade on the cell with its first reset switch at minimum size, at ss: the noise row is not
     measurable (the static case does not hold the injected noise) and fails with that reason."""
-    small = OUT / "reset_min_grade" / "comparator.spice"
-    small.parent.mkdir(parents=True, exist_ok=True)
-    text = Path(net).read_text()
-    for dev in ("XM7", "XM7N"):
-        text = netlist.resize(text, dev, w=0.42)
-    small.write_text(text)
+    small = _reset_min(net, "reset_min_grade")
     rows = fb.grade(small, "comparator", ["ss"], 2, SEED, OUT / "grade_reset_min", workers=2)
     noise_rows = [r for r in rows if r[0] == "cmp_noise"]
     assert len(noise_rows) == 1 and noise_rows[0][3] is None

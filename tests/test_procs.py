@@ -1,5 +1,6 @@
 """Child processes: lvf.procs ends every group it started, and the command stops on SIGINT and
 SIGTERM with one line, exit 2 and no tool left running; --mc and --seed are refused out of range."""
+import contextlib
 import json
 import os
 import re
@@ -51,13 +52,22 @@ def _poll(cond):
     return cond()
 
 
-def _start(args, tmp_path, tag):
+@contextlib.contextmanager
+def _started(args, tmp_path, tag):
+    """A python process with its processes tagged; on leaving, it and every process of its tag are
+    killed if still there. Yields (process, its stderr file)."""
     env = dict(os.environ, LVF_TEST_TAG=tag)
     err = open(tmp_path / "stderr.txt", "w+")
     out = open(tmp_path / "stdout.txt", "w+")
     p = subprocess.Popen([sys.executable, *args], cwd=ROOT, stdin=subprocess.DEVNULL, stdout=out,
                          stderr=err, env=env, start_new_session=True)
-    return p, err
+    try:
+        yield p, err
+    finally:
+        if p.poll() is None:
+            p.kill()
+            p.wait()
+        _end_leftovers(tag)
 
 
 def _end_leftovers(tag):
@@ -74,9 +84,8 @@ def test_signal_stops_the_signoff_and_every_child(sig, tmp_path, kit_ok):
     exit 2, one line on stderr after the signal, no tool process of the run left. --jobs 2 keeps
     it to two ngspice at a time."""
     tag = uuid.uuid4().hex
-    p, err = _start(["-m", "lvf.cli", "signoff", "comparator", "--corners", "tt", "--mc", "1000",
-                     "--jobs", "2", "--build", str(tmp_path / "build")], tmp_path, tag)
-    try:
+    with _started(["-m", "lvf.cli", "signoff", "comparator", "--corners", "tt", "--mc", "1000",
+                   "--jobs", "2", "--build", str(tmp_path / "build")], tmp_path, tag) as (p, err):
         running = _poll(lambda: [c for _, c in _tagged(tag, {p.pid}) if c == "ngspice"])
         assert running and p.poll() is None, (running, p.poll())
         err.flush()
@@ -84,11 +93,6 @@ def test_signal_stops_the_signoff_and_every_child(sig, tmp_path, kit_ok):
         p.send_signal(sig)
         rc = p.wait(timeout=WAIT_S)  # the bound: a run of 1000 draws would take hours
         left = _tagged(tag, {p.pid})
-    finally:
-        if p.poll() is None:
-            p.kill()
-            p.wait()
-        _end_leftovers(tag)
     assert rc == 2
     err.seek(before)
     after = err.read()
@@ -126,8 +130,7 @@ def test_second_ctrl_c_while_stopping_leaves_no_traceback(tmp_path):
     """A child that survives SIGTERM keeps lvf in its grace period; a second SIGINT then is
     ignored, the child is killed, and stderr holds one line."""
     tag = uuid.uuid4().hex
-    p, err = _start(["-c", _STUBBORN, str(tmp_path)], tmp_path, tag)
-    try:
+    with _started(["-c", _STUBBORN, str(tmp_path)], tmp_path, tag) as (p, err):
         assert _poll(lambda: (tmp_path / "ready").exists()), "the child did not start"
         p.send_signal(signal.SIGINT)
         assert _poll(lambda: (tmp_path / "got-term").exists()), "the child got no SIGTERM"
@@ -135,11 +138,6 @@ def test_second_ctrl_c_while_stopping_leaves_no_traceback(tmp_path):
         p.send_signal(signal.SIGINT)
         rc = p.wait(timeout=WAIT_S)
         left = _tagged(tag, {p.pid})
-    finally:
-        if p.poll() is None:
-            p.kill()
-            p.wait()
-        _end_leftovers(tag)
     err.seek(0)
     text = err.read()
     assert rc == 2

@@ -316,9 +316,8 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
     still measured; a draw beyond the range reports +-inf (and fails the limit). template: a
     deck template file (Path) with this bench's placeholders, default cmp_offset.cir.j2."""
-    if mismatch and n_mc < 2:
-        raise SimError("the offset Monte Carlo needs at least 2 draws")
     if mismatch:
+        sim.check_draws(n_mc, "the offset Monte Carlo")
         sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner)
     if v_range is None:

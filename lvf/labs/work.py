@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import netlist, spec
+from .. import netlist, sim, spec
 from ..errors import LvfError
 from ..report import Report
 from . import built, lab
@@ -60,8 +60,7 @@ def grade(n, work="work", ref=False, corners=None, n_mc=30, seed=11, build="buil
             raise LvfError(f"lab {lb.n} has no noise sources to switch off (--no-noise is for lab 3)")
         opts["noise_on"] = False
     corners = corners or spec.parse_corners("tt,ss,ff")
-    if n_mc < 2:
-        raise LvfError("--mc needs at least 2 draws")
+    sim.check_draws(n_mc, "--mc")
     sch = schematic_of(lb, work, ref)
     rundir = new_run(Path(build).resolve() / f"lab{lb.n}" / ("ref" if ref else "work"))
     progress = Progress(2, quiet=quiet)

@@ -329,14 +329,9 @@ def grade(netlist_path, cell, corners, n_mc, seed, rundir, noise_sigma_v=None, w
     fcmp_sat (devices of MUST_SAT out of saturation, at the corners of its row). The sense bench
     runs at tt; a wrong sense is an error."""
     rundir = Path(rundir)
-    names = [c.name if hasattr(c, "name") else c for c in corners]
-    if not names:
-        raise LvfError("grade: no corners")
-    for nm in names:
-        spec.corner(nm)
+    names = spec.corner_names(corners)
     _ports(netlist_path, cell)
-    if n_mc < 2:
-        raise LvfError(f"the offset Monte Carlo needs at least 2 draws (asked for {n_mc})")
+    sim.check_draws(n_mc, "the offset Monte Carlo")
     sim.check_seed(seed)
     view = "sch"
     with ThreadPoolExecutor(workers) as pool:

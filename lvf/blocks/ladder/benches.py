@@ -168,8 +168,7 @@ class Mismatch:
 def mismatch(netlist_path, cell, n, seed, rundir, corner="tt") -> Mismatch:
     """n draws of the kit's resistor mismatch in one ngspice process (setseed, then
     mc_source + op per draw); per draw the peak threshold DNL and INL."""
-    if n < 2:
-        raise LvfError(f"the ladder Monte Carlo needs at least 2 draws (asked for {n})")
+    sim.check_draws(n, "the ladder Monte Carlo")
     sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner) if isinstance(corner, str) else corner
     ports = _ports(netlist_path, cell)
@@ -385,14 +384,9 @@ def grade(netlist_path, cell, corners, n_mc, seed, rundir, c_total=None, workers
     lad_power (mW, the corner's vdd x the reference current, each corner). c_total defaults to
     the budget's ladder_c. Corners run in parallel threads (workers at once), one folder each."""
     rundir = Path(rundir)
-    names = [c.name if hasattr(c, "name") else c for c in corners]
-    if not names:
-        raise LvfError("grade: no corners")
-    for nm in names:
-        spec.corner(nm)
+    names = spec.corner_names(corners)
     _ports(netlist_path, cell)
-    if n_mc < 2:
-        raise LvfError(f"the ladder Monte Carlo needs at least 2 draws (asked for {n_mc})")
+    sim.check_draws(n_mc, "the ladder Monte Carlo")
     q = _budget()
     if c_total is None:
         c_total = q["ladder_c"].value * 1e-12
