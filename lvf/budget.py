@@ -9,7 +9,6 @@ Inputs: the brief's figures (the spec table's `brief` column), the conditions ta
 budget's own choices below, each with its reason.  A derived limit is never looser than a limit
 once written for its row (WRITTEN): the milestone may tighten a provisional limit, never ease it.
 """
-import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -323,19 +322,9 @@ def derived(brief: dict, cond: dict) -> dict:
     seg_sig = ladder_segment_sigma()
     sigma = _tightest("cmp_offset_sigma", math.floor(a["cmp_sigma_derived"].value * 10) / 10)
     worst = _tightest("cmp_offset_worst", round(WORST_IN_SIGMA * sigma, 6))
-    cmp_power = Derived("cmp_power", round(POWER_ALLOC_MW["comparators"] / n * 1e3, 6), "max", "binding",
+    cmp_power = Derived("fcmp_power", round(POWER_ALLOC_MW["comparators"] / n * 1e3, 6), "max", "binding",
                         f"{POWER_ALLOC_MW['comparators']:g} mW of the {brief['power']:g} mW over {n:g} slices")
     out = [
-        Derived("cmp_wrong", brief["decisions"], "max", "binding",
-                "the brief's decisions row, applied to the spine comparator"),
-        Derived("cmp_tcq", round(TCQ_SHARE * period * 1e9, 9), "max", "binding",
-                f"{TCQ_SHARE:g} x the {period * 1e9:g} ns period"),
-        cmp_power,
-        Derived("cmp_offset_sigma", sigma, "max", "binding",
-                f"the tighter of {WRITTEN['cmp_offset_sigma']:g} mV (first written) and "
-                f"{a['cmp_sigma_derived'].value:.2f} mV: {a['cmp_sigma_derived'].why}"),
-        Derived("cmp_offset_worst", worst, "max", "binding",
-                f"{WORST_IN_SIGMA:g} x cmp_offset_sigma (first written {WRITTEN['cmp_offset_worst']:g})"),
         Derived("cmp_offset_sys", round(SYS_OFFSET_LSB * lsb * 1e3, 6), "max", "binding",
                 f"{SYS_OFFSET_LSB:g} x the {lsb * 1e3:g} mV LSB"),
         Derived("cmp_drc_magic", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
@@ -361,9 +350,12 @@ def derived(brief: dict, cond: dict) -> dict:
                 f"the ladder's allocation of the {brief['power']:g} mW"),
         Derived("fcmp_tcq", round(TCQ_SHARE_FULL * period * 1e9, 9), "max", "binding",
                 f"{TCQ_SHARE_FULL:g} x the {period * 1e9:g} ns period: decided and latched within the latch phase"),
-        dataclasses.replace(cmp_power, id="fcmp_power"),
-        Derived("fcmp_offset_sigma", sigma, "max", "binding", "as cmp_offset_sigma: the same budget"),
-        Derived("fcmp_offset_worst", worst, "max", "binding", "as cmp_offset_worst: the same budget"),
+        cmp_power,
+        Derived("fcmp_offset_sigma", sigma, "max", "binding",
+                f"the tighter of {WRITTEN['cmp_offset_sigma']:g} mV (first written, for the spine comparator) "
+                f"and {a['cmp_sigma_derived'].value:.2f} mV: {a['cmp_sigma_derived'].why}"),
+        Derived("fcmp_offset_worst", worst, "max", "binding",
+                f"{WORST_IN_SIGMA:g} x fcmp_offset_sigma (first written {WRITTEN['cmp_offset_worst']:g})"),
         Derived("fcmp_sat", 0, "max", "binding",
                 "every tail, input and load device saturated in the track phase at ss: none in triode"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",

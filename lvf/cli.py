@@ -94,9 +94,12 @@ def _parser():
     run_options(g, 30, "Monte Carlo draws")
 
     s = sub.add_parser("signoff", help="build GDS, DRC, LVS, extraction and re-simulation of a cell",
-                       description="Sign a cell off: benches on the schematic at every corner, "
-                                   "the offset Monte Carlo, layout, Magic and KLayout DRC, the NPC "
-                                   "check, netgen LVS, parasitic extraction and re-simulation.")
+                       description="Sign a cell off: the layout (generated, or --gds), Magic and KLayout "
+                                   "DRC, the NPC check, netgen LVS; then, at every corner, the benches on "
+                                   "the schematic and on the netlist extracted at that corner's RC style "
+                                   "(noise, decisions with recovery, sense, delay, power, systematic "
+                                   "offset), the offset Monte Carlo and the headroom. comparator: lab 3's "
+                                   "full comparator (lvf/blocks/comparator).")
     s.add_argument("cell", help=f"cell to sign off ({', '.join(SIGNOFF_CELLS)})")
     s.add_argument("--gds", metavar="FILE", help="sign off this layout stream instead of the generated one")
     run_options(s, 5, "Monte Carlo draws for the offset")

@@ -1,6 +1,6 @@
 """Read and edit SPICE subcircuits: ports, device instances and their sizes.
 
-The schematic netlist (lvf/cells/*.spice) is the one source of device sizes: the benches
+The schematic's netlist (xschem's, of lvf/blocks/<block>/<block>.sch) is the one source of device sizes: the benches
 simulate it, the layout generator takes W/L/nf from it, and LVS compares the layout with it.
 """
 import re

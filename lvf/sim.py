@@ -14,7 +14,6 @@ import numpy as np
 from . import kit, procs
 from .errors import LvfError, SimError
 
-TEMPLATES = Path(__file__).parent / "benches" / "templates"
 
 # ngbehavior=hsa: W is the total width over nf fingers (as the kit's models expect);
 # without it some multi-finger lvt devices fall into a wrong bin and fail parameter checks.
@@ -76,9 +75,9 @@ FAIL_PATTERNS = [
 ]
 
 
-def render(template, folder=TEMPLATES, **params) -> str:
-    """A bench deck from a template: a name in `folder` (default the comparator's benches), or a
-    template file given by its path. A placeholder left unset is an error."""
+def render(template, folder, **params) -> str:
+    """A bench deck from a template: a name in `folder` (the block's templates), or a template file
+    given by its path. A placeholder left unset is an error."""
     if isinstance(template, Path):
         folder, template = template.parent, template.name
     try:

@@ -177,22 +177,34 @@ def _mcon_met1(sh: _Shapes, li: kdb.Box, horizontal: bool) -> kdb.Box:
 
 # ---------------------------------------------------------------- transistors
 
-def _mos(layout, kind: str, w, l, nf, met1: bool, gate_side: str) -> Prim:
-    nf = _check_count(nf)
-    W, L = tech.dbu(w), tech.dbu(l)
-    if gate_side not in ("top", "bottom"):
-        raise ValueError(f"gate_side must be 'top' or 'bottom', got {gate_side!r}")
-    if W % nf or (W // nf) % GRID:
-        raise ValueError(f"{kind}: W={w} um over nf={nf} fingers gives a finger width off the "
-                         f"{tech.GRID_UM} um grid")
-    Wf = W // nf
-    if Wf < R("difftap.2"):
-        raise ValueError(f"{kind}: finger width W/nf = {tech.um(Wf):.3f} um is below the minimum "
+def _check_mos(kind, w_f: int, l: int):
+    if w_f % GRID:
+        raise ValueError(f"{kind}: finger width {tech.um(w_f):.4f} um is off the {tech.GRID_UM} um grid")
+    if w_f < R("difftap.2"):
+        raise ValueError(f"{kind}: finger width W/nf = {tech.um(w_f):.3f} um is below the minimum "
                          f"{tech.RULES['difftap.2']} um (difftap.2)")
-    if L < R("poly.1b"):
-        raise ValueError(f"{kind}: L = {l} um is below the minimum {tech.RULES['poly.1b']} um "
+    if l < R("poly.1b"):
+        raise ValueError(f"{kind}: L = {tech.um(l)} um is below the minimum {tech.RULES['poly.1b']} um "
                          f"of an lvt device (poly.1b)")
 
+
+def finger_row_width(nf: int, l) -> int:
+    """Width (dbu) of the diffusion of nf gate fingers of length l (um) drawn by finger_row / nfet / pfet."""
+    nf = _check_count(nf)
+    L = tech.dbu(l)
+    sd_in = 2 * R("licon.11") + R("licon.1")
+    sd_out = R("licon.5c") + R("licon.1") + R("licon.11")
+    return 2 * sd_out + nf * L + (nf - 1) * sd_in
+
+
+def _fingers(kind: str, Wf: int, L: int, runs: list, met1: bool):
+    """Shapes of one diffusion with sum(runs) gate fingers, gate contacts on top (y > Wf).
+
+    runs: finger counts of consecutive gate groups; each group gets its own poly bar with contacts
+    and li1 (and met1) bar, so neighbouring groups may carry different gate nets. One NPC box covers
+    every poly contact of the row (separate boxes of one-finger groups would break npc.2).
+    Returns (shapes, strips [(li1, met1 or None)], bars [(li1, met1 or None, poly)], geom)."""
+    nf = sum(runs)
     c, s = R("licon.1"), R("licon.2")
     e11, e5a, e5c = R("licon.11"), R("licon.5a"), R("licon.5c")
     li5 = R("li.5")
@@ -215,58 +227,117 @@ def _mos(layout, kind: str, w, l, nf, met1: bool, gate_side: str) -> Prim:
     assert bar_y0 - Wf >= R("poly.8")
     for g in gates:
         sh.add("poly", kdb.Box(g.left, -R("poly.8"), g.right, bar_y0))
-    bar = sh.add("poly", kdb.Box(gates[0].left, bar_y0, gates[-1].right, bar_y1))
     pcy = bar_y0 + R("licon.8")
-    pcx = _cuts_1d(bar.left + R("licon.8a"), bar.right - R("licon.8a"), c, s)
-    pcs = [sh.add("licon", kdb.Box(x, pcy, x + c, pcy + c)) for x in pcx]
-    npc = _grow_to_width(_bbox(pcs).enlarged(R("licon.15"), R("licon.15")), R("npc.1"))
+    bars, all_pcs, i0 = [], [], 0
+    for n in runs:
+        bar = sh.add("poly", kdb.Box(gates[i0].left, bar_y0, gates[i0 + n - 1].right, bar_y1))
+        pcx = _cuts_1d(bar.left + R("licon.8a"), bar.right - R("licon.8a"), c, s)
+        pcs = [sh.add("licon", kdb.Box(x, pcy, x + c, pcy + c)) for x in pcx]
+        all_pcs += pcs
+        gli = kdb.Box(min(bar.left, pcs[0].left - li5), pcy, max(bar.right, pcs[-1].right + li5), pcy + c)
+        gli = sh.add("li1", _grow_to_area(gli, R("li.6"), True))
+        bars.append((gli, _mcon_met1(sh, gli, True) if met1 else None, bar))
+        i0 += n
+    npc = _grow_to_width(_bbox(all_pcs).enlarged(R("licon.15"), R("licon.15")), R("npc.1"))
     assert npc.bottom - Wf >= R("npc.4")
     sh.add("npc", npc)
-    gli = kdb.Box(min(bar.left, pcs[0].left - li5), pcy, max(bar.right, pcs[-1].right + li5), pcy + c)
-    gli = sh.add("li1", _grow_to_area(gli, R("li.6"), True))
-    ports = {"g": [("li1", gli)], "s": [], "d": []}
-    if met1:
-        ports["g"].append(("met1", _mcon_met1(sh, gli, True)))
 
     # S/D strips: licon column; li1 strip over the diffusion height and the li.5 overhang of the licons
     ys = _cuts_1d(e5a, Wf - e5a, c, s)
     sd_x = [e5c] + [g.right + e11 for g in gates]
-    for j, x in enumerate(sd_x):
+    strips = []
+    for x in sd_x:
         for y in ys:
             sh.add("licon", kdb.Box(x, y, x + c, y + c))
         li = sh.add("li1", kdb.Box(x, min(0, ys[0] - li5), x + c, max(Wf, ys[-1] + c + li5)))
-        role = "s" if j % 2 == 0 else "d"
-        ports[role].append(("li1", li))
-        if met1:
-            ports[role].append(("met1", _mcon_met1(sh, li, False)))
+        strips.append((li, _mcon_met1(sh, li, False) if met1 else None))
 
     # implants and well
     imp = "nsdm" if kind == "nfet" else "psdm"
     enc = R("nsd.5a") if kind == "nfet" else R("psd.5a")
     sh.add(imp, _grow_to_width(diff.enlarged(enc, enc), R(f"{imp}.2")))
     sh.add("lvtn", _grow_to_width(diff.enlarged(R("lvtn.4b"), R("lvtn.4b")), R("lvtn.1a")))
-    nwell = None
+    geom = {"diff": diff, "gates": gates, "npc": npc, "pitch": pitch, "sd_x": sd_x, "finger_w": Wf}
     if kind == "pfet":
-        nwell = sh.add("nwell", _grow_to_width(diff.enlarged(R("difftap.8"), R("difftap.8")),
-                                               R("nwell.1")))
+        geom["nwell"] = sh.add("nwell", _grow_to_width(diff.enlarged(R("difftap.8"), R("difftap.8")),
+                                                       R("nwell.1")))
+    return sh, strips, bars, geom
+
+
+def _mirror_y(Wf):
+    """The transform that puts gate contacts below the diffusion: mirror about y = Wf/2."""
+    return kdb.Trans(0, True, 0, Wf)
+
+
+def _mos(layout, kind: str, w, l, nf, met1: bool, gate_side: str) -> Prim:
+    nf = _check_count(nf)
+    W, L = tech.dbu(w), tech.dbu(l)
+    if gate_side not in ("top", "bottom"):
+        raise ValueError(f"gate_side must be 'top' or 'bottom', got {gate_side!r}")
+    if W % nf or (W // nf) % GRID:
+        raise ValueError(f"{kind}: W={w} um over nf={nf} fingers gives a finger width off the "
+                         f"{tech.GRID_UM} um grid")
+    Wf = W // nf
+    _check_mos(kind, Wf, L)
+    sh, strips, bars, geom = _fingers(kind, Wf, L, [nf], met1)
+    gli, gm1, bar = bars[0]
+    ports = {"g": [("li1", gli)] + ([("met1", gm1)] if met1 else []), "s": [], "d": []}
+    for j, (li, m1) in enumerate(strips):
+        role = "s" if j % 2 == 0 else "d"
+        ports[role].append(("li1", li))
+        if met1:
+            ports[role].append(("met1", m1))
 
     name = f"{kind}_lvt_w{_tok(W)}_l{_tok(L)}_nf{nf}" + ("_m1" if met1 else "") + \
            ("_gb" if gate_side == "bottom" else "")
-    trans = None
-    if gate_side == "bottom":
-        trans = kdb.Trans(0, True, 0, Wf)  # mirror about y = Wf/2: diff stays at y = 0 .. Wf
+    trans = _mirror_y(Wf) if gate_side == "bottom" else None
     cell = _prim_cell(layout, name, sh, trans)
 
     def t(b):
         return b if trans is None else b.transformed(trans)
 
-    geom = {"diff": t(diff), "gates": [t(g) for g in gates], "poly_bar": t(bar), "npc": t(npc),
-            "pitch": pitch, "sd_x": sd_x, "finger_w": Wf}
-    if nwell is not None:
-        geom["nwell"] = t(nwell)
+    geom = {k: ([t(x) for x in v] if k == "gates" else t(v) if isinstance(v, kdb.Box) else v)
+            for k, v in geom.items()}
+    geom["poly_bar"] = t(bar)
     params = {"kind": kind, "model": f"sky130_fd_pr__{kind}_01v8_lvt", "w": tech.um(W), "l": tech.um(L),
               "nf": nf, "met1": met1, "gate_side": gate_side}
     return Prim(cell, _xports(ports, trans), params, geom)
+
+
+def finger_row(layout, kind: str, wf, l, runs, gate_side="top") -> Prim:
+    """One diffusion of sum(runs) gate fingers of width wf and length l (um), for several devices that
+    share it (a matched pair with its dummies, a series stack): runs are the finger counts of the
+    consecutive gate groups, each with its own poly bar, contacts and li1 + met1 bar, so neighbouring
+    groups may carry different gate nets. Every S/D strip has licons, li1, mcons and met1.
+
+    Ports: 'strips' (li1 and met1 boxes of strip 0, 1, ... from the left: [(li1, met1)]), 'bars' (li1,
+    met1 and poly boxes of each gate group: [(li1, met1, poly)]). The diffusion spans y = 0 .. wf; the
+    gate contacts are above it (gate_side 'top') or below ('bottom'). kind: 'nfet' or 'pfet' (the pfet
+    draws its own nwell). The cell is named from kind, sizes and runs."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"finger_row: kind must be 'nfet' or 'pfet', got {kind!r}")
+    if gate_side not in ("top", "bottom"):
+        raise ValueError(f"gate_side must be 'top' or 'bottom', got {gate_side!r}")
+    runs = [_check_count(n, "a run's finger count") for n in runs]
+    if not runs:
+        raise ValueError("finger_row: no fingers")
+    Wf, L = tech.dbu(wf), tech.dbu(l)
+    _check_mos(kind, Wf, L)
+    sh, strips, bars, geom = _fingers(kind, Wf, L, runs, True)
+    name = f"{kind}_lvt_w{_tok(Wf)}_l{_tok(L)}_r{'-'.join(map(str, runs))}" + \
+           ("_gb" if gate_side == "bottom" else "")
+    trans = _mirror_y(Wf) if gate_side == "bottom" else None
+    cell = _prim_cell(layout, name, sh, trans)
+
+    def t(b):
+        return b if trans is None else b.transformed(trans)
+
+    geom = {k: ([t(x) for x in v] if k == "gates" else t(v) if isinstance(v, kdb.Box) else v)
+            for k, v in geom.items()}
+    ports = {"strips": [(t(li), t(m1)) for li, m1 in strips],
+             "bars": [(t(li), t(m1), t(p)) for li, m1, p in bars]}
+    params = {"kind": kind, "wf": tech.um(Wf), "l": tech.um(L), "runs": tuple(runs), "gate_side": gate_side}
+    return Prim(cell, ports, params, geom)
 
 
 def nfet(layout, w, l, nf=1, met1=False, gate_side="top") -> Prim:

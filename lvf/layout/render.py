@@ -1,7 +1,7 @@
 """Headless PNG view of a GDS cell with KLayout's LayoutView (klayout.lay), for documentation and review.
 
-Only the layers that show the structure are drawn (wells, diffusion/tap, poly, contacts, li1, met1, met2
-and their cuts, pin labels); implants, lvtn and npc are left out so the routing stays readable.
+Only the layers that show the structure are drawn (wells, diffusion/tap, poly, contacts, li1, met1, met2,
+met3 and their cuts, pin labels); implants, lvtn and npc are left out so the routing stays readable.
 """
 from pathlib import Path
 
@@ -22,6 +22,8 @@ _STYLE = [
     ("met1", 0x8e6cc4, 0x553399, 5, False),
     ("via", 0x402060, 0x402060, 0, False),
     ("met2", 0xe69138, 0xa35a0f, 2, False),
+    ("via2", 0x603010, 0x603010, 0, False),
+    ("met3", 0x3c78d8, 0x1c4587, 1, False),
 ]
 
 

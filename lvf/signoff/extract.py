@@ -326,7 +326,7 @@ _FIX_CAPS_PROC = r"""proc lvf_fix_rc_caps {cell} {
 """
 
 
-def extract_pex(gds, cell, rundir, style="ngspice()", mode="c") -> ExtractedNetlist:
+def extract_pex(gds, cell, rundir, style="ngspice()", mode="c", lumped=()) -> ExtractedNetlist:
     """Parasitic extraction of `cell` for re-simulation: a flat ``.subckt <cell> <pins>`` written to
     ``<rundir>/<cell>.pex_<mode>_<tag>.spice`` (tag 'nom', 'hrhc', ...), script ``.tcl`` beside it.
 
@@ -337,6 +337,9 @@ def extract_pex(gds, cell, rundir, style="ngspice()", mode="c") -> ExtractedNetl
     mode 'rc': also ``ext2sim labels on; ext2sim; extresist tolerance 10; extresist all;
     ext2spice extresist on``: nets split into resistor networks, with Magic's capacitance bookkeeping
     repaired so each net keeps the C-only total (see ``_FIX_CAPS_PROC``); needs a flat cell.
+    lumped: nets left out of the resistance extraction (``extresist ignore``), for example the supply
+    rails: they keep their capacitance, lose their wiring resistance (microvolts at a comparator's
+    currents) and the thousands of resistors of their rails and vias, which slowed ngspice about 6x.
 
     The netlist simulates with the kit's ``.lib <model_lib()> tt``. LvfError if Magic fails, if the
     subckt's ports differ from the cell's pin labels, or if a device carries SI-unit sizes.
@@ -360,10 +363,14 @@ def extract_pex(gds, cell, rundir, style="ngspice()", mode="c") -> ExtractedNetl
             "extract do coupling\n"
             "extract do adjust\n"
             "extract all\n")
+    for n in lumped:
+        if not _SAFE_NAME.match(n):
+            raise LvfError(f"pex {cell}: net name {n!r} cannot be left out of the resistance extraction")
     if mode == "rc":
         body += ("ext2sim labels on\n"
                  "ext2sim\n"
                  "extresist tolerance 10\n"
+                 + "".join(f"extresist ignore {n}\n" for n in lumped) +
                  "extresist all\n"
                  f"lvf_fix_rc_caps {cell}\n"
                  "ext2spice extresist on\n")

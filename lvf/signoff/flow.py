@@ -1,9 +1,19 @@
-"""Sign-off of a cell: benches on the schematic, layout, DRC, LVS, extraction, re-simulation.
+"""Sign-off of a cell: layout, DRC, LVS, benches on the schematic, extraction and re-simulation.
 
 Every step has the same shape: inputs, a run folder under build/<cell>/, and lines of
-PASS / FAIL / ERROR with the figure beside its limit from lvf.spec.  Exit code: 0 when
+PASS / FAIL / ERROR with the figure beside its limit from lvf.spec. Exit code: 0 when
 every binding line passes, 1 when a binding figure misses its limit, 2 on an error.
 Stretch rows are measured and printed and gate nothing.
+
+The comparator (lab 3's full comparator, lvf/blocks/comparator): the schematic is comparator.sch
+netlisted by xschem (or a SPICE netlist a test hands in); the layout is the block's generator
+(lvf/blocks/comparator/layout.py) or a student's stream (--gds). Its checks come first (Magic
+drc(full), KLayout's deck, the NPC check, LVS with sizes and pins), then, in parallel, the benches
+on the schematic and on the extracted netlist of each corner at that corner's RC style: the noise
+(the static case with a noise source sized from that netlist's own .noise), the decisions with the
+noise on (half-LSB decisions, recovery from full scale both ways, each decision held through the
+next track phase), the sense of the outputs, delay and power, and the systematic offset; on the
+schematic also the offset Monte Carlo and the headroom at the rows' corners.
 """
 import math
 import os
@@ -12,13 +22,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import netlist, spec
-from ..benches import comparator as cbench
 from ..errors import LvfError
 from ..layout.gds import read_cell
 from ..report import Line, Report  # noqa: F401  (Line: for callers that build reports)
 from ..runs import fresh
 
-CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
+BLOCK_DIR = Path(__file__).resolve().parent.parent / "blocks" / "comparator"
+SCHEMATIC = BLOCK_DIR / "comparator.sch"
+CELL = "comparator"
+# the supply nets keep their capacitance but not their wiring resistance in an R+C extraction
+LUMPED = ("vdd", "vss")
 
 
 def _timed(report, name, fn, *a, **k):
@@ -33,60 +46,66 @@ def default_jobs():
     return max(1, min(os.cpu_count() or 1, 4))
 
 
-def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=None,
-                       pex_mode="rc", schematic=None, fault=None, progress=None) -> Report:
+def schematic_netlist(schematic, rundir) -> Path:
+    """The comparator's SPICE netlist: an xschem schematic (.sch) netlisted into rundir, or a SPICE
+    file used as it is."""
+    from .. import xschem
+
+    schematic = Path(schematic)
+    if schematic.suffix == ".sch":
+        return xschem.netlist(schematic, fresh(rundir), CELL)
+    if not schematic.is_file():
+        raise LvfError(f"schematic {schematic} not found")
+    return schematic.resolve()
+
+
+def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=None, pex_mode="rc",
+                       schematic=None, fault=None, progress=None) -> Report:
     """Sign the comparator off into the run folder `build` (a new one per run: lvf.runs.new_run).
     gds: a student's layout stream to use instead of the generated one. fault: a planted layout
-    fault of the generator (for demonstrations). The layout's checks (DRC, LVS) come first, so a
-    broken layout shows in seconds; then the schematic benches and the extracted re-simulation."""
-    from ..layout import comparator as gen
+    fault of the generator (lvf.blocks.comparator.layout.FAULTS). schematic: the .sch (default the
+    block's) or a SPICE netlist of subckt 'comparator'. The layout's checks (DRC, LVS) come first, so
+    a broken layout shows in seconds; then the schematic benches and the extracted re-simulation."""
+    from ..blocks.comparator import benches as fb
+    from ..blocks.comparator import layout as gen
     from ..runs import Progress
+    from ..sim import check_draws, check_seed
     from . import drc, extract, lvs
 
-    cell = "comparator"
     build = Path(build).resolve()
     build.mkdir(parents=True, exist_ok=True)
-    schematic = Path(schematic or CELLS_DIR / "comparator.spice").resolve()
-    rep = Report(cell)
+    rep = Report(CELL)
     jobs = jobs or default_jobs()
-    names = [c.name for c in corners]
+    names = spec.corner_names(corners)
     if len(set(names)) != len(names):
         raise LvfError(f"a corner is named twice in {','.join(names)}")
-    progress = progress or Progress(5 + 1 + 2 * len(corners), quiet=True)
-
-    sub = netlist.read_subckt(schematic, cell)
-    netlist.check_devices(sub)
+    corners = [spec.corner(n) for n in names]
+    check_draws(n_mc, "the offset Monte Carlo")
+    check_seed(seed)
     if gds is not None:
-        gds = check_gds(gds, cell)
+        gds = check_gds(gds, CELL)
         if build in gds.parents:
             raise LvfError(f"the layout {gds} lies in the run folder {build}; move it out of there first")
+    progress = progress or Progress(5 + 1 + 2 * len(corners), quiet=True)
 
     def step(name):
         return fresh(build / name, keep=(gds,))
 
-    def bench_decisions(net, c, view):
-        return cbench.decisions(net, cell, c, step(f"{view}_{c.name}"), view=view)
+    net = schematic_netlist(schematic or SCHEMATIC, build / "netlist")
+    sub = netlist.read_subckt(net, CELL)
+    netlist.check_devices(sub)
+    fb._ports(net, CELL)
 
-    def bench_sense(net, c, view):
-        return cbench.sense(net, cell, c, step(f"sense_{view}_{c.name}"), view=view)
-
-    def bench_offset_sys(net, c, view):
-        return cbench.offset_sys(net, cell, step(f"offset_sys_{view}_{c.name}"), c.name)
-
-    def sch_benches(c):
-        return (bench_sense(schematic, c, "sch"), bench_decisions(schematic, c, "sch"),
-                bench_offset_sys(schematic, c, "sch"))
-
-    # 1. the layout (generated or given) and its checks: area, DRC (Magic full, KLayout mr deck, the
+    # 1. the layout (generated or given) and its checks: area, DRC (Magic full, KLayout deck, the
     # project's NPC check) and LVS against the schematic the benches simulate
     layout_gds = None
     try:
         if gds is None:
-            info = _timed(rep, "layout", gen.build, schematic, step("layout") / f"{cell}.gds", fault=fault)
+            info = _timed(rep, "layout", gen.build, net, step("layout") / f"{CELL}.gds", fault=fault)
             layout_gds = Path(info["gds"])
         else:
             layout_gds = gds
-        rep.add_row("cmp_area", _timed(rep, "layout", area_um2, layout_gds, cell), step="layout")
+        rep.add_row("cmp_area", _timed(rep, "layout", area_um2, layout_gds, CELL), step="layout")
         rep.meta["layout"] = str(layout_gds)
     except LvfError as e:
         rep.add_error("layout", str(e))
@@ -97,15 +116,15 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
                                  ("cmp_drc_klayout", "drc_klayout", drc.klayout_drc),
                                  ("cmp_npc", "layout_check", drc.npc_check)):
             try:
-                d = _timed(rep, "drc", check, layout_gds, cell, step(name))
+                d = _timed(rep, "drc", check, layout_gds, CELL, step(name))
                 rep.add_row(rid, d.count, step=name, note=drc.brief(d) if d.count else "")
             except LvfError as e:
                 rep.add_error(name, str(e))
             progress.done(name)
         try:
             lvsdir = step("lvs")
-            ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, cell, lvsdir)
-            res = _timed(rep, "lvs", lvs.netgen_lvs, ext, cell, schematic, cell, lvsdir)
+            ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, CELL, lvsdir)
+            res = _timed(rep, "lvs", lvs.netgen_lvs, ext, CELL, net, CELL, lvsdir)
             rep.add_row("cmp_lvs", res.faults, step="lvs", note=lvs.brief(res))
             ports_ok = ext.ports_match and sorted(p.lower() for p in ext.ports) == \
                 sorted(p.lower() for p in sub.ports)
@@ -122,55 +141,108 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     if not ports_ok:
         progress.total -= len(corners)  # no extracted re-simulation to wait for
 
-    # 2. the schematic benches (the offset Monte Carlo, the longest, first) and, where the layout's
-    # ports are the schematic's, parasitic extraction at each corner's RC style with the benches
-    # again, all in parallel
-    def pex_and_bench(c):
-        net = pex_netlist(layout_gds, cell, step(f"extract_{c.name}"), c, pex_mode, sub.ports)
-        return bench_sense(net, c, "pex"), bench_decisions(net, c, "pex"), bench_offset_sys(net, c, "pex")
+    # 2. the benches of one view at one corner; the extracted view first extracts at the corner's
+    # RC style (and refuses a netlist that lost its parasitics)
+    def benches(c, view):
+        dut = net
+        if view != "sch":
+            dut = pex_netlist(layout_gds, CELL, step(f"extract_{c.name}"), c, pex_mode, sub.ports)
+        tag = f"{view.split()[0]}_{c.name}"
+        dens = fb.noise.density(dut, CELL, c.name, step(f"noise_density_{tag}"))
+        sigma = dens.sigma_v
+        dec = fb.decisions(dut, CELL, c.name, step(f"decisions_{tag}"), sigma, seed, view=view)
+        st = fb.noise.static(dut, CELL, c.name, step(f"noise_static_{tag}"), sigma, seed, jobs=1, held=True)
+        off = fb.cb.offset_sys(dut, CELL, step(f"offset_sys_{tag}"), c.name)
+        sen = fb.cb.sense(dut, CELL, c.name, step(f"sense_{tag}"), view=view) if c.name == names[0] else None
+        return dict(dens=dens, sigma=sigma, dec=dec, st=st, off=off, sense=sen)
 
+    pex_view = f"pex {pex_mode}"
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fmc = pool.submit(progress.wrap, "offset Monte Carlo", cbench.offset_mc, schematic, cell,
-                          step("offset_mc"), n_mc, seed)
-        fsch = {c.name: pool.submit(progress.wrap, f"schematic benches {c.name}", sch_benches, c)
+        fmc = pool.submit(progress.wrap, "offset Monte Carlo", fb.offset, net, CELL, step("offset_mc"),
+                          n_mc, seed)
+        fsat = {c.name: pool.submit(fb.headroom, net, CELL, c.name, step(f"headroom_{c.name}"))
+                for c in corners if c.name in spec.row("fcmp_sat").corners}
+        fsch = {c.name: pool.submit(progress.wrap, f"schematic benches {c.name}", benches, c, "sch")
                 for c in corners}
-        fpex = {c.name: pool.submit(progress.wrap, f"extraction and benches {c.name}", pex_and_bench, c)
+        fpex = {c.name: pool.submit(progress.wrap, f"extraction and benches {c.name}", benches, c, pex_view)
                 for c in corners} if ports_ok else {}
         sch = _gather(rep, fsch, "sch benches", "sch")
-        mc = _gather(rep, {"tt_mm": fmc}, "cmp_offset", "sch").get("tt_mm")
-        pex = _gather(rep, fpex, "pex", f"pex {pex_mode}")
+        mc = _gather(rep, {"tt_mm": fmc}, "fcmp_offset", "sch").get("tt_mm")
+        sat = _gather(rep, fsat, "headroom", "sch")
+        pex = _gather(rep, fpex, "pex", pex_view)
     rep.times["benches"] = time.monotonic() - t0
-    for c in corners:
-        if c.name in sch:
-            sen, dec, off = sch[c.name]
-            _sense_line(rep, sen, "sch")
-            _decision_lines(rep, dec, "sch")
-            _offset_sys_line(rep, off, c.name, "sch")
-    if mc is not None:
-        note = f"{mc.n_mc} draws, seed {mc.seed}, ramp check {mc.sigma_ramp * 1e3:.2f} mV"
-        rep.add_row("cmp_offset_sigma", mc.sigma, "tt_mm", "sch", scale=1e3, note=note)
-        rep.add_row("cmp_offset_worst", mc.worst, "tt_mm", "sch", scale=1e3,
-                    note=f"mean {mc.mean * 1e3:+.2f} mV")
-    _plots(rep, build, cell, layout_gds, sch, mc)
-    view = f"pex {pex_mode}"
-    for c in corners:
-        if c.name in pex:
-            sen, dec, off = pex[c.name]
+
+    # 3. the lines: each row at each corner, the schematic beside the extracted view
+    for rid in ("cmp_noise", "decisions", "fcmp_tcq", "fcmp_power", "cmp_offset_sys"):
+        for c in corners:
             ref = sch.get(c.name)
-            _sense_line(rep, sen, view)
-            _decision_lines(rep, dec, view, ref=None if ref is None else ref[1])
-            _offset_sys_line(rep, off, c.name, view, ref=None if ref is None else ref[2])
-        elif layout_gds is not None and not ports_ok:
-            # the layout's ports are not the schematic's (a missing pin, a short, an empty cell): there
-            # is nothing to re-simulate, and each extracted row misses
-            for rid in ("cmp_wrong", "cmp_tcq", "cmp_power", "cmp_offset_sys"):
-                rep.add_row(rid, None, c.name, view, step="pex",
+            if ref is not None:
+                _lines(rep, rid, c.name, "sch", ref, None)
+            if c.name in pex:
+                _lines(rep, rid, c.name, pex_view, pex[c.name], ref)
+            elif layout_gds is not None and not ports_ok:
+                # the layout's ports are not the schematic's (a missing pin, a short, an empty cell):
+                # there is nothing to re-simulate, and each extracted row misses
+                rep.add_row(rid, None, c.name, pex_view, step="pex",
                             note="not re-simulated: the layout's ports are not the schematic's (see LVS)")
+    if mc is not None:
+        note = f"{mc.n_mc} draws, seed {mc.seed}, ramp check {mc.sigma_ramp * 1e3:.3g} mV"
+        rep.add_row("fcmp_offset_sigma", mc.sigma, "tt_mm", "sch", scale=1e3, note=note)
+        rep.add_row("fcmp_offset_worst", mc.worst, "tt_mm", "sch", scale=1e3,
+                    note=f"ramp check {mc.worst_ramp * 1e3:.3g} mV; mean {mc.mean * 1e3:+.2f} mV")
+    for name, h in sat.items():
+        rep.add_row("fcmp_sat", h.n_unsat, name, "sch", step="headroom",
+                    note=f"of {', '.join(h.must_sat)}: {', '.join(h.unsat) or 'all saturated'}")
+    _plots(rep, build, layout_gds, sch, mc)
     return rep
 
 
-def _plots(rep, build, cell, layout_gds, sch, mc):
+def _lines(rep, rid, corner, view, r, ref):
+    """The lines of row rid for one corner and view from benches() results r (ref: the schematic's,
+    printed beside an extracted figure)."""
+    from ..blocks.comparator import benches as fb
+
+    d = r["dec"]
+    if rid == "cmp_noise":
+        value, note = fb.noise_row(r["st"], r["dens"], r["sigma"])
+        if ref is not None and ref["st"].sigma is not None:
+            note += f"; sch {ref['st'].sigma * 1e3:.3g} mV"
+        rep.add_row("cmp_noise", None if value is None else value * 1e-3, corner, view, scale=1e3,
+                    step="noise", note=note)
+    elif rid == "decisions":
+        note = fb.decision_note(d) + ("" if ref is None else f"; sch {ref['dec'].wrong} wrong")
+        rep.add_row("decisions", d.wrong, corner, view, step="decisions", note=note)
+        rep.add_row("decisions", d.recovery_wrong, corner, view, step="recovery",
+                    note=f"half LSB right after full scale of the other sign: {len(d.recovery)} "
+                         f"decisions, both ways")
+        s = r["sense"]
+        if s is not None:
+            rep.add_row("decisions", s.wrong, corner, view, step="sense",
+                        note=f"outp high for inp > inn: 2 static decisions at +-{fb.cb.SENSE_LSB} LSB, "
+                             "ports wired by name")
+    elif rid == "fcmp_tcq":
+        T = spec.period()
+        share = "no output edge" if math.isnan(d.tcq_max) else f"{d.tcq_max / T * 100:.1f} % of the period"
+        if ref is not None and not math.isnan(ref["dec"].tcq_max):
+            share += f"; sch {ref['dec'].tcq_max * 1e9:.3f} ns"
+        rep.add_row("fcmp_tcq", d.tcq_max, corner, view, scale=1e9, step="delay",
+                    note=f"both outputs switched, slowest of {d.counted}; " + share)
+    elif rid == "fcmp_power":
+        note = f"INTEG {d.run.power_q * 1e6:.4g} uW"
+        if ref is not None:
+            note += f"; sch {ref['dec'].power * 1e6:.2f} uW"
+        rep.add_row("fcmp_power", d.power, corner, view, scale=1e6, step="power", note=note)
+    elif rid == "cmp_offset_sys":
+        off = r["off"]
+        note = f"ramp check {off.ramp[0] * 1e3:+.2f} mV"
+        if ref is not None:
+            note += f"; sch {ref['off'].bisect[0] * 1e3:+.2f} mV"
+        rep.add_row("cmp_offset_sys", abs(off.bisect[0]), corner, view, scale=1e3, step="offset_sys",
+                    note=note)
+
+
+def _plots(rep, build, layout_gds, sch, mc):
     """The pictures a designer would rather look at, into build/plots, listed in rep.meta['plots']: the
     decisions waveform at the slowest corner, the offset histogram with its Gaussian fit, the layout."""
     from .. import plots
@@ -178,31 +250,33 @@ def _plots(rep, build, cell, layout_gds, sch, mc):
     out, folder = {}, build / "plots"
     try:
         folder.mkdir(exist_ok=True)
-        dec = {name: r[1] for name, r in sch.items() if not math.isnan(r[1].tcq_max)}
+        dec = {name: r["dec"] for name, r in sch.items() if not math.isnan(r["dec"].tcq_max)}
         if dec:
             slow = max(dec, key=lambda n: dec[n].tcq_max)
             out[f"decisions at {slow} (the slowest corner)"] = plots.decisions_waveform(
                 dec[slow].rundir / "bench.raw", folder / f"decisions_{slow}.png",
-                f"{cell}: decisions at {slow}, schematic")
+                f"{CELL}: decisions at {slow}, schematic")
         if mc is not None:
             mv = [v * 1e3 for v in mc.bisect if math.isfinite(v)]
             if len(mv) >= 2:
                 out["offset Monte Carlo"] = plots.offset_histogram(
-                    mv, folder / "offset_histogram.png", f"{cell} offset, {mc.n_mc} draws, seed {mc.seed}")
+                    mv, folder / "offset_histogram.png", f"{CELL} offset, {mc.n_mc} draws, seed {mc.seed}")
         if layout_gds is not None:
-            out["layout"] = plots.layout(layout_gds, cell, folder / "layout.png")
+            out["layout"] = plots.layout(layout_gds, CELL, folder / "layout.png")
     except (LvfError, OSError, ValueError) as e:
         rep.add_error("plots", f"a plot could not be drawn: {e}")
     rep.meta["plots"] = out
 
 
 def pex_netlist(gds, cell, rundir, corner, mode, ports):
-    """Parasitic extraction at the corner's RC style, refused (LvfError) when its ports differ from
-    the schematic's or when it does not carry the capacitance the layout implies (lvf.signoff.pexcheck):
-    a netlist without its parasitics would re-simulate like the schematic and pass for it."""
+    """Parasitic extraction at the corner's RC style (the supply nets without their wiring resistance:
+    LUMPED), refused (LvfError) when its ports differ from the schematic's or when it does not carry the
+    capacitance the layout implies (lvf.signoff.pexcheck): a netlist without its parasitics would
+    re-simulate like the schematic and pass for it."""
     from . import extract, pexcheck
 
-    net = extract.extract_pex(gds, cell, rundir, corner.rc_style, mode)
+    net = extract.extract_pex(gds, cell, rundir, corner.rc_style, mode,
+                              lumped=[n for n in LUMPED if n in {p.lower() for p in ports}])
     have = netlist.read_subckt(net, cell, parasitics=True).ports
     if sorted(p.lower() for p in have) != sorted(p.lower() for p in ports):
         raise LvfError(f"extracted ports {have} differ from the schematic's {ports}")
@@ -221,34 +295,6 @@ def _gather(rep, futures, step, view):
         except LvfError as e:
             rep.add_error(step, str(e), name, view)
     return out
-
-
-def _sense_line(rep, s, view):
-    rep.add_row("cmp_wrong", s.wrong, s.corner, view, step="cmp_sense",
-                note=f"outp high for inp > inn: 2 static decisions at +-{cbench.SENSE_LSB} LSB, "
-                     "ports wired by name")
-
-
-def _decision_lines(rep, r, view, ref=None):
-    T = spec.period()
-
-    rep.add_row("cmp_wrong", r.wrong, r.corner, view,
-                note=f"{r.n_pos} +, {r.n_neg} -: +-{spec.condition('overdrive_lsb'):g} LSB, some after "
-                     f"+-{spec.condition('overdrive_recovery_lsb'):g} LSB"
-                + ("" if ref is None else f"; sch {ref.wrong}"))
-    share = "no output edge" if math.isnan(r.tcq_max) else f"{r.tcq_max / T * 100:.1f} % of the period"
-    rep.add_row("cmp_tcq", r.tcq_max, r.corner, view, scale=1e9,
-                note=share + ("" if ref is None or math.isnan(ref.tcq_max) else
-                              f"; sch {ref.tcq_max * 1e9:.3f} ns"))
-    rep.add_row("cmp_power", r.power, r.corner, view, scale=1e6,
-                note="" if ref is None else f"sch {ref.power * 1e6:.2f} uW")
-
-
-def _offset_sys_line(rep, off, corner, view, ref=None):
-    note = f"ramp check {off.ramp[0] * 1e3:+.2f} mV"
-    if ref is not None:
-        note += f"; sch {ref.bisect[0] * 1e3:+.2f} mV"
-    rep.add_row("cmp_offset_sys", abs(off.bisect[0]), corner, view, scale=1e3, note=note)
 
 
 def check_gds(path, cell) -> Path:

@@ -1,17 +1,17 @@
 """Benches of lab 3's block, the full comparator (comparator.sch, subckt `comparator`).
 
-The block: ports vdd vss clk clkb inp inn outp outn (the spine cell's, so the spine's benches drive
-it); clk low = track, clk high = latch; outp is high for inp > inn and holds (RS latch) from the
-latch phase until the next decision.
+The block: ports vdd vss clk clkb inp inn outp outn; clk low = track, clk high = latch; outp is high
+for inp > inn and holds (RS latch) from the latch phase until the next decision.
 
-- decisions: lvf.benches.comparator.decisions() with this block's pattern (pattern()): 64 half-LSB
+- decisions: lvf.blocks.comparator.core.decisions() with this block's pattern (pattern()): 64 half-LSB
   decisions alternating in sign, then full-scale decisions each followed by half an LSB of the other
   sign, both ways; the signs alternate throughout, so every decision moves the RS latch and has a
   clock-to-output delay. An optional noise source in series with inp (noise_sigma_v and noise_seed,
   or a source object of lvf.blocks.comparator.noise). Adds the hold check: each decision still
   stands at the end of the next track phase, read from the raw waveform.
-- offset: lvf.benches.comparator.offset_mc() (mismatch Monte Carlo, bisection and ramp).
-- sense: lvf.benches.comparator.sense() (the cell wired by port name, a static +-4 LSB input).
+- offset: core.offset_mc() (mismatch Monte Carlo, bisection and ramp); core.offset_sys() the
+  systematic offset (no mismatch) that the sign-off runs on the schematic and the extracted netlist.
+- sense: core.sense() (the cell wired by port name, a static +-4 LSB input).
 - headroom: `.op` in the track phase (clk low, clkb high, both inputs at vcm_cmp) printing for
   every device vgs, vds, vdsat and whether it is saturated (vds > vdsat), each vds and vgs also
   from the node voltages; counts the devices of MUST_SAT that are not saturated.
@@ -27,13 +27,11 @@ import numpy as np
 
 from . import noise
 from ... import kit, netlist, sim, spec
-from ...benches import comparator as cb
+from . import core as cb
 from ...errors import LvfError, SimError
 from ...runs import fresh
 
-TEMPLATES = Path(__file__).parent / "templates"
-DECISIONS_TEMPLATE = TEMPLATES / "fcmp_decisions.cir.j2"
-OFFSET_TEMPLATE = TEMPLATES / "fcmp_offset.cir.j2"
+TEMPLATES = cb.TEMPLATES
 PORTS = ("vdd", "vss", "clk", "clkb", "inp", "inn", "outp", "outn")
 N_ALTERNATING = 64  # half-LSB decisions alternating +, -, ...: 32 of each sign
 N_RECOVERY_BLOCKS = 4  # blocks (s full scale, -s half LSB, s half LSB), s = +, -, +, -
@@ -85,7 +83,7 @@ def pattern(n_alternating=N_ALTERNATING, n_blocks=N_RECOVERY_BLOCKS) -> list:
 
 @dataclass
 class BlockDecisions:
-    run: cb.Decisions  # .meas and Python figures of lvf.benches.comparator.decisions()
+    run: cb.Decisions  # .meas and Python figures of core.decisions()
     held: list  # +1 / -1 / 0: the outputs at the end of the next track phase (last period: None)
     seed_echoed: float = None  # the seed ngspice reported ($rndseed), noise on
     rundir: Path = None
@@ -156,9 +154,8 @@ def decisions(netlist_path, cell, corner, rundir, noise_sigma_v=0.0, noise_seed=
     c = spec.corner(corner) if isinstance(corner, str) else corner
     rundir = fresh(rundir, keep=(netlist_path,))
     vd = pattern() if vd is None else vd
-    r = cb.decisions(netlist_path, cell, c, rundir, view=view, pattern=vd,
-                     noise_sigma_v=noise_sigma_v, noise_seed=noise_seed, noise_source=noise_source,
-                     template=DECISIONS_TEMPLATE)
+    r = cb.decisions(netlist_path, cell, c, rundir, vd, view=view, noise_sigma_v=noise_sigma_v,
+                     noise_seed=noise_seed, noise_source=noise_source)
     echoed = None
     if r.noise_seed is not None:
         log = (rundir / "bench.log").read_text(errors="replace")
@@ -189,7 +186,7 @@ def noise_trace(rundir) -> NoiseTrace:
 
 
 # ---------------------------------------------------------------------------------------------
-# offset and sense (the spine's benches)
+# offset and sense
 
 def offset(netlist_path, cell, rundir, n_mc=5, seed=11, corner="tt") -> cb.Offsets:
     """Mismatch Monte Carlo on the corner's _mm models: each draw by bisection and by a ramp.
@@ -198,7 +195,7 @@ def offset(netlist_path, cell, rundir, n_mc=5, seed=11, corner="tt") -> cb.Offse
     offset lies below the ramp's start then reads +inf, not -inf: beyond the range either way)."""
     _ports(netlist_path, cell)
     return cb.offset_mc(netlist_path, cell, fresh(rundir, keep=(netlist_path,)), n_mc=n_mc, seed=seed,
-                        corner=corner, template=OFFSET_TEMPLATE)
+                        corner=corner)
 
 
 def sense(netlist_path, cell, corner, rundir) -> cb.Sense:
@@ -300,6 +297,33 @@ def headroom(netlist_path, cell, corner, rundir, must_sat=MUST_SAT) -> Headroom:
 
 
 # ---------------------------------------------------------------------------------------------
+# rows
+
+def noise_row(st, dens, injected):
+    """(value in mV or None, note) of the cmp_noise row from a static case `st` run with the
+    `injected` sigma (V) and the .noise estimate `dens`: None with the reason when the noise is off,
+    the sigma is not measurable, or the decisions near zero input follow the last decision rather
+    than the noise (a memory)."""
+    if st.sigma is None:
+        return None, st.reason or "sigma not measurable"
+    off = noise.check(st, injected=injected)
+    if off is not None:
+        return None, (f"not measurable: {off}; the decisions near zero input depend on the last one "
+                      f"(a memory: is the reset strong enough?); see {st.rundir}")
+    lo, hi = st.sigma_ci
+    return st.sigma * 1e3, (f"static case: {len(st.levels)} levels x {st.n_per_level} decisions, 95 % "
+                            f"interval {lo * 1e3:.3g} to {hi * 1e3:.3g} mV; .noise estimate "
+                            f"{dens.sigma_v * 1e3:.3g} mV over {dens.bandwidth / 1e9:.3g} GHz")
+
+
+def decision_note(d) -> str:
+    """What a decisions row's note says: counts, holds, recovery, the noise on."""
+    return (f"{d.counted} decisions, {d.run.wrong} wrong at the end of the latch phase, {d.hold_wrong} "
+            f"not held; recovery from full scale {d.recovery_wrong} wrong of {len(d.recovery)}; noise "
+            f"{d.run.noise_sigma_v * 1e3:.3g} mV rms, seed {d.run.noise_seed}")
+
+
+# ---------------------------------------------------------------------------------------------
 # grade
 
 class GradeRows(list):
@@ -359,33 +383,15 @@ def grade(netlist_path, cell, corners, n_mc, seed, rundir, noise_sigma_v=None, w
     rows.decisions, rows.headroom, rows.offset, rows.sense = dec, hr, mc, se
     rows.noise = {nm: (dens[nm], st[nm]) for nm in names}
     for nm in names:
-        s, d = st[nm], dens[nm]
-        if s.sigma is None:
-            rows.append(("cmp_noise", nm, view, None, s.reason or "sigma not measurable"))
-            continue
-        off = noise.check(s, injected=sig[nm])
-        if off is not None:
-            # the decisions near zero input do not follow the injected noise: the comparator remembers
-            # its last decision (hysteresis), and the static case's sigma is not the noise's
-            rows.append(("cmp_noise", nm, view, None,
-                         f"not measurable: {off}; the decisions near zero input depend on the last one "
-                         f"(a memory: is the reset strong enough?); see {s.rundir}"))
-            continue
-        lo, hi = s.sigma_ci
-        rows.append(("cmp_noise", nm, view, s.sigma * 1e3,
-                     f"static case: {len(s.levels)} levels x {s.n_per_level} decisions, 95 % interval "
-                     f"{lo * 1e3:.3g} to {hi * 1e3:.3g} mV; .noise estimate {d.sigma_v * 1e3:.3g} mV over "
-                     f"{d.bandwidth / 1e9:.3g} GHz"))
+        value, note = noise_row(st[nm], dens[nm], sig[nm])
+        rows.append(("cmp_noise", nm, view, value, note))
     for nm in names:
         d = dec[nm]
-        rows.append(("decisions", nm, view, d.wrong,
-                     f"{d.counted} decisions, {d.run.wrong} wrong at the end of the latch phase, "
-                     f"{d.hold_wrong} not held; recovery from full scale {d.recovery_wrong} wrong of "
-                     f"{len(d.recovery)}; noise {d.run.noise_sigma_v * 1e3:g} mV rms, seed {d.run.noise_seed}"))
+        rows.append(("decisions", nm, view, d.wrong, decision_note(d)))
     for nm in names:
         d = dec[nm]
         rows.append(("fcmp_tcq", nm, view, d.tcq_max * 1e9,
-                     f"slowest of {d.counted} decisions to the RS latch's output (Python "
+                     f"slowest of {d.counted} decisions, both outputs switched (Python "
                      f"{d.run.tcq_max_py * 1e9:.4g} ns)"))
     for nm in names:
         d = dec[nm]

@@ -31,7 +31,7 @@ from ...runs import fresh
 
 TEMPLATES = Path(__file__).parent / "templates"
 PORTS = ("vdd", "vss", "clk", "clkb", "inp", "inn", "outp", "outn")
-OUT_NODES = ("x1", "x2")  # the spine's first-stage outputs (the paper's Fig. 5)
+OUT_NODES = ("x1", "x2")  # the first stage's outputs (the paper's Fig. 5)
 K_B = 1.380649e-23  # J/K
 
 # .noise and .ac sweep: 50 points a decade from 1 kHz (flicker noise below it is a slow offset
@@ -164,8 +164,8 @@ def density(dut, cell, corner, rundir, out=OUT_NODES, f_start=F_START, f_stop=F_
     gain from vd.
 
     Bandwidth. The comparator decides on the differential voltage the first stage holds on
-    x1/x2 when the clock rises: in the spine the reset switch opens and the input pair's tail
-    switch turns off at that edge, so the latch regenerates from what the output held. In track
+    x1/x2 when the clock rises: the reset switch opens at that edge, and the latch regenerates from
+    what the output held (the window before it adds gain, not bandwidth). In track
     the output is a single pole, H(f) = A0 / (1 + j f/f_p) (reset switch and loads against the
     nodes' capacitance), and the track phase (about 2.4 ns) lasts forty time constants
     1/(2 pi f_p) or more (37 at ss), so the held voltage carries the noise of every frequency weighted by |H|^2:
@@ -487,7 +487,7 @@ def static(dut, cell, corner, rundir, sigma_v, seed, levels=LEVELS, n_per_level=
     near zero input (where the latch regenerates slowest) is read once it has settled.
 
     Noise off: ngspice adds no device noise in a transient, so without the source (noise=False)
-    or with a zero one the decisions are deterministic. Measured on the spine: with no source all
+    or with a zero one the decisions are deterministic. Measured on the spine comparator (lab 3's first stage, since retired): with no source all
     200 decisions at 0 V were ones; with a zero source they alternated 1, 0, 1, ... (100 of
     200): at 0 V the comparator sits within microvolts of its threshold, where the previous
     decision tips it. So noise off is told by the samples read back (below NOISE_OFF_V rms),

@@ -1,9 +1,10 @@
 * {{ title }}
 * Bench: comparator decisions, delay and power at {{ "%.0f"|format(f_clk/1e6) }} MS/s, corner {{ corner }}.
-* Rendered by lvf from lvf/blocks/comparator/templates/fcmp_decisions.cir.j2 (lab 3: the spine's
-* cmp_decisions.cir.j2 with an optional noise source); rerun with: ngspice -b bench.cir
+* Rendered by lvf from lvf/blocks/comparator/templates/fcmp_decisions.cir.j2; rerun with: ngspice -b bench.cir
 * Clock low = track (reset on), clock high = latch. Period k holds input vd[k] (differential),
-* set at the start of its track phase; its decision is read just before the clock falls.
+* set at the start of its track phase; its decision is read just before the clock falls. Its delay is
+* the later of two: the clock's rise to the rising output's and to the falling output's half-supply
+* crossing (tcq, tcqf).
 {% for e in expect %}* EXPECT {{ e }}
 {% endfor %}
 .lib {{ model_lib }} {{ models }}
@@ -33,9 +34,11 @@ set filetype=binary
 meas tran dp{{ k }} find v(outp) at={{ t_sample[k] }}
 meas tran dn{{ k }} find v(outn) at={{ t_sample[k] }}
 meas tran tcq{{ k }} trig v(clk) val={{ vdd / 2 }} rise=1 td={{ t_track[k] }} targ v({{ 'outp' if vd[k] > 0 else 'outn' }}) val={{ vdd / 2 }} rise=1 td={{ t_track[k] }}
+meas tran tcqf{{ k }} trig v(clk) val={{ vdd / 2 }} rise=1 td={{ t_track[k] }} targ v({{ 'outn' if vd[k] > 0 else 'outp' }}) val={{ vdd / 2 }} fall=1 td={{ t_track[k] }}
 echo "RESULT dp{{ k }} $&dp{{ k }}"
 echo "RESULT dn{{ k }} $&dn{{ k }}"
 echo "RESULT tcq{{ k }} $&tcq{{ k }}"
+echo "RESULT tcqf{{ k }} $&tcqf{{ k }}"
 {% endfor %}
 meas tran iavg avg i(vdd) from={{ t_power_from }} to={{ t_stop }}
 meas tran qsup integ i(vdd) from={{ t_power_from }} to={{ t_stop }}

@@ -2,9 +2,9 @@
 {% if mismatch %}* Bench: comparator input offset by mismatch Monte Carlo ({{ n_mc }} draws, seed {{ seed }}), corner {{ corner }}.
 {% else %}* Bench: comparator systematic input offset (no mismatch), corner {{ corner }}.
 {% endif %}
-* Rendered by lvf from lvf/blocks/comparator/templates/fcmp_offset.cir.j2 (lab 3: the spine's
-* cmp_offset.cir.j2, the ramp's first positive decision looked for after the first period, where
-* the RS latch leaves its operating point); rerun with: ngspice -b bench.cir
+* Rendered by lvf from lvf/blocks/comparator/templates/fcmp_offset.cir.j2 (the ramp's first positive
+* decision is looked for after the first period, where the RS latch leaves its operating point);
+* rerun with: ngspice -b bench.cir
 * Each draw: (1) bisection on a DC differential input, {{ n_bisect }} steps, each a short
 * transient of {{ n_bis_periods }} clock periods read at the end of the last latch phase;
 * (2) a slow ramp of the differential input from -{{ v_range }} V to +{{ v_range }} V over

@@ -3,7 +3,7 @@
 * port names to nodes of other names (inp -> {{ node.inp }}, outp -> {{ node.outp }}, ...), the input
 * is held at +{{ "%g"|format(vd * 1e3) }} mV for two periods, then at -{{ "%g"|format(vd * 1e3) }} mV for two, and Python
 * reads from the waveform which output is high at the end of each second latch phase.
-* Rendered by lvf from lvf/benches/templates/cmp_sense.cir.j2; rerun with: ngspice -b bench.cir
+* Rendered by lvf from lvf/blocks/comparator/templates/fcmp_sense.cir.j2; rerun with: ngspice -b bench.cir
 .lib {{ model_lib }} {{ models }}
 .include {{ dut_netlist }}
 .temp {{ temp }}

@@ -1,8 +1,11 @@
-"""Benches of the comparator: decisions/delay/power at 200 MS/s, and offset by Monte Carlo.
+"""The comparator's bench machinery: decisions, delay and power at 200 MS/s, the sense of the outputs,
+and input offset by bisection and ramp (mismatch Monte Carlo or systematic).
 
-Every figure is obtained twice: by ngspice's .meas (the reported figure) and by Python
-reading the raw waveform or by a second method (the check). The benches read corners,
-supply, temperature, clock, overdrive and load from lvf.spec; nothing here retypes them.
+lvf.blocks.comparator.benches builds lab 3's benches and the sign-off on these. Every figure is
+obtained twice: by ngspice's .meas (the reported figure) and by Python reading the raw waveform
+or by a second method (the check). The benches read corners, supply, temperature, clock,
+overdrive and load from lvf.spec; nothing here retypes them. The decks are the templates in
+this block's templates/ folder; each run leaves its deck and .spiceinit in its run folder.
 """
 import math
 from dataclasses import dataclass, field
@@ -10,13 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, netlist, sim, spec
-from ..errors import SimError
+from ... import kit, netlist, sim, spec
+from ...errors import SimError
 
+TEMPLATES = Path(__file__).parent / "templates"
 N_WARM = 1  # periods before the first counted decision (start-up from the operating point)
-N_ALTERNATING = 16  # half-LSB decisions alternating +, -, ...: 8 of each sign
-N_RECOVERY = 4  # then pairs: a large overdrive, and half an LSB of the other sign after it
-N_DECISIONS = N_ALTERNATING + 2 * N_RECOVERY  # counted decisions
 T_SAMPLE_BEFORE_FALL = 0.1e-9  # decisions are read this long before the clock falls
 T_STEP = 10e-12  # transient step and maximum step
 NOISE_DELAY_EDGES = 4  # an input noise sample changes this many edge times after the period starts
@@ -28,7 +29,10 @@ class Decisions:
     view: str
     vd: list  # differential input of each period (V)
     decided: list  # +1 / -1 / 0 (invalid) from .meas, counted periods only
-    tcq: list  # clock-to-output delay of each counted decision from .meas (s), nan if none
+    # clock-to-output delay of each counted decision from .meas (s), nan if none: the later of the
+    # rising output's and the falling output's crossing of half the supply (the RS latch has turned
+    # over only when both have switched)
+    tcq: list
     power: float  # W, from .meas AVG of the supply current
     # independent checks, from the raw waveform read in Python
     decided_py: list = field(default_factory=list)
@@ -53,7 +57,8 @@ class Decisions:
 
     @property
     def tcq_max(self) -> float:
-        """Delay of the slowest decision; nan (fails) when any decision has no output edge."""
+        """Delay of the slowest decision (both outputs switched); nan (fails) when any decision has no
+        output edge."""
         return math.nan if any(math.isnan(t) for t in self.tcq) else max(self.tcq)
 
     @property
@@ -73,20 +78,6 @@ def _ports(netlist_path, cell):
     return netlist.read_subckt(netlist_path, cell, parasitics=True).ports
 
 
-def _pattern(overdrive, large):
-    """Differential input of each period: the warm-up, 16 half-LSB decisions alternating in sign,
-    then N_RECOVERY pairs (+large, -half), (-large, +half), ...: a half-LSB decision right after a
-    large one of the other sign is the hardest case of overdrive recovery, and the large decisions
-    are the fastest, so the slowest delay stands apart from the fastest."""
-    vd = [-overdrive] * N_WARM
-    for k in range(N_ALTERNATING):
-        vd.append(overdrive if k % 2 == 0 else -overdrive)
-    for k in range(N_RECOVERY):
-        s = 1 if k % 2 == 0 else -1
-        vd += [s * large, -s * overdrive]
-    return vd
-
-
 def _pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
@@ -102,41 +93,35 @@ def _noise(noise_sigma_v, noise_seed, noise_source, T, t_d):
         raise SimError(f"noise_sigma_v {noise_sigma_v!r}: a voltage >= 0 (V rms)")
     if noise_sigma_v == 0:
         return None
-    from ..blocks.comparator import noise
+    from . import noise
 
     return noise.source(noise_sigma_v, noise_seed, period=T, delay=t_d)
 
 
-def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pattern=None,
-              noise_sigma_v=0.0, noise_seed=None, noise_source=None, template=None) -> Decisions:
+def decisions(dut_netlist, cell, corner, rundir, pattern, view="sch", noise_sigma_v=0.0, noise_seed=None,
+              noise_source=None, template=None) -> Decisions:
     """Run the decisions bench at one corner; return .meas figures and Python checks.
 
-    pattern: the differential input of each period (V), the first N_WARM of them not counted;
-    default _pattern(). noise_sigma_v > 0 (with noise_seed) or a noise_source puts a seeded
-    Gaussian noise voltage in series with inp (one sample a period, changing where the inputs
-    change, at the start of the track phase); it needs a template that places it (a Path, such
-    as lab 3's fcmp_decisions.cir.j2: this bench's deck with the noise source), default this
-    bench's cmp_decisions.cir.j2."""
+    pattern: the differential input of each period (V), the first N_WARM of them not counted; every
+    counted decision must differ from the one before (each turns the RS latch over and has a delay).
+    noise_sigma_v > 0 (with noise_seed) or a noise_source puts a seeded Gaussian noise voltage in
+    series with inp (one sample a period, changing where the inputs change, at the start of the track
+    phase). template: a deck template file (Path), default fcmp_decisions.cir.j2."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
     rundir = Path(rundir)
     T = spec.period()
     t_edge = spec.condition("t_edge")
     vcm = spec.condition("vcm_cmp")
-    if overdrive is None:
-        overdrive = spec.condition("overdrive_lsb") * spec.lsb()
-    if pattern is None:
-        vd = _pattern(overdrive, spec.condition("overdrive_recovery_lsb") * spec.lsb())
-    else:
-        vd = [float(v) for v in pattern]
-        if len(vd) <= N_WARM or any(v == 0 or not math.isfinite(v) for v in vd):
-            raise SimError("decisions: the pattern needs more than the warm-up period and no zero input")
+    vd = [float(v) for v in pattern]
+    if len(vd) <= N_WARM or any(v == 0 or not math.isfinite(v) for v in vd):
+        raise SimError("decisions: the pattern needs more than the warm-up period and no zero input")
+    if any((a > 0) == (b > 0) for a, b in zip(vd[N_WARM - 1:], vd[N_WARM:])):
+        raise SimError("decisions: every decision of the pattern must differ from the one before")
     n = len(vd)
     # the noise steps at the start of the track phase, just after the inputs' own edge (2 to 3
     # t_edge): a step at or just before the inputs' breakpoint stopped ngspice ("timestep too
     # small" there, seed 11, at tt with 2 t_edge and at ff with 1.5 t_edge)
     noise = _noise(noise_sigma_v, noise_seed, noise_source, T, NOISE_DELAY_EDGES * t_edge)
-    if noise is not None and template is None:
-        raise SimError("decisions: a noise source needs a deck template that places it (template=)")
     t_d = 2 * t_edge  # inputs change this long after the clock fell (start of track)
     pts_p, pts_n = [(0.0, vcm + vd[0] / 2)], [(0.0, vcm - vd[0] / 2)]
     for k in range(1, n):
@@ -147,7 +132,7 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pat
     t_track = [k * T for k in range(n)]
     expect = [f"{p}{k}" for k in range(N_WARM, n) for p in ("dp", "dn")] + ["iavg", "qsup"]
     deck = sim.render(
-        "cmp_decisions.cir.j2" if template is None else Path(template),
+        "fcmp_decisions.cir.j2" if template is None else Path(template), TEMPLATES,
         title=f"lvf {cell} decisions {c.name} {view}", corner=c.name, models=c.models,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
         dut_ports=_ports(dut_netlist, cell), temp=c.temp, vdd=c.vdd, f_clk=1 / T,
@@ -162,7 +147,7 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pat
     for k in range(N_WARM, n):
         dp, dn = res[f"dp{k}"], res[f"dn{k}"]
         decided.append(1 if (dp > vh and dn < vh) else (-1 if (dn > vh and dp < vh) else 0))
-        tcq.append(res.get(f"tcq{k}", math.nan))
+        tcq.append(max(res.get(f"tcq{k}", math.nan), res.get(f"tcqf{k}", math.nan)))
     window = (n - N_WARM) * T
     out = Decisions(corner=c.name, view=view, vd=vd, decided=decided, tcq=tcq,
                     power=-res["iavg"] * c.vdd, power_q=-res["qsup"] * c.vdd / window,
@@ -173,8 +158,9 @@ def decisions(dut_netlist, cell, corner, rundir, view="sch", overdrive=None, pat
 
 
 def _check_from_raw(out: Decisions, raw, vdd, T, t_from, t_to):
-    """Independent figures from the waveform: decisions by which output crossed first in
-    each latch phase, delays from interpolated crossings, power from the integrated charge."""
+    """Independent figures from the waveform: decisions by which output rose first in each latch
+    phase, delays from interpolated crossings (the later of that rise and the other output's fall),
+    power from the integrated charge."""
     w = sim.read_raw(raw)
     t = w["time"]
     vh = vdd / 2
@@ -196,6 +182,12 @@ def _check_from_raw(out: Decisions, raw, vdd, T, t_from, t_to):
             first, sign = fn[0], -1
         else:
             first, sign = math.nan, 0
+        if sign:
+            # the other output's fall: the decision is out when both have switched
+            other = w["v(outn)" if sign > 0 else "v(outp)"]
+            ff = sim.crossings(t, other, vh, rising=False, after=e)
+            ff = ff[ff < hi][:1]
+            first = max(first, ff[0]) if len(ff) else math.nan
         # a valid decision leaves exactly one output high at the end of the latch phase
         i_end = np.searchsorted(t, hi - T_SAMPLE_BEFORE_FALL)
         hp, hn = w["v(outp)"][i_end] > vh, w["v(outn)"][i_end] > vh
@@ -249,7 +241,7 @@ def sense(dut_netlist, cell, corner, rundir, view="sch") -> Sense:
     T = spec.period()
     vd = SENSE_LSB * spec.lsb()
     deck = sim.render(
-        "cmp_sense.cir.j2", title=f"lvf {cell} sense {c.name} {view}", models=c.models,
+        "fcmp_sense.cir.j2", TEMPLATES, title=f"lvf {cell} sense {c.name} {view}", models=c.models,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
         node=SENSE_NODES, dut_nodes=[SENSE_NODES[p] for p in ports], temp=c.temp, vdd=c.vdd,
         t_period=T, t_half=T / 2, t_edge=spec.condition("t_edge"), vcm=spec.condition("vcm_cmp"),
@@ -315,7 +307,7 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
 
     The search range defaults to 4/3 of the worst-offset limit, so a draw at the limit is
     still measured; a draw beyond the range reports +-inf (and fails the limit). template: a
-    deck template file (Path) with this bench's placeholders, default cmp_offset.cir.j2."""
+    deck template file (Path) with this bench's placeholders, default fcmp_offset.cir.j2."""
     if mismatch:
         sim.check_draws(n_mc, "the offset Monte Carlo")
         sim.check_seed(seed)  # before the run folder is made
@@ -327,7 +319,7 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
     t_edge = spec.condition("t_edge")
     t_ramp = n_ramp * T
     deck = sim.render(
-        "cmp_offset.cir.j2" if template is None else Path(template),
+        "fcmp_offset.cir.j2" if template is None else Path(template), TEMPLATES,
         title=f"lvf {cell} offset {c.name}" + (f" seed {seed}" if mismatch else " (no mismatch)"),
         corner=c.name, models=c.mc_models if mismatch else c.models, mismatch=mismatch,
         model_lib=kit.model_lib(), dut_netlist=Path(dut_netlist).resolve(), dut_cell=cell,
