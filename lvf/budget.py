@@ -98,7 +98,9 @@ FOM_FJ = 250.0  # Walden FoM target: well below the best flash of the survey at 
 # >= 100 MS/s (2,164 fJ) and the 1,300 fJ the brief's own limits imply
 
 # Limits once written for a row (first landed): a derived limit never goes above (max rows) them.
-WRITTEN = {"cmp_offset_sigma": 13.0, "cmp_offset_worst": 40.0}
+# (The spine comparator's rows, first written 13 and 40 mV, were retired with it; its successors
+# fcmp_offset_sigma and fcmp_offset_worst landed at 13 and 39 mV.)
+WRITTEN = {"fcmp_offset_sigma": 13.0, "fcmp_offset_worst": 39.0}
 
 
 @dataclass(frozen=True)
@@ -320,8 +322,8 @@ def derived(brief: dict, cond: dict) -> dict:
     a = analysis(cond, brief)
     seg_v = cond["fs_diff"] / 2 / 2 ** int(cond["n_bits"])
     seg_sig = ladder_segment_sigma()
-    sigma = _tightest("cmp_offset_sigma", math.floor(a["cmp_sigma_derived"].value * 10) / 10)
-    worst = _tightest("cmp_offset_worst", round(WORST_IN_SIGMA * sigma, 6))
+    sigma = _tightest("fcmp_offset_sigma", math.floor(a["cmp_sigma_derived"].value * 10) / 10)
+    worst = _tightest("fcmp_offset_worst", round(WORST_IN_SIGMA * sigma, 6))
     cmp_power = Derived("fcmp_power", round(POWER_ALLOC_MW["comparators"] / n * 1e3, 6), "max", "binding",
                         f"{POWER_ALLOC_MW['comparators']:g} mW of the {brief['power']:g} mW over {n:g} slices")
     out = [
@@ -352,10 +354,10 @@ def derived(brief: dict, cond: dict) -> dict:
                 f"{TCQ_SHARE_FULL:g} x the {period * 1e9:g} ns period: decided and latched within the latch phase"),
         cmp_power,
         Derived("fcmp_offset_sigma", sigma, "max", "binding",
-                f"the tighter of {WRITTEN['cmp_offset_sigma']:g} mV (first written, for the spine comparator) "
+                f"the tighter of {WRITTEN['fcmp_offset_sigma']:g} mV (first written) "
                 f"and {a['cmp_sigma_derived'].value:.2f} mV: {a['cmp_sigma_derived'].why}"),
         Derived("fcmp_offset_worst", worst, "max", "binding",
-                f"{WORST_IN_SIGMA:g} x fcmp_offset_sigma (first written {WRITTEN['cmp_offset_worst']:g})"),
+                f"{WORST_IN_SIGMA:g} x fcmp_offset_sigma (first written {WRITTEN['fcmp_offset_worst']:g})"),
         Derived("fcmp_sat", 0, "max", "binding",
                 "every tail, input and load device saturated in the track phase at ss: none in triode"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",
@@ -430,7 +432,7 @@ def behavioural(cond: dict, brief: dict, n_seeds: int = BEHAV_SEEDS, seed: int =
     a = analysis(cond, brief)
     fs, n_bits = cond["f_clk"], int(cond["n_bits"])
     lsb = lsb_v(cond)
-    sigma = math.hypot(a["preamp_sigma"].value, WRITTEN["cmp_offset_sigma"] / PREAMP_GAIN) * 1e-3
+    sigma = math.hypot(a["preamp_sigma"].value, WRITTEN["fcmp_offset_sigma"] / PREAMP_GAIN) * 1e-3
     mc = behav.monte_carlo(
         n_seeds, seed, lsb=lsb, n_bits=n_bits, sigma_offset=sigma, step=TRIM_STEP_MV * 1e-3,
         cells=TRIM_CELLS, n_avg=TRIM_AVG, sigma_noise=a["slice_noise"].value * 1e-3,

@@ -66,7 +66,7 @@ def test_fault_with_gds_is_refused(tmp_path):
 
 def test_spec_and_unmet_print():
     rc, out, _ = run("spec")
-    assert rc == 0 and "cmp_tcq" in out and "ngspice(hrhc)" in out and "LSB = 20 mV" in out
+    assert rc == 0 and "fcmp_tcq" in out and "ngspice(hrhc)" in out and "LSB = 20 mV" in out
     rc, out, _ = run("unmet", "--build", "/nonexistent")
     assert rc == 0 and out.startswith("UNMET: ")
     assert "dnl_peak" in out and "cmd_trim" in out  # a row not measured, a command not built
@@ -74,23 +74,23 @@ def test_spec_and_unmet_print():
 
 def test_report_exit_codes_tell_an_error_from_a_miss():
     r = flow.Report("comparator")
-    r.add_row("cmp_wrong", 0, "tt", "sch")
+    r.add_row("decisions", 0, "tt", "sch")
     assert r.exit_code == 0
     r.add_row("cmp_area", 1e9)  # a stretch row that misses gates nothing
     assert r.exit_code == 0 and r.lines[-1].status.startswith("INFO")
-    r.add_row("cmp_tcq", spec.row("cmp_tcq").limit * 1.001e-9, "ss", "sch", scale=1e9)
+    r.add_row("fcmp_tcq", spec.row("fcmp_tcq").limit * 1.001e-9, "ss", "sch", scale=1e9)
     assert r.exit_code == 1 and r.lines[-1].status == "FAIL"
     r.add_error("lvs", "netgen wrote no report")
     assert r.exit_code == 2
     table = r.table()
-    assert "FAIL" in table and "ERROR" in table and "cmp_tcq" not in table  # figures, not ids
+    assert "FAIL" in table and "ERROR" in table and "fcmp_tcq" not in table  # figures, not ids
 
 
 def test_report_line_shows_the_limit_from_the_spec():
     r = flow.Report("comparator")
-    r.add_row("cmp_power", 30e-6, "tt", "sch", scale=1e6)
+    r.add_row("fcmp_power", 30e-6, "tt", "sch", scale=1e6)
     line = r.lines[0]
-    assert line.limit == spec.row("cmp_power").limit_text() and line.unit == "uW"
+    assert line.limit == spec.row("fcmp_power").limit_text() and line.unit == "uW"
     assert line.value == pytest.approx(30.0) and line.status == "PASS"
 
 
@@ -116,17 +116,16 @@ def test_a_missing_kit_is_reported_as_nokit(tmp_path):
 
 def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
     """The command, not only the report: a poly spacing cut in the layout fails the two DRC rows (exit
-    1), and nothing else fails or errs."""
+    1) with poly.2, LVS stays clean (the cut joins one net), and nothing errs. (C-only extraction and
+    2 draws keep it short; the extracted rows' own figures are test_signoff's.)"""
     rc, out, err = run("signoff", "comparator", "--fault", "poly_spacing", "--corners", "tt", "--mc", "2",
-                       "--build", str(tmp_path))
+                       "--pex", "c", "--build", str(tmp_path))
     assert rc == 1, out + err
     rows = parse_table(out)           # (step, corner, view, figure, value, unit, limit, result, note)
     failed = [r for r in rows if r[7] in ("FAIL", "ERROR")]
     drc = [r for r in failed if r[0] in ("drc_magic", "drc_klayout")]
     assert len(drc) == 2 and all("poly.2" in r[8] for r in drc), failed
-    # anything else that fails is an offset row the spine misses (2 draws here; see test_signoff)
-    known = [spec.row(r).figure for r in ("cmp_offset_sigma", "cmp_offset_worst")]
-    assert all(r[3] in known for r in failed if r not in drc), failed
+    assert [r[7] for r in rows if r[0] == "lvs"] == ["PASS"], rows
     assert not [r for r in failed if r[7] == "ERROR"]
     assert "sign-off comparator: FAIL" in out
 

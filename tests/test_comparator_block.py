@@ -3,7 +3,9 @@ within the device rules; right decisions at every corner with the noise off and 
 of the cmp_noise row's size; recovery from full scale both ways; delay and power within their
 rows; the offset Monte Carlo; every tail, input and load device saturated in the track phase.
 Each figure beside an independent measurement, and planted cases that must fail: a tail in
-triode, the template's minimum pairs, a second stage without its reset switches."""
+triode, the template's minimum pairs, a second stage without its reset switches. The cell drives
+outp/outn from its RS latch (no output inverters); a decision's delay is the later of its two
+output crossings."""
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +15,7 @@ import numpy as np
 import pytest
 
 from lvf import netlist, sim, spec, xschem
-from lvf.benches import comparator as cb
+from lvf.blocks.comparator import core as cb
 from lvf.blocks.comparator import benches as fb
 from lvf.errors import LvfError, SimError
 
@@ -22,12 +24,13 @@ from conftest import BUILD, ROOT
 
 REF = ROOT / "lvf" / "blocks" / "comparator" / "comparator.sch"
 TPL = ROOT / "lvf" / "labs" / "lab3" / "template" / "comparator.sch"
-SPINE = ROOT / "lvf" / "cells" / "comparator.spice"
 OUT = BUILD / "comparator_block"
 CORNERS = ("tt", "ss", "ff")
 SEED = 11
-# the spine's devices that the full comparator keeps, by name
-KEPT = ("XMR", "XMB", "XM0", "XM1", "XM2", "XM4", "XM5", "XM6", "XM7", "XL1", "XL2")
+# devices the benches, the docs and the planted cases name
+KEPT = ("XMR", "XMB", "XM0", "XM1", "XM2", "XM4", "XM5", "XM6", "XM7", "XM7N", "XL1", "XL2", "XS7", "XS8")
+# the RS latch's devices that drive the outputs (two NOR gates: no output inverters)
+OUT_DRIVERS = {"outp": {"XRP4", "XRN3", "XRN4"}, "outn": {"XRP2", "XRN1", "XRN2"}}
 
 
 def _noise():
@@ -87,7 +90,17 @@ def test_the_reference_netlists_with_xschem_within_the_device_rules(net):
     assert tuple(p.lower() for p in sub.ports) == fb.PORTS
     names = {d.name.upper() for d in sub.devices}
     assert set(KEPT) <= names, sorted(set(KEPT) - names)
-    assert len(sub.devices) >= 30  # two latch stages, an RS latch and the delayed clock
+    # two latch stages, an RS latch, the delayed clock, the bias and two dummies
+    assert len(sub.devices) == 41, len(sub.devices)
+    # the RS latch drives outp/outn itself: the output inverters (XI1P/XI1N, XI2P/XI2N) are gone
+    assert not [n for n in names if n.startswith("XI")]
+    for port, drivers in OUT_DRIVERS.items():
+        on = {d.name.upper() for d in sub.devices if port in (d.nodes[0].lower(), d.nodes[2].lower())}
+        assert on == drivers, (port, on)
+    # the dummies of the layout's rows: drain = source on the pair's tail node, gate and bulk at vss
+    dev = {d.name.upper(): d for d in sub.devices}
+    assert [n.lower() for n in dev["XDI"].nodes] == ["ta", "vss", "ta", "vss"]
+    assert [n.lower() for n in dev["XDL"].nodes] == ["tb", "vss", "tb", "vss"]
     for d in sub.devices:  # nf for fingers, the kit's diffusion geometry for the total width
         geo = netlist.diffusion_geometry(d.w, d.nf)
         assert float(d.params["ad"]) == pytest.approx(geo["ad"], rel=1e-4), d.name
@@ -196,8 +209,10 @@ def test_delay_and_power_within_their_rows(runs, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_delay_and_power_both_ways(runs, corner):
-    """Delay by .meas TRIG/TARG and by interpolated crossings in Python; power by .meas AVG, by
-    .meas INTEG over the window and by Python's trapezoid of the supply current."""
+    """Delay, the later of the rising output's and the falling output's half-supply crossing after
+    the clock's rise (the RS latch has turned over when both have switched), by .meas TRIG/TARG
+    (tcqN, tcqfN) and by interpolated crossings in Python; power by .meas AVG, by .meas INTEG over
+    the window and by Python's trapezoid of the supply current."""
     for noise in (False, True):
         r = runs[(corner, noise)].run
         assert r.tcq_max == pytest.approx(r.tcq_max_py, rel=0.01)
@@ -315,21 +330,27 @@ def test_every_tail_input_and_load_device_is_saturated_in_the_track_phase(headro
 
 
 def test_the_headroom_bench_catches_a_tail_in_triode(net, kit_ok):
-    """The spine's tail (a small mirror under a series switch) is in triode, and so is a tail
-    mirror of the reference made four times narrower with its bias diode."""
-    spine = fb.headroom(SPINE, "comparator", "ss", OUT / "planted" / "headroom_spine_ss",
-                        must_sat=("XM0", "XM1", "XM2", "XL1", "XL2"))
-    assert "XM0" in spine.unsat and not spec.row("fcmp_sat").passes(spine.n_unsat)
+    """The reference's tail mirror planted with a seventh of its W/L, its bias diode alike (the ratio
+    kept: XMB 0.42/1.5, XM0 2.94/1.5, from 2/1 and 14/1): M0 needs a larger vdsat than the pair leaves
+    it, in triode at every corner, the ss row's corner too (measured vds 0.146 / 0.163 / 0.121 V
+    against vdsat 0.186 / 0.195 / 0.169 V at tt / ss / ff). Four times narrower at L 1 (XMB 0.42,
+    XM0 2.94) was not enough at ss: 0.166 V against 0.163 V."""
     narrow = _edit(net, OUT / "planted" / "tail_narrow.spice",
-                   XMB=dict(w=0.42, nf=1), XM0=dict(w=2.94, nf=1))
+                   XMB=dict(w=0.42, l=1.5, nf=1), XM0=dict(w=2.94, l=1.5, nf=1))
     with ThreadPoolExecutor(2) as pool:
         hs = {c: pool.submit(fb.headroom, narrow, "comparator", c, OUT / "planted" / f"headroom_narrow_{c}")
-              for c in ("tt", "ff")}
+              for c in CORNERS}
         hs = {c: f.result() for c, f in hs.items()}
     for c, h in hs.items():
         assert h.unsat == ["XM0"], (c, h.table())
         d = h.device("XM0")
-        assert d.vds < d.vdsat
+        assert d.vds < d.vdsat and d.vds == pytest.approx(d.vds_nodes, abs=0.01)
+        if c in spec.row("fcmp_sat").corners:
+            assert not spec.row("fcmp_sat").passes(h.n_unsat)
+    assert "ss" in spec.row("fcmp_sat").corners
+    # the printed table says so too
+    line = next(ln for ln in (hs["ss"].rundir / "headroom.txt").read_text().splitlines() if ln.startswith("XM0"))
+    assert line.endswith("triode  <- must be saturated"), line
 
 
 def test_the_template_misses_rows(tpl_net):
@@ -366,13 +387,17 @@ def test_grade_gives_the_block_rows(net):
     assert "XM0" in rows.extra_text() and rows.sense.wrong == 0
 
 
-def _reset_min(net, folder):
-    """The cell with its first stage's reset switch XM7/XM7N at minimum size (0.42 um, as first drawn)."""
+def _reset_weak(net, folder):
+    """The cell with its first stage's reset switch XM7/XM7N weakened to W 0.42 um, L 0.6 um (from 0.84 /
+    0.35): a memory of the last decision at ss. At the kit's minimum (0.42 / 0.35, as first drawn) the
+    reference as it is now keeps a smaller one (measured at ss: P(one | one) - P(one | zero) 0.22 near
+    zero input, the fitted sigma 0.86 of the injected, outside its interval); L 0.6 brings back the
+    memory first found (0.64, sigma 0.62 of the injected)."""
     small = OUT / folder / "comparator.spice"
     small.parent.mkdir(parents=True, exist_ok=True)
     text = Path(net).read_text()
     for dev in ("XM7", "XM7N"):
-        text = netlist.resize(text, dev, w=0.42)
+        text = netlist.resize(text, dev, w=0.42, l=0.6)
     small.write_text(text)
     return small
 
@@ -387,16 +412,17 @@ def _memory(static):
 def test_no_memory_of_the_last_decision_at_ss(net):
     """At ss, with the noise .noise gives, each decision near zero input is as likely one after a one
     as after a zero, and the static case measures the injected noise back; with the first stage's
-    reset switch at minimum size (0.42 um, as first drawn) the last decision is remembered: hysteresis,
-    which narrows the static case's fitted sigma to about half the injected one."""
+    reset switch weakened (XM7/XM7N 0.42 / 0.6 um, _reset_weak) the last decision is remembered:
+    hysteresis, which narrows the static case's fitted sigma to about 0.6 of the injected one
+    (measured: memory -0.05 and 0.64, sigma 1.05 and 0.62 of the injected)."""
     from lvf.blocks.comparator import noise
 
-    small = _reset_min(net, "reset_min")
+    small = _reset_weak(net, "reset_weak")
     sigma = noise.density(net, "comparator", "ss", OUT / "memory_density_ss").sigma_v
     with ThreadPoolExecutor(2) as pool:
         good = pool.submit(noise.static, net, "comparator", "ss", OUT / "memory_ss", sigma, SEED, jobs=1,
                            held=True)
-        bad = pool.submit(noise.static, small, "comparator", "ss", OUT / "memory_ss_reset_min", sigma, SEED,
+        bad = pool.submit(noise.static, small, "comparator", "ss", OUT / "memory_ss_reset_weak", sigma, SEED,
                           jobs=1, held=True)
         good, bad = good.result(), bad.result()
     assert abs(_memory(good)) < 0.25, _memory(good)
@@ -406,10 +432,10 @@ def test_no_memory_of_the_last_decision_at_ss(net):
 
 
 def test_a_comparator_with_memory_fails_the_noise_row_and_says_why(net):
-    """The grade on the cell with its first reset switch at minimum size, at ss: the noise row is not
-    measurable (the static case does not hold the injected noise) and fails with that reason."""
-    small = _reset_min(net, "reset_min_grade")
-    rows = fb.grade(small, "comparator", ["ss"], 2, SEED, OUT / "grade_reset_min", workers=2)
+    """The grade on the cell with its first reset switch weakened (_reset_weak), at ss: the noise row is
+    not measurable (the static case does not hold the injected noise) and fails with that reason."""
+    small = _reset_weak(net, "reset_weak_grade")
+    rows = fb.grade(small, "comparator", ["ss"], 2, SEED, OUT / "grade_reset_weak", workers=2)
     noise_rows = [r for r in rows if r[0] == "cmp_noise"]
     assert len(noise_rows) == 1 and noise_rows[0][3] is None
     assert "not measurable" in noise_rows[0][4] and "memory" in noise_rows[0][4]

@@ -43,12 +43,12 @@ LONG_FIGURE = ("a figure whose name is far longer than any column could hold, so
 
 def _report():
     r = Report("comparator")
-    r.add_row("cmp_wrong", 0, "tt", "sch", step="cmp_sense", note="outp high for inp > inn: 2 static "
+    r.add_row("decisions", 0, "tt", "sch", step="cmp_sense", note="outp high for inp > inn: 2 static "
               "decisions at +-4 LSB, ports wired by name")
-    r.add_row("cmp_tcq", 0.41834e-9, "tt", "sch", scale=1e9, note="8.4 % of the period")
-    r.add_row("cmp_tcq", math.nan, "ss", "pex rc", scale=1e9, note="no edge after the clock")
-    r.add_row("cmp_power", 34.5384e-6, "ff", "pex rc", scale=1e6, note="sch 34.54 uW")
-    r.add_row("cmp_offset_sigma", 16.54e-3, "tt_mm", "sch", scale=1e3, note="30 draws, seed 11")
+    r.add_row("fcmp_tcq", 0.41834e-9, "tt", "sch", scale=1e9, note="8.4 % of the period")
+    r.add_row("fcmp_tcq", math.nan, "ss", "pex rc", scale=1e9, note="no edge after the clock")
+    r.add_row("fcmp_power", 34.5384e-6, "ff", "pex rc", scale=1e6, note="sch 34.54 uW")
+    r.add_row("fcmp_offset_sigma", 16.54e-3, "tt_mm", "sch", scale=1e3, note="30 draws, seed 11")
     r.add_row("cmp_offset_sys", None, "ss", "pex c", scale=1e3)
     r.add_row("cmp_area", 1e9, step="layout")                                   # INFO miss
     r.add_row("lad_mc_dnl", 0.027915, "tt", "sch", step="lad_mismatch")
@@ -84,7 +84,7 @@ def test_table_fits_120_columns_and_holds_every_value():
 
 def test_a_short_note_stays_beside_its_status():
     r = Report("comparator")
-    r.add_row("cmp_power", 34.5384e-6, "ff", "sch", scale=1e6, note="sch 34.54 uW")
+    r.add_row("fcmp_power", 34.5384e-6, "ff", "sch", scale=1e6, note="sch 34.54 uW")
     lines = r.table().splitlines()
     assert len(lines) == 4 and lines[2].endswith("PASS  sch 34.54 uW"), lines
     assert parse_table(r.table())[0][8] == "sch 34.54 uW"
@@ -379,11 +379,11 @@ def test_plots_refuse_bad_input(tmp_path):
 
 def _sheet_report():
     r = Report("comparator")
-    r.add_row("cmp_tcq", 0.41834e-9, "tt", "sch", scale=1e9, note="8.4 % of the period")
-    r.add_row("cmp_power", 34.5384e-6, "ff", "pex rc", scale=1e6)
-    r.add_row("cmp_wrong", 0, "ss", "sch")
-    r.add_row("cmp_offset_sigma", 16.54e-3, "tt_mm", "sch", scale=1e3, note="30 draws | seed 11")
-    r.add_row("cmp_tcq", math.nan, "ss", "pex rc", scale=1e9)
+    r.add_row("fcmp_tcq", 0.41834e-9, "tt", "sch", scale=1e9, note="8.4 % of the period")
+    r.add_row("fcmp_power", 34.5384e-6, "ff", "pex rc", scale=1e6)
+    r.add_row("decisions", 0, "ss", "sch")
+    r.add_row("fcmp_offset_sigma", 16.54e-3, "tt_mm", "sch", scale=1e3, note="30 draws | seed 11")
+    r.add_row("fcmp_tcq", math.nan, "ss", "pex rc", scale=1e9)
     r.add_row("cmp_area", 227.13, step="layout")
     r.meta.update(command="lvf signoff comparator --mc 30 --seed 11", n_mc=30, seed=11,
                   corners=["tt", "ss", "ff"])
@@ -428,7 +428,7 @@ def test_datasheet_holds_every_figure_with_its_margin_and_the_layout_checksum(pl
         assert row[8] == ("-" if sr.limit == 0 else f"{100 * m / abs(sr.limit):+.1f} %"), row
         assert row[9] == ln.status and row[10] == ln.note.replace("|", "\\|"), row
     tcq = figures[0]
-    assert tcq[7] == "+0.8317 ns" and tcq[8] == "+66.5 %", tcq
+    assert tcq[7] == "+2.082 ns" and tcq[8] == "+83.3 %", tcq
     assert figures[3][7] == "-3.54 mV" and figures[3][8] == "-27.2 %", figures[3]
     for caption, png in pngs.items():
         link = re.search(rf"!\[{re.escape(caption)}\]\(([^)]+)\)", text)

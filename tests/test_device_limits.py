@@ -6,9 +6,9 @@ import pytest
 from lvf import netlist
 from lvf.errors import LvfError
 
-from conftest import ROOT
+from conftest import CASES as CASE_DIR
 
-SCH = ROOT / "lvf" / "cells" / "comparator.spice"
+SCH = CASE_DIR / "device_limits.spice"
 
 # (device, new sizes, None when accepted or the refusal's text). XMR is a pfet (W 0.42, L 1),
 # XM3 an nfet (W 1, L 0.35), XM4 an nfet with two fingers.

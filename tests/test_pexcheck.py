@@ -282,35 +282,44 @@ def test_check_errors(test_cell, work, tmp_path):
 # ------------------------------------------------------------------ (d) the comparator
 
 PEX_RUNS = [(m, s) for s in STYLES for m in ("c", "rc")]
-JUDGED = {"nbias", "tailt", "ta", "taill", "tb", "x1", "x2", "clk", "clkb", "inp", "inn", "outp", "outn"}
 
 
 @pytest.fixture(scope="module")
 def comparator(work):
-    """The generated comparator and its parasitic netlists, C and R+C at the three styles."""
-    from lvf.layout import comparator as C
+    """The generated comparator (lab 3's full comparator) and its parasitic netlists, C and R+C (the
+    supplies without their wiring resistance, as the sign-off extracts) at the three styles."""
+    from lvf import netlist, xschem
+    from lvf.blocks.comparator import layout as C
+    from lvf.signoff import flow
     from lvf.signoff.extract import extract_pex, style_tag
 
-    gds = C.build(ROOT / "lvf" / "cells" / "comparator.spice", work / "comparator" / "comparator.gds")["gds"]
-    nets = {f"{m}_{style_tag(s)}": extract_pex(gds, "comparator", work / "comparator", s, m)
+    sch = xschem.netlist(flow.SCHEMATIC, work / "comparator" / "netlist")
+    gds = C.build(sch, work / "comparator" / "comparator.gds")["gds"]
+    nets = {f"{m}_{style_tag(s)}": extract_pex(gds, "comparator", work / "comparator", s, m, lumped=flow.LUMPED)
             for m, s in PEX_RUNS}
-    return gds, nets
+    inner = {n.lower() for d in netlist.read_subckt(sch, "comparator").devices for n in d.nodes}
+    return gds, nets, inner
 
 
 def test_comparator_true_netlists_pass(comparator):
-    gds, nets = comparator
+    """Every net of the schematic is named in the extracted netlist (every internal net carries a label);
+    every one but the rails and the few under the floor (the series nodes of the RS latch) is judged, and
+    lies inside the band."""
+    gds, nets, inner = comparator
     for tag, net in nets.items():
         res = P.check(net, gds, "comparator")
         print(tag, res.summary, res.table(), sep="\n")
         assert res.ok, (tag, res.table())
-        assert {n.name for n in res.judged} == JUDGED, tag      # x1/x2 and the pins, rails left out
-        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"}, tag
-        assert all(P.BAND[0] * 1.2 < n.ratio < P.BAND[1] / 1.2 for n in res.judged), (tag, res.table())
+        assert inner <= {n.name for n in res.nets}, (tag, inner - {n.name for n in res.nets})
+        small = {n.name for n in res.nets if n.estimate_ff < P.FLOOR_FF}
+        assert {n.name for n in res.judged} == inner - {"vdd", "vss"} - small, tag
+        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"} | small, tag
+        assert len(res.judged) >= 20, tag
 
 
 @pytest.mark.parametrize("factor", [0.0, 0.5, 2.0])
 def test_comparator_wrong_capacitance_fails(comparator, work, factor):
-    gds, nets = comparator
+    gds, nets, _ = comparator
     for tag, net in nets.items():
         bad = scale_caps(net, work / "scaled" / f"{tag}_x{factor}.spice", factor)
         res = P.check(bad, gds, "comparator", net.style)

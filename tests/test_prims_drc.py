@@ -1,6 +1,8 @@
 """The project's primitives pass Magic drc(full), the kit's KLayout mr deck and the NPC check, and the
 checks catch planted faults: a poly spacing cut, a poly licon without NPC, an n-tap without contacts
-(drc(full) only), and refused sizes. Every rule value of tech.RULES is read back from the kit's files.
+(drc(full) only), and refused sizes. Finger rows (finger_row: one diffusion, a gate bar per run) of both
+kinds and gate sides are clean too, named from their sizes and runs, and refused just past the limits.
+Every rule value of tech.RULES is read back from the kit's files.
 
 Run output goes to build/test_prims/ (git-ignored).
 """
@@ -371,6 +373,168 @@ def test_dbu_refuses_off_grid():
         with pytest.raises(ValueError):
             tech.dbu(bad)
     assert tech.rule("poly.2") == 210 and tech.rule("li.6") == 56100
+
+
+# ------------------------------------------------------------------ finger rows (one diffusion, several devices)
+
+# (finger width, L, runs, gate side): one to four runs, runs of one to four fingers, W/nf 0.42 .. 2 um
+FROWS = [
+    (0.42, 0.35, (1,), "top"),
+    (0.5, 0.35, (1, 2, 1), "top"),
+    (1.0, 0.5, (2, 2), "bottom"),
+    (0.42, 0.35, (1, 1, 1, 1), "bottom"),
+    (2.0, 1.0, (3, 1), "top"),
+    (0.84, 0.35, (4,), "bottom"),
+]
+
+
+def build_finger_rows():
+    """nfet finger rows over a p-tap strip, pfet finger rows in one nwell under an n-tap strip (as build()
+    places the devices); every row of FROWS in both kinds."""
+    ly = tech.new_layout()
+    name = "test_finger_rows"
+    top = ly.create_cell(name)
+    nrows = [prims.finger_row(ly, "nfet", wf, l, runs, side) for (wf, l, runs, side) in FROWS]
+    prows = [prims.finger_row(ly, "pfet", wf, l, runs, side) for (wf, l, runs, side) in FROWS]
+    _, width = _row(top, nrows, 0)
+    tap_len = width - width % tech.GRID
+    ptap = prims.ptap(ly, tech.um(tap_len), met1=True)
+    prims.place(top, ptap, kdb.Trans(0, min(d.cell.bbox().bottom for d in nrows) - 600 - ptap.cell.bbox().top))
+    nw_bottom = max(d.cell.bbox().top for d in nrows) + 1500
+    _, pwidth = _row(top, prows, nw_bottom + 1000)
+    p_top = nw_bottom + 1000 + max(d.cell.bbox().top for d in prows)
+    ntap = prims.ntap(ly, tech.um(tap_len), met1=True)
+    ntap_y = p_top + 600 - ntap.cell.bbox().bottom
+    prims.place(top, ntap, kdb.Trans(0, ntap_y))
+    top.shapes(tech.layer(ly, "nwell")).insert(kdb.Box(-1000, nw_bottom, max(width, pwidth) + 1000,
+                                                       ntap_y + ntap.cell.bbox().top + 500))
+    gds = prims.write_flat_gds(top, BUILD / f"{name}.gds")
+    return {"gds": gds, "cell": name, "nfet": nrows, "pfet": prows, "layout": ly}
+
+
+@pytest.fixture(scope="module")
+def finger_rows():
+    return build_finger_rows()
+
+
+def test_finger_rows_drc_clean(kitfiles, finger_rows):
+    fr = finger_rows
+    for r in (drc.magic_drc(fr["gds"], fr["cell"], BUILD / "magic_finger_rows"),
+              drc.klayout_drc(fr["gds"], fr["cell"], BUILD / "klayout_finger_rows"),
+              drc.npc_check(fr["gds"], fr["cell"], BUILD / "npc_finger_rows")):
+        assert r.ok and r.count == 0 and r.rules == {}, r.summary()
+    # every finger of every row is in the GDS as a gate (diff under poly)
+    ly = kdb.Layout()
+    ly.read(fr["gds"])
+    top = ly.cell(fr["cell"])
+    gates = (kdb.Region(top.begin_shapes_rec(ly.find_layer(65, 20))) &
+             kdb.Region(top.begin_shapes_rec(ly.find_layer(66, 20)))).merged()
+    assert gates.count() == 2 * sum(sum(runs) for (_, _, runs, _) in FROWS)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_finger_row_ports_and_geometry(finger_rows, kind):
+    """One S/D strip more than fingers, one gate bar per run over exactly its run's gates, on the asked
+    side; every port box lies on drawn shapes of its layer; the diffusion is finger_row_width wide."""
+    for d, (wf, l, runs, side) in zip(finger_rows[kind], FROWS):
+        ly = d.cell.layout()
+        nf = sum(runs)
+        gates, diff = d.geom["gates"], d.geom["diff"]
+        assert len(gates) == nf and len(d.ports["strips"]) == nf + 1 and len(d.ports["bars"]) == len(runs)
+        assert all((g.width(), g.height()) == (tech.dbu(l), tech.dbu(wf)) for g in gates)
+        assert diff == kdb.Box(0, 0, prims.finger_row_width(nf, l), tech.dbu(wf))
+        assert (d.params["kind"], d.params["runs"], d.params["gate_side"]) == (kind, runs, side)
+        assert (d.params["wf"], d.params["l"]) == (pytest.approx(wf), pytest.approx(l))
+        i0 = 0
+        for n, (li, m1, poly) in zip(runs, d.ports["bars"]):
+            assert (poly.left, poly.right) == (gates[i0].left, gates[i0 + n - 1].right)
+            assert (poly.bottom > diff.top) if side == "top" else (poly.top < diff.bottom)
+            i0 += n
+        strips = d.ports["strips"]
+        # gate j lies between S/D strips j and j + 1
+        assert all(strips[j][0].right <= g.left and g.right <= strips[j + 1][0].left for j, g in enumerate(gates))
+        for lname, boxes in (("li1", [s[0] for s in strips] + [b[0] for b in d.ports["bars"]]),
+                             ("met1", [s[1] for s in strips] + [b[1] for b in d.ports["bars"]]),
+                             ("poly", [b[2] for b in d.ports["bars"]])):
+            drawn = kdb.Region(d.cell.begin_shapes_rec(tech.layer(ly, lname)))
+            for b in boxes:
+                assert (kdb.Region(b) - drawn).is_empty(), (d.name, lname, b)
+        # neighbouring runs' poly bars are apart: each run's gate net is its own
+        polys = kdb.Region(d.cell.begin_shapes_rec(tech.layer(ly, "poly"))).merged()
+        assert polys.count() == len(runs)
+
+
+def test_finger_row_names():
+    ly = tech.new_layout()
+    a = prims.finger_row(ly, "nfet", 0.5, 0.35, [1, 2, 1])
+    assert a.name == "nfet_lvt_w0p50_l0p35_r1-2-1"
+    assert prims.finger_row(ly, "pfet", 1.0, 0.5, (2, 2), "bottom").name == "pfet_lvt_w1p00_l0p50_r2-2_gb"
+    assert prims.finger_row(ly, "nfet", 0.42, 1.0, [4]).name == "nfet_lvt_w0p42_l1p00_r4"
+    n = ly.cells()
+    # the same sizes and runs give the same cell, not a second one; other runs another cell
+    again = prims.finger_row(ly, "nfet", 0.5, 0.35, (1, 2, 1))
+    assert again.cell.cell_index() == a.cell.cell_index() and again.ports == a.ports and ly.cells() == n
+    other = prims.finger_row(ly, "nfet", 0.5, 0.35, [2, 1, 1])
+    assert other.name == "nfet_lvt_w0p50_l0p35_r2-1-1" and ly.cells() == n + 1
+    # a finger row of one run is the device of that many fingers, drawn alike
+    one = prims.finger_row(ly, "nfet", 0.5, 0.35, [2])
+    dev = prims.nfet(ly, 1.0, 0.35, 2, met1=True)
+    assert one.geom["diff"] == dev.geom["diff"] and one.geom["gates"] == dev.geom["gates"]
+    sd = sorted((b for (ln, b) in dev.ports["s"] + dev.ports["d"] if ln == "met1"), key=lambda b: b.left)
+    assert [m1 for _, m1 in one.ports["strips"]] == sd
+    assert one.ports["bars"][0][1] == dev.port("g", "met1")
+
+
+def test_place_moves_finger_row_ports():
+    """place() gives a finger row's ports (box tuples) in the parent's coordinates, as it does a device's."""
+    ly = tech.new_layout()
+    top = ly.create_cell("t")
+    d = prims.finger_row(ly, "pfet", 0.5, 0.35, [1, 2], "bottom")
+    t = kdb.Trans(kdb.Trans.M90, 1230, -455)
+    ports = prims.place(top, d, t)
+    assert ports["strips"] == [(li.transformed(t), m1.transformed(t)) for li, m1 in d.ports["strips"]]
+    assert ports["bars"] == [tuple(b.transformed(t) for b in bar) for bar in d.ports["bars"]]
+    assert ports["bars"] != d.ports["bars"]
+    n = prims.nfet(ly, 1.0, 0.35, 2, met1=True)
+    assert prims.place(top, n, t)["g"] == [(ln, b.transformed(t)) for ln, b in n.ports["g"]]
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("wf, l, why", [
+    (0.415, 0.35, "finger width W/nf = 0.415 um is below the minimum 0.42 um"),
+    (0.42, 0.345, "L = 0.345 um is below the minimum 0.35 um"),
+    (0.4225, 0.35, "grid"),
+    (0.5, 0.3525, "grid"),
+])
+def test_finger_row_refuses_sizes(kind, wf, l, why):
+    ly = tech.new_layout()
+    with pytest.raises(ValueError, match=why):
+        prims.finger_row(ly, kind, wf, l, [1, 2])
+    assert ly.cells() == 0
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_finger_row_at_the_minimum_is_drawn(kind):
+    ly = tech.new_layout()
+    d = prims.finger_row(ly, kind, 0.42, 0.35, [1, 2])
+    assert [(g.width(), g.height()) for g in d.geom["gates"]] == [(350, 420)] * 3
+    assert tech.rule("difftap.2") == 420 and tech.rule("poly.1b") == 350
+
+
+@pytest.mark.parametrize("args, why", [
+    (("xfet", 0.5, 0.35, [1]), "kind"),
+    (("nfet", 0.5, 0.35, [1], "left"), "gate_side"),
+    (("nfet", 0.5, 0.35, []), "no fingers"),
+    (("nfet", 0.5, 0.35, [2, 0]), "whole number"),
+    (("pfet", 0.5, 0.35, [1.0]), "whole number"),
+])
+def test_finger_row_refuses_bad_arguments(args, why):
+    ly = tech.new_layout()
+    with pytest.raises(ValueError, match=why):
+        prims.finger_row(ly, *args)
+    assert ly.cells() == 0
+    with pytest.raises(ValueError):
+        prims.finger_row_width(0, 0.35)
 
 
 # ------------------------------------------------------------------ rule values against the kit's files

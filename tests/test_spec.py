@@ -109,12 +109,12 @@ def test_every_row_equals_its_source():
 
 
 @pytest.mark.parametrize("rid, change, why", [
-    ("cmp_power", dict(limit=120.0), "budget"),                         # a derived limit doubled
+    ("fcmp_power", dict(limit=120.0), "budget"),                        # a derived limit doubled
     ("sndr", dict(limit=14.5, reason="eased by hand analysis"), "brief's figure"),
     ("dnl_peak", dict(limit=0.25, reason="tightened"), "brief's figure"),
     ("cmp_area", dict(sense="min"), "sense"),                           # a max turned into a min
     ("cmp_npc", dict(kind="stretch"), "kind"),                          # a gate turned into an INFO line
-    ("cmp_tcq", dict(limit=1.2500001), "budget"),                       # just past the budget's figure
+    ("fcmp_tcq", dict(limit=2.5000001), "budget"),                      # just past the budget's figure
     ("th_sfdr", dict(limit=39.9), "budget"),
 ])
 def test_a_row_moved_without_its_source_is_refused(rid, change, why):
@@ -127,7 +127,7 @@ def test_a_row_moved_without_its_source_is_refused(rid, change, why):
 
 def test_a_row_without_a_source_is_refused():
     table = dict(spec.rows())
-    table["cmp_new"] = dataclasses.replace(table["cmp_tcq"], id="cmp_new")
+    table["cmp_new"] = dataclasses.replace(table["fcmp_tcq"], id="cmp_new")
     with pytest.raises(LvfError, match="derives none"):
         spec.validate(table)
 
@@ -221,7 +221,7 @@ def test_every_gate_fails_just_past_its_limit_and_passes_at_it(rid):
 
 
 def test_count_gates_fail_on_one_item():
-    for rid in ("cmp_drc_magic", "cmp_drc_klayout", "cmp_npc", "cmp_lvs", "cmp_wrong"):
+    for rid in ("cmp_drc_magic", "cmp_drc_klayout", "cmp_npc", "cmp_lvs", "decisions", "fcmp_sat"):
         assert spec.row(rid).passes(0) and not spec.row(rid).passes(1), rid
 
 

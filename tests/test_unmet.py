@@ -32,35 +32,35 @@ ALL = [(c, v) for c in ("tt", "ss", "ff") for v in ("sch", "pex rc")]
 
 
 def test_a_row_leaves_only_on_a_fresh_reference_pass_everywhere(tmp_path):
-    assert "cmp_tcq" in _rows(unmet.compute([tmp_path]))  # no evidence: not measured
-    _record(tmp_path / "a", [("cmp_tcq", 0.5, c, v) for c, v in ALL])
-    assert "cmp_tcq" not in _rows(unmet.compute([tmp_path]))
+    assert "fcmp_tcq" in _rows(unmet.compute([tmp_path]))  # no evidence: not measured
+    _record(tmp_path / "a", [("fcmp_tcq", 0.5, c, v) for c, v in ALL])
+    assert "fcmp_tcq" not in _rows(unmet.compute([tmp_path]))
 
 
 @pytest.mark.parametrize("case, why", [
     ("stale", "not measured"),           # another revision of the sources: no evidence
     ("student", "not measured"),         # not the project's reference (--gds, --fault, a student's work)
     ("one_corner_missing", "not measured at ff pex"),
-    ("one_fail", "FAIL: 1.26 ns against <= 1.25"),
+    ("one_fail", "FAIL: 2.51 ns against <= 2.5"),
 ])
 def test_a_row_stays_without_full_evidence(tmp_path, case, why):
-    lines = [("cmp_tcq", 0.5, c, v) for c, v in ALL]
+    lines = [("fcmp_tcq", 0.5, c, v) for c, v in ALL]
     if case == "one_corner_missing":
         lines = lines[:-1]
     if case == "one_fail":
-        lines[2] = ("cmp_tcq", 1.26, "ss", "sch")
+        lines[2] = ("fcmp_tcq", 2.51, "ss", "sch")
     _record(tmp_path / "a", lines, reference=case != "student", stale=case == "stale")
     rows = _rows(unmet.compute([tmp_path]))
-    assert why in rows["cmp_tcq"], rows["cmp_tcq"]
+    assert why in rows["fcmp_tcq"], rows["fcmp_tcq"]
 
 
 def test_a_monte_carlo_row_needs_its_draws(tmp_path):
-    r = spec.row("cmp_offset_sigma")
+    r = spec.row("fcmp_offset_sigma")
     assert r.draws == 30
-    _record(tmp_path / "five", [("cmp_offset_sigma", 10.0, "tt_mm", "sch")], n_mc=5)
-    assert "5 Monte Carlo draws; the row needs 30" in _rows(unmet.compute([tmp_path]))["cmp_offset_sigma"]
-    _record(tmp_path / "thirty", [("cmp_offset_sigma", 10.0, "tt_mm", "sch")], n_mc=30)
-    assert "cmp_offset_sigma" not in _rows(unmet.compute([tmp_path]))
+    _record(tmp_path / "five", [("fcmp_offset_sigma", 10.0, "tt_mm", "sch")], n_mc=5)
+    assert "5 Monte Carlo draws; the row needs 30" in _rows(unmet.compute([tmp_path]))["fcmp_offset_sigma"]
+    _record(tmp_path / "thirty", [("fcmp_offset_sigma", 10.0, "tt_mm", "sch")], n_mc=30)
+    assert "fcmp_offset_sigma" not in _rows(unmet.compute([tmp_path]))
 
 
 def test_layout_rows_count_their_one_line(tmp_path):

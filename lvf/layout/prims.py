@@ -147,9 +147,11 @@ def _prim_cell(layout: kdb.Layout, name: str, shapes: _Shapes, trans: kdb.Trans 
 
 
 def _xports(ports: dict, trans) -> dict:
+    """Ports moved by trans: every Box of each entry ((layer, box) pairs, a finger row's box tuples)."""
     if trans is None:
         return ports
-    return {k: [(ln, b.transformed(trans)) for (ln, b) in v] for k, v in ports.items()}
+    return {k: [tuple(x.transformed(trans) if isinstance(x, kdb.Box) else x for x in e) for e in v]
+            for k, v in ports.items()}
 
 
 # ---------------------------------------------------------------- cut rows shared by devices and taps
@@ -184,7 +186,7 @@ def _check_mos(kind, w_f: int, l: int):
         raise ValueError(f"{kind}: finger width W/nf = {tech.um(w_f):.3f} um is below the minimum "
                          f"{tech.RULES['difftap.2']} um (difftap.2)")
     if l < R("poly.1b"):
-        raise ValueError(f"{kind}: L = {tech.um(l)} um is below the minimum {tech.RULES['poly.1b']} um "
+        raise ValueError(f"{kind}: L = {tech.um(l):g} um is below the minimum {tech.RULES['poly.1b']} um "
                          f"of an lvt device (poly.1b)")
 
 

@@ -1061,20 +1061,39 @@ class _Builder:
                 continue
             for y in ys:
                 self.via("via2", c.x, y, V2)
-            y0, y1 = min(ys) - COL_HW, max(ys) + COL_HW
-            if y1 - y0 < COL_MIN_LEN:
-                mid = (y0 + y1) // 2
-                y0 = mid - COL_MIN_LEN // 2
-                y0 -= y0 % G
-                y1 = y0 + COL_MIN_LEN
-            c.y0, c.y1 = y0, y1
+            c.y0, c.y1 = min(ys) - COL_HW, max(ys) + COL_HW
             kept.append(c)
+
+        def near(c, o, y0, y1):
+            # met3 of column c spanning y0..y1 closer than met3.2 to column o's (in x and in y)
+            return o is not c and abs(o.x - c.x) < 2 * COL_HW + R("met3.2") and \
+                y0 < o.y1 + R("met3.2") and o.y0 < y1 + R("met3.2")
+
+        # a column too short for met3.6 is lengthened about its middle, or from its bottom or top via
+        # where the middle would bring it closer than met3.2 to another column (one in the next band
+        # but one, or one whose segment runs over a row: the band rule of columns() does not see them)
+        for c in kept:
+            y0, y1 = c.y0, c.y1
+            if y1 - y0 >= COL_MIN_LEN:
+                continue
+            mid = (y0 + y1) // 2
+            mid = mid - COL_MIN_LEN // 2
+            mid -= mid % G
+            for lo in (mid, y0, y1 - COL_MIN_LEN):
+                if not any(near(c, o, lo, lo + COL_MIN_LEN) for o in kept):
+                    break
+            c.y0, c.y1 = lo, lo + COL_MIN_LEN
         # a column and its mirror image (a net's pair, or a net's own on the other side) span the same
         # height, so that what runs beside them sees the same metal on both sides of the axis
         for c in kept:
             for o in kept:
                 if o is not c and o.x == -c.x and c.sym and o.sym and o.net == self.sw(c.net):
                     c.y0, c.y1 = min(c.y0, o.y0), max(c.y1, o.y1)
+        for c in kept:
+            for o in kept:
+                if near(c, o, c.y0, c.y1):
+                    raise LvfError(f"{self.sub.name} layout: internal: the met3 columns of {c.net} and {o.net} "
+                                   f"at x = {tech.um(c.x)} and {tech.um(o.x)} um are closer than met3.2")
         for c in kept:
             self.box("met3", kdb.Box(c.x - COL_HW, c.y0, c.x + COL_HW, c.y1))
         self.cols = kept
@@ -1171,6 +1190,12 @@ class _Builder:
         for net in sorted({s.net for s in self.segs} - ports):
             s = max((s for s in self.segs if s.net == net), key=lambda s: (s.x1 - s.x0, -s.band))
             self.top.shapes(ll).insert(kdb.Text(net, kdb.Trans(((s.x0 + s.x1) // 2) // G * G, s.y)))
+        # a net that lives on one strip (between two devices in series) is named on that strip's met1
+        l1 = tech.layer(self.ly, "met1.label")
+        routed = {s.net for s in self.segs} | ports
+        for net in sorted({t.net for t in self.terms} - routed):
+            c = min((t for t in self.terms if t.net == net), key=lambda t: (t.band, t.x)).box.center()
+            self.top.shapes(l1).insert(kdb.Text(net, kdb.Trans(c.x // G * G, c.y // G * G)))
 
 
 def build(layout, name, sub, fp: Floorplan, omit=()) -> Built:

@@ -111,6 +111,7 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
         rep.add_error("layout", str(e))
     progress.done("layout")
     ports_ok = False
+    lvs_ok = False
     if layout_gds is not None:
         for rid, name, check in (("cmp_drc_magic", "drc_magic", drc.magic_drc),
                                  ("cmp_drc_klayout", "drc_klayout", drc.klayout_drc),
@@ -125,7 +126,7 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
             lvsdir = step("lvs")
             ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, CELL, lvsdir)
             res = _timed(rep, "lvs", lvs.netgen_lvs, ext, CELL, net, CELL, lvsdir)
-            rep.add_row("cmp_lvs", res.faults, step="lvs", note=lvs.brief(res))
+            lvs_ok = rep.add_row("cmp_lvs", res.faults, step="lvs", note=lvs.brief(res))
             ports_ok = ext.ports_match and sorted(p.lower() for p in ext.ports) == \
                 sorted(p.lower() for p in sub.ports)
         except extract.NoSubckt:
@@ -144,24 +145,47 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     # 2. the benches of one view at one corner; the extracted view first extracts at the corner's
     # RC style (and refuses a netlist that lost its parasitics)
     def benches(c, view):
+        v = view.split()[0]
+        tag = f"{v}_{c.name}"
         dut = net
         if view != "sch":
-            dut = pex_netlist(layout_gds, CELL, step(f"extract_{c.name}"), c, pex_mode, sub.ports)
-        tag = f"{view.split()[0]}_{c.name}"
-        dens = fb.noise.density(dut, CELL, c.name, step(f"noise_density_{tag}"))
-        sigma = dens.sigma_v
-        dec = fb.decisions(dut, CELL, c.name, step(f"decisions_{tag}"), sigma, seed, view=view)
-        st = fb.noise.static(dut, CELL, c.name, step(f"noise_static_{tag}"), sigma, seed, jobs=1, held=True)
-        off = fb.cb.offset_sys(dut, CELL, step(f"offset_sys_{tag}"), c.name)
-        sen = fb.cb.sense(dut, CELL, c.name, step(f"sense_{tag}"), view=view) if c.name == names[0] else None
-        return dict(dens=dens, sigma=sigma, dec=dec, st=st, off=off, sense=sen)
+            dut = _timed(rep, "extraction", pex_netlist, layout_gds, CELL, step(f"extract_{c.name}"), c,
+                         pex_mode, sub.ports)
+        out = {}
+
+        def run(key, name, fn, *a, **k):
+            # a layout that fails LVS may lack what a bench needs (a node shorted away): that bench's
+            # rows miss, with the reason; with LVS clean, a bench that fails is an error
+            try:
+                out[key] = _timed(rep, f"{name} {v}", fn, *a, **k)
+            except LvfError as e:
+                if view == "sch" or lvs_ok:
+                    raise
+                out[key] = LvfError(f"not measured on the extracted netlist, whose LVS fails: {e}")
+
+        run("dens", "noise density", fb.noise.density, dut, CELL, c.name, step(f"noise_density_{tag}"))
+        sigma = out["dens"].sigma_v if not isinstance(out["dens"], LvfError) else 0.0
+        out["sigma"] = sigma
+        run("dec", "decisions", fb.decisions, dut, CELL, c.name, step(f"decisions_{tag}"), sigma, seed,
+            view=view)
+        if sigma > 0:
+            run("st", "noise static", fb.noise.static, dut, CELL, c.name, step(f"noise_static_{tag}"), sigma,
+                seed, jobs=1, held=True)
+        else:
+            out["st"] = out["dens"]
+        run("off", "offset_sys", fb.cb.offset_sys, dut, CELL, step(f"offset_sys_{tag}"), c.name)
+        out["sense"] = None
+        if c.name == names[0]:
+            run("sense", "sense", fb.cb.sense, dut, CELL, c.name, step(f"sense_{tag}"), view=view)
+        return out
 
     pex_view = f"pex {pex_mode}"
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fmc = pool.submit(progress.wrap, "offset Monte Carlo", fb.offset, net, CELL, step("offset_mc"),
-                          n_mc, seed)
-        fsat = {c.name: pool.submit(fb.headroom, net, CELL, c.name, step(f"headroom_{c.name}"))
+        fmc = pool.submit(progress.wrap, "offset Monte Carlo", _timed, rep, "offset Monte Carlo", fb.offset,
+                          net, CELL, step("offset_mc"), n_mc, seed)
+        fsat = {c.name: pool.submit(_timed, rep, "headroom", fb.headroom, net, CELL, c.name,
+                                    step(f"headroom_{c.name}"))
                 for c in corners if c.name in spec.row("fcmp_sat").corners}
         fsch = {c.name: pool.submit(progress.wrap, f"schematic benches {c.name}", benches, c, "sch")
                 for c in corners}
@@ -203,6 +227,13 @@ def _lines(rep, rid, corner, view, r, ref):
     printed beside an extracted figure)."""
     from ..blocks.comparator import benches as fb
 
+    need = {"cmp_noise": ("st", "dens"), "decisions": ("dec", "sense"), "fcmp_tcq": ("dec",),
+            "fcmp_power": ("dec",), "cmp_offset_sys": ("off",)}[rid]
+    missing = [r[k] for k in need if isinstance(r.get(k), LvfError)]
+    if missing:
+        rep.add_row(rid, None, corner, view, note=str(missing[0]))
+        return
+    ref = None if ref is None or any(isinstance(ref.get(k), LvfError) for k in need) else ref
     d = r["dec"]
     if rid == "cmp_noise":
         value, note = fb.noise_row(r["st"], r["dens"], r["sigma"])

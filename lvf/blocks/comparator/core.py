@@ -313,7 +313,7 @@ def offset_mc(dut_netlist, cell, rundir, n_mc=5, seed=11, corner="tt", v_range=N
         sim.check_seed(seed)  # before the run folder is made
     c = spec.corner(corner)
     if v_range is None:
-        v_range = round(4 / 3 * spec.row("cmp_offset_worst").limit * 1e-3, 6)
+        v_range = round(4 / 3 * spec.row("fcmp_offset_worst").limit * 1e-3, 6)
     rundir = Path(rundir)
     T = spec.period()
     t_edge = spec.condition("t_edge")

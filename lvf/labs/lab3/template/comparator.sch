@@ -17,7 +17,7 @@ T {clock: D1 (slow fall) ck1 = not clk; D2 ck2 = clk delayed; D3 ck3 = not ck2} 
 T {stage 1 (the paper's Fig. 5): M1/M2 pair, M0 tail, M3A/M3B drain switches, L1/L2 loads,} -420 -600 0 0 0.3 0.3 {}
 T {L3/L4 tie their gate pg to x1/x2 in track, M7/M7N reset switch (W 0.84: no memory at ss), M4/M5/M6 latch} -420 -575 0 0 0.3 0.3 {}
 T {stage 2 (Fig. 6): inverters S3/S5, S4/S6 cross-coupled, inputs S1/S2, tail S9, reset S7/S8} 600 -600 0 0 0.3 0.3 {}
-T {RS latch: qa = NOR(ya, qb), qb = NOR(yb, qa); outp = not qa, outn = not qb} 1160 -600 0 0 0.3 0.3 {}
+T {RS latch, driving the outputs itself: outn = NOR(ya, outp), outp = NOR(yb, outn) (no output inverters: their delay was the slowest output's last 0.3 ns at ss)} 1160 -600 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1600 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1600 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1600 -240 0 0 {name=p3 lab=clk}
@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} -1480 -700 2 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 -520 0 0 {name=MB
 W=2
 L=1
-nf=1
+nf=2
 mult=1
-ad=0.58
+ad=0.29
 as=0.58
-pd=4.58
-ps=4.58
+pd=2.58
+ps=5.16
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -157,12 +157,12 @@ C {devices/lab_pin.sym} -780 -520 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -360 0 0 {name=L1
 W=12
 L=1
-nf=6
+nf=4
 mult=1
 ad=1.74
-as=2.32
-pd=13.74
-ps=18.32
+as=2.61
+pd=13.16
+ps=19.74
 model=pfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -173,12 +173,12 @@ C {devices/lab_pin.sym} -280 -360 2 0 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -360 0 0 {name=L2
 W=12
 L=1
-nf=6
+nf=4
 mult=1
 ad=1.74
-as=2.32
-pd=13.74
-ps=18.32
+as=2.61
+pd=13.16
+ps=19.74
 model=pfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -365,12 +365,12 @@ C {devices/lab_pin.sym} 320 100 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 260 0 0 {name=M0
 W=14
 L=1
-nf=7
+nf=8
 mult=1
-ad=2.32
-as=2.32
-pd=18.32
-ps=18.32
+ad=2.03
+as=2.537
+pd=16.32
+ps=20.4
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -550,9 +550,9 @@ ps=3.1
 model=pfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l129 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l129 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1320 -330 2 0 {name=l130 sig_type=std_logic lab=rp1}
-C {devices/lab_pin.sym} 1320 -270 2 0 {name=l131 sig_type=std_logic lab=qa}
+C {devices/lab_pin.sym} 1320 -270 2 0 {name=l131 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1320 -300 2 0 {name=l132 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=RN1
 W=0.84
@@ -567,23 +567,23 @@ model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1180 -120 0 0 {name=l133 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 1220 -150 2 0 {name=l134 sig_type=std_logic lab=qa}
+C {devices/lab_pin.sym} 1220 -150 2 0 {name=l134 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1220 -90 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -120 2 0 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -120 0 0 {name=RN2
-W=0.84
+W=0.42
 L=0.35
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1380 -120 0 0 {name=l137 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1420 -150 2 0 {name=l138 sig_type=std_logic lab=qa}
+C {devices/lab_pin.sym} 1380 -120 0 0 {name=l137 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1420 -150 2 0 {name=l138 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1420 -90 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -120 2 0 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -460 0 0 {name=RP3
@@ -614,9 +614,9 @@ ps=3.1
 model=pfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l145 sig_type=std_logic lab=qa}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l145 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1720 -330 2 0 {name=l146 sig_type=std_logic lab=rp2}
-C {devices/lab_pin.sym} 1720 -270 2 0 {name=l147 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1720 -270 2 0 {name=l147 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1720 -300 2 0 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -120 0 0 {name=RN3
 W=0.84
@@ -631,87 +631,56 @@ model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1580 -120 0 0 {name=l149 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 1620 -150 2 0 {name=l150 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1620 -150 2 0 {name=l150 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1620 -90 2 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -120 2 0 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -120 0 0 {name=RN4
-W=0.84
+W=0.42
 L=0.35
 nf=1
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1780 -120 0 0 {name=l153 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 1820 -150 2 0 {name=l154 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1780 -120 0 0 {name=l153 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1820 -150 2 0 {name=l154 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1820 -90 2 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -120 2 0 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 80 0 0 {name=I1P
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=DI
+W=8
 L=0.35
-nf=1
+nf=4
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-model=pfet_01v8_lvt
-spiceprefix=X
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1280 80 0 0 {name=l157 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 1320 50 2 0 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 110 2 0 {name=l159 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1320 80 2 0 {name=l160 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 240 0 0 {name=I1N
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=1.16
+as=1.74
+pd=9.16
+ps=13.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1280 240 0 0 {name=l161 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 1320 210 2 0 {name=l162 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1320 270 2 0 {name=l163 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 240 2 0 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=I2P
-W=0.84
+C {devices/lab_pin.sym} -20 420 0 0 {name=ld10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 390 2 0 {name=ld11 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} 20 450 2 0 {name=ld12 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} 20 420 2 0 {name=ld13 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 420 0 0 {name=DL
+W=2
 L=0.35
-nf=1
+nf=4
 mult=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-model=pfet_01v8_lvt
-spiceprefix=X
-lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1680 80 0 0 {name=l165 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1720 50 2 0 {name=l166 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 110 2 0 {name=l167 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1720 80 2 0 {name=l168 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 240 0 0 {name=I2N
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.29
+as=0.435
+pd=3.16
+ps=4.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1680 240 0 0 {name=l169 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1720 210 2 0 {name=l170 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1720 270 2 0 {name=l171 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 240 2 0 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 420 0 0 {name=ld20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 390 2 0 {name=ld21 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 220 450 2 0 {name=ld22 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 220 420 2 0 {name=ld23 sig_type=std_logic lab=vss}
+T {dummies of the layout's common-centroid rows (the input pair, the latch pair): drain = source, gate and bulk at vss} -100 360 0 0 0.3 0.3 {}
 C {devices/title.sym} -1600 680 0 0 {name=l0 author="lvf lab 3 - comparator template"}

@@ -2,18 +2,20 @@
 
 lvf rebuilds the lead paper's self-calibrated flash converter (Zhang et al., *A 2-GS/s 6-bit
 self-calibrated flash ADC*) at 1.2 V on the SKY130 open PDK with `nfet_01v8_lvt` /
-`pfet_01v8_lvt` (L ≥ 0.35 µm), as labs that students build, grade and sign off. This first
-piece is the **spine**: one small comparator carried through schematic, benches over corners
-and mismatch, a `klayout.db` layout from the project's own device primitives, Magic and
-KLayout DRC, netgen LVS, Magic parasitic extraction and re-simulation, each step failing on
-a miss. Later labs add blocks to the same chain.
+`pfet_01v8_lvt` (L ≥ 0.35 µm), as labs that students build, grade and sign off. Built so far:
+labs 1 (the reference ladder) and 3 (the full two-stage comparator with RS latch), and the
+comparator carried through the whole chain: xschem schematic, benches over corners and
+mismatch, a `klayout.db` layout generated from the project's own device primitives, Magic and
+KLayout DRC, netgen LVS, Magic parasitic extraction at each corner's RC style and the benches
+again on the extracted netlist, each step failing on a miss. Later labs add blocks to the same
+chain; `lvf unmet` lists what is not built or not met yet.
 
 ## The two commands
 
 ```sh
 make demo     # sets up .venv and signs off the comparator: lvf signoff comparator
-make test     # sets up, prints the budget, grades lab 1, signs off the comparator, prints the
-              # unmet list, then runs the tests (pytest); CI runs this
+make test     # sets up, prints the budget, grades labs 1 and 3, signs off the comparator, prints
+              # the unmet list, then runs the tests (pytest); CI runs this
 ```
 
 Both need the SKY130 kit and magic 8.3, netgen, ngspice 45, xschem and klayout on `PATH`;
@@ -32,13 +34,13 @@ fails with `nokit`.
   `build/labN/ref/run-NNNN/` or `build/labN/work/run-NNNN/` for a grade, with `latest` pointing
   at the newest. Two runs started together never share one, and no run overwrites an earlier
   run's files, so a deck you edited by hand stays as you left it. Each run folder holds every
-  bench's deck, `.spiceinit`, log and raw file (`cd build/comparator/latest/sch_ss && ngspice -b
-  bench.cir` reruns one), `report.txt` (the table), `results.json` (the evidence `lvf unmet`
+  bench's deck, `.spiceinit`, log and raw file (`cd build/comparator/latest/decisions_pex_ss &&
+  ngspice -b bench.cir` reruns one), `report.txt` (the table), `results.json` (the evidence `lvf unmet`
   reads), `datasheet.md` (command, source revision, seed, draws, corners, layout stream and its
   sha256, tool versions, date, verdict, each figure with its limit and margin) and, for a
   sign-off, `plots/` (the decisions waveform at the slowest corner, the offset histogram with its
-  Gaussian fit, the layout). `make clean` removes `build/`. The spine comparator's datasheet
-  from a 30-draw run is committed as `docs/comparator/datasheet.md` with its plots.
+  Gaussian fit, the layout). `make clean` removes `build/`. The comparator's datasheet from a
+  30-draw run is committed as `docs/comparator/datasheet.md` with its plots.
 - **Progress** goes to stderr, a line per finished step with the time and what remains;
   `--quiet` stops it. The table fits 120 columns; long figures and notes wrap.
 - **Stopping.** Ctrl-C (SIGINT) or SIGTERM stops every ngspice, magic, netgen and klayout of
@@ -83,8 +85,9 @@ a PNG in the run folder; gates nothing). The template is the whole string at the
 default size (12.6 kΩ); it fails until the student sizes it.
 
 Lab 3 (`lvf/blocks/comparator/`, `docs/lab3-design.md`, `docs/lab3-noise.md`) is the paper's
-two-stage regenerative comparator with reset switches and an RS latch, drawn flat in xschem (43
-lvt devices). Its noise is the brief's way: `.noise` at the first stage's track-phase operating
+two-stage regenerative comparator with reset switches and an RS latch that drives the outputs,
+drawn flat in xschem (41 lvt devices, two of them the dummies of the layout's common-centroid
+rows). Its noise is the brief's way: `.noise` at the first stage's track-phase operating
 point gives the input-referred density, integrated over the first stage's noise bandwidth
 (pi/2 times its output pole); a seeded TRRANDOM source of that sigma, a new sample each period, is
 on in every decision bench; the static case holds the input at five levels around zero for 200
@@ -92,8 +95,9 @@ decisions each and fits the fraction of ones by a Gaussian CDF: its sigma (with 
 interval, beside the `.noise` estimate) is the `cmp_noise` row. With the noise off
 (`lvf grade 3 --no-noise`) the static case sees no noise at the input and the row fails with
 that reason. The grade also runs 76 decisions per corner (64 at ±½ LSB alternating and four
-recoveries from full scale to ½ LSB of the other sign, both ways) with the noise on, the delay to
-the RS latch's output, the power, the offset Monte Carlo, and the headroom of every device in the
+recoveries from full scale to ½ LSB of the other sign, both ways) with the noise on, the delay
+(from the clock's rise until both outputs have switched: the later of the rising output's and the
+falling output's half-supply crossing), the power, the offset Monte Carlo, and the headroom of every device in the
 track phase (a table; the tails, input pairs and loads must be saturated at ss). The template has
 both pairs at minimum size: it misses the noise row. The `decisions` and `cmp_noise` rows leave
 the unmet list only once the extracted layout meets them too.
@@ -127,42 +131,47 @@ the brief does not give or that was revised) and PASS/FAIL/ERROR. Exit code 0: e
 figure met; 1: a figure missed its limit; 2: an error (bad input, a missing kit or tool, a
 simulation that failed or did not converge). Stretch rows print `INFO` and gate nothing.
 
-Each run leaves its deck beside its results under `build/comparator/run-NNNN/<step>_<corner>/`
+Before the first release a binding row that is not met yet stands in the unmet list, which CI
+prints; `make test` therefore takes the sign-off's exit 1 (a miss) and fails on its exit 2 (an
+error). From the first release on a miss fails CI.
+
+Each run leaves its deck beside its results under `build/comparator/run-NNNN/<step>_<view>_<corner>/`
 (`bench.cir`, `.spiceinit`, log, raw file), so a bench can be rerun by hand with
-`cd build/comparator/latest/sch_ss && ngspice -b bench.cir`.
+`cd build/comparator/latest/decisions_pex_ss && ngspice -b bench.cir`.
 
-## The comparator
+## The comparator's sign-off
 
-`lvf/cells/comparator.spice` — the paper's first-stage regenerative comparator (section 2.4):
-input pair XM1/XM2 with its track tail XM3, cross-coupled pair XM4/XM5 with its latch tail XM6,
-reset switch XM7 shorting the outputs during track, and an inverter pair that makes
-return-to-zero full-swing outputs. A replica of the loads (XMR) biases the tails so the
-track-phase common mode tracks the loads over corners; XM9 pre-biases the latch, which makes
-the reset switch essential: without it the comparator keeps its previous decision. Lab 3
-grows this cell into the full two-stage comparator with RS latch.
+One comparator: lab 3's (`lvf/blocks/comparator/comparator.sch`). `lvf signoff comparator`
+netlists it with xschem, generates its layout (or takes `--gds`), and runs in this order:
 
-Benches (`lvf/benches/templates/*.cir.j2`, ngspice control scripts with placeholders only):
+- **layout checks** — Magic `drc(full)`, KLayout's `sky130A_mr.drc` (FEOL, BEOL, off-grid), the
+  project's NPC check, Magic extraction and netgen LVS against the schematic the benches simulate
+  (device sizes and pins); a broken layout shows in seconds;
+- **at each corner, the schematic and the netlist extracted at that corner's RC style**
+  (`corners.csv`; R+C by default, the supply rails keeping their capacitance but not their wiring
+  resistance), each with: the noise (`.noise` of that netlist sizes its seeded source; the static
+  case's sigma is the `cmp_noise` row), the decisions with that noise on (64 at ±½ LSB alternating,
+  four recoveries from full scale both ways, each decision held through the next track phase: the
+  `decisions` row, with its recovery and sense lines), the delay until both outputs have switched
+  (`fcmp_tcq`), the power (`fcmp_power`) and the systematic offset (`cmp_offset_sys`, no
+  mismatch); the extracted line names the schematic's figure beside its own;
+- **on the schematic** — the offset Monte Carlo on `tt_mm` (`fcmp_offset_sigma`,
+  `fcmp_offset_worst`) and the headroom at ss (`fcmp_sat`).
 
-- **decisions** — 200 MS/s clock, ±½ LSB alternating (8 of each sign after one warm-up
-  period), then four ±½ LSB decisions each right after a ±8 LSB one of the other sign (overdrive
-  recovery); every decision must be right; the slowest clock-to-output delay (the ±8 LSB
-  decisions are about 40 % faster, so the slowest stands apart from the fastest) and the power.
-- **sense** — the cell wired by its port names to nodes of other names, a static ±4 LSB input:
-  outp must be high when inp > inn. It does not share the decisions bench's wiring or its
-  expectations, so an inverted comparator cannot pass both.
-- **offset** — mismatch Monte Carlo on the `tt_mm` models (`setseed` + `mc_source`), each draw
-  by bisection and by a slow ramp.
-
-Every figure is measured twice — `.meas` in ngspice and the raw waveform read in Python (or a
-second method), and the tests hold the two together. The tests also read every rendered deck
-back (`tests/deckcheck.py`, independent of the templates) and hold its models, supply,
-temperature, clock, stimuli and load against the corner and conditions tables, and the included
-netlist against the step: the schematic, or this run's extraction at the corner's RC style.
+Benches (`lvf/blocks/comparator/templates/*.cir.j2`, ngspice control scripts with placeholders
+only; the machinery in `lvf/blocks/comparator/core.py`, lab 3's layer in `benches.py`, the noise
+in `noise.py`): every figure is measured twice — `.meas` in ngspice and the raw waveform read in
+Python (or a second method), and the tests hold the two together. The tests also read every
+rendered deck back (`tests/deckcheck.py`, independent of the templates) and hold its models,
+supply, temperature, clock, stimuli and load against the corner and conditions tables, and the
+included netlist against the step: the schematic, or this run's extraction at the corner's RC
+style.
 
 ## Specification as data
 
 `lvf/data/spec.csv` holds every row: the brief's six binding rows and three stretch rows, and
-the comparator's own rows (decisions, delay, power, offset, DRC, LVS, area), each with the
+the blocks' own rows (the ladder's; the comparator's delay, power, offsets, headroom, DRC, LVS,
+NPC and area), each with the
 brief's figure, the limit in force, the reason for a limit the brief does not give, kind,
 corners and bench. `corners.csv` pairs each corner (models, supply, temperature) with the
 wiring RC corner (Magic extraction style) of its re-simulation.
@@ -193,10 +202,25 @@ eased.
 
 - `lvf/layout/tech.py` — layers and rule values keyed by the kit's rule ids; µm become
   integer database units once, and off-grid values are refused.
-- `lvf/layout/prims.py` — the project's own devices (nfet/pfet with fingers, taps,
-  contact and via stacks, pins on the pin datatype).
-- `lvf/layout/comparator.py` — the generator; it takes every size from the schematic the
-  benches simulate, and LVS compares the layout with that schematic.
+- `lvf/layout/prims.py` — the project's own devices (nfet/pfet with fingers, a row of fingers
+  of several devices sharing one diffusion, taps, contact and via stacks, pins on the pin
+  datatype).
+- `lvf/layout/rows.py` — the placement helper and router that the comparator uses (the preamp
+  and the trim DAC next): a floorplan of rows of diffusions whose fingers and strips the designer
+  names (common-centroid pairs with dummies by `common_centroid()`, mirror-symmetric rows by
+  `mirrored()`, p islands with their own n-tap inside n rows, tap rails), held to the schematic's
+  netlist (every device with its nf fingers, each finger between its drain and source, one
+  finger width and length per diffusion, bulk at the well); every size comes from that netlist.
+  Routing by construction: met1 stubs into the channels between rows (two facing rows share one,
+  under the vertical constraints of the stubs), met2 segments on slots in the channels or over
+  the rows, met3 columns between channels, drops straight onto a rail of the same net; a net and
+  its mirror partner get mirrored columns and slots, a crossing pair alternates its order from
+  channel to channel; every port a met3 pin, every other net a label.
+- `lvf/blocks/comparator/layout.py` — the comparator's floorplan (`docs/lab3-layout.md`): input
+  and latch pairs as cross-coupled quads over two rows with dummies, the stage-1 rows
+  mirror-symmetric about the axis, the clock chain and the RS latch in rows of their own; its
+  planted faults (`reset_open`, `short`, `open`, `poly_spacing`). LVS compares the layout with
+  the schematic the benches simulate.
 - `lvf/signoff/` — Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), the
   project's NPC check, Magic extraction + netgen LVS (read from netgen's JSON report), Magic
   parasitic extraction (C, or R+C with a repair of extresist's capacitances) at each corner's
@@ -253,5 +277,4 @@ go in `tests/fixtures/`.
 numpy, scipy, pytest, klayout (the `klayout.db` module from PyPI) and jinja2, as the brief
 names them, and matplotlib, which the brief does not name, for the PNG plots (the kickback
 beside the paper's eq. 1 and 2); all installed from PyPI into `.venv`. The labs' schematics are
-xschem drawings with the kit's symbols, netlisted headless by xschem (`lvf/xschem.py`); the
-spine comparator is still a SPICE netlist (`lvf/cells/comparator.spice`) until lab 3 draws it.
+xschem drawings with the kit's symbols, netlisted headless by xschem (`lvf/xschem.py`).

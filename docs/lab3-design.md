@@ -1,12 +1,38 @@
 # Lab 3: the full comparator, its design
 
 The reference solution of lab 3 (`lvf/blocks/comparator/comparator.sch`, subckt `comparator`,
-pins `vdd vss clk clkb inp inn outp outn` as the spine cell): the lead paper's two regenerative
+pins `vdd vss clk clkb inp inn outp outn`): the lead paper's two regenerative
 stages with their reset switches and an RS latch (`../shared/reference/000_9b35ba4dbd9d14ca.txt`,
 lines 89-97; the brief, line 17). Its rows are read from `lvf spec` (`decisions`, `cmp_noise`,
 `fcmp_tcq`, `fcmp_power`, `fcmp_offset_sigma`, `fcmp_offset_worst`, `fcmp_sat`); its benches are
 `lvf/blocks/comparator/benches.py`, its tests `tests/test_comparator_block.py`. Figures below are
 from those benches (run folders under `build/tests/comparator_block/`) unless marked *hand*.
+
+## Revision for the layout (issue 10)
+
+Laying the cell out (`docs/lab3-layout.md`) changed it in five ways; the rest of this page
+describes the first drawing, and its figures are that drawing's unless marked *revised*.
+
+1. **Finger counts for the layout's matched rows** (W and L unchanged): the latch pair XM4/XM5
+   nf 1 -> 4 (0.5 um fingers: two units of two fingers per device, a cross-coupled quad over two
+   rows), the tail XM0 nf 7 -> 8 (a symmetric strip order), the bias diode XMB nf 1 -> 2 (one
+   finger each side of the tail), the loads XL1/XL2 nf 6 -> 4 (3 um fingers, a narrower row).
+2. **Dummies in the schematic**: XDI (W 8 / L 0.35 / nf 4, drain = source = ta, gate and bulk at
+   vss) and XDL (W 2 / L 0.35 / nf 4, on tb): the layout's common-centroid rows end in dummy
+   fingers, and LVS compares them with the schematic like every other device (41 devices).
+3. **D2N at L 0.5** (was 0.35), as D1N: D2N only pulls ck2 down at the start of the track phase.
+4. **The RS latch drives the outputs** (outn = NOR(ya, outp), outp = NOR(yb, outn)); the output
+   inverters XI1P/XI1N/XI2P/XI2N are gone. The decisions bench now takes a decision's delay as
+   the later of the rising output's and the falling output's half-supply crossing (the latch has
+   turned over only when both switched): measured that way the first drawing settled at
+   **2.395 ns at ss** against a read 2.4 ns after the clock edge, 5 ps of margin, of which the
+   output inverters' slow fall was the last 0.3 ns. Without them: 2.105 ns (*revised*).
+5. **XRN2/XRN4** (the NOR gates' cross-coupled nMOS) 0.84 -> 0.42 um: less load on the latch's
+   nodes, 50 ps at ss (*revised*).
+
+*Revised* figures, `lvf grade 3 --ref --mc 5` (2 min 54 s): noise 0.94 / 1.13 / 0.70 mV, delay
+(both outputs switched) 1.42 / 2.09 / 1.08 ns, power 42.6 / 34.9 / 51.0 uW at tt / ss / ff, offset
+sigma 5.8 mV and largest 9.9 mV (5 draws, seed 11), every tail, input and load saturated at ss.
 
 ## Topology
 

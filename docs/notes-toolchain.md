@@ -55,3 +55,22 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
   another sample on each of two runs with seed -1: a refused seed is not reproducible.
 - So `lvf.sim.check_seed` takes 1 .. 2147483647 only (`--seed` of `signoff` and `grade`; `budget`,
   numpy only, refuses negatives), and each Monte Carlo run reads its log for the refusal.
+
+## The comparator's layout and extraction (issue 10)
+
+- ngspice resolves a relative `.include` of the kit's model library against the folder of a netlist
+  the deck included: with a file named `all.spice` beside the device netlist, a deck reading
+  `.lib .../sky130.lib.spice tt` opened that file instead of the kit's own (`strace` shows
+  `<netlist folder>/./all.spice`), warned "redefinition of .subckt comparator" and simulated the
+  wrong circuit. Keep a device netlist out of folders holding other `.spice` files of kit names.
+- Magic R+C extraction of the comparator: 3177 resistors, 2478 of them on vss and vdd (rails, vias,
+  drops); the decisions bench ran 290 s on it against 27 s on the C-only netlist. `extresist
+  ignore vss` and `extresist ignore vdd` before `extresist all` keep the rails' capacitance and
+  drop their resistance: 699 resistors, 52 s, power within 1 % and the same decisions.
+- KLayout's mr deck flags two via1 cuts that overlap (their union is longer than 0.15 um: via.1a_b);
+  Magic does not. The router draws one via where two stubs of a net land closer than a via pitch.
+- Two p islands in one row closer than 1.27 um must share one n-well (nwell.2a, and hvi.5 fires with
+  it); the router merges them.
+- C-only extraction of the generated comparator at tt: the extracted/estimate capacitance ratios of
+  its nets lie between 1.4 and 2.2 with met3 columns 0.93 um apart; at 0.63 um (the met3 rule plus
+  a via pad) ck3 reached 2.53, over pexcheck's 2.5 bound: lateral met3 coupling dominates a long column.
