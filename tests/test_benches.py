@@ -30,6 +30,7 @@ from lvf.blocks.comparator import core as cb
 from lvf.errors import LvfError, SimError
 
 import deckcheck
+import fcmp_runs
 from conftest import BUILD, ROOT
 
 REF = ROOT / "lvf" / "blocks" / "comparator" / "comparator.sch"
@@ -114,7 +115,8 @@ def jobs(net):
     inv = _inverted(net, OUT / "inverted" / "comparator.spice")
     pl = OUT / "planted"
     todo = [
-        ("offsets", cb.offset_mc, (net, CELL, OUT / "offset_mc"), dict(n_mc=5, seed=SEED)),
+        # the 5-draw Monte Carlo at tt, seed 11, shared with test_comparator_block.py (made once a session)
+        ("offsets", fcmp_runs.offsets, (), {}),
         ("worst_fail", cb.offset_mc, (p["worst_fail"], CELL, pl / "mc_worst_fail"), dict(n_mc=5, seed=SEED)),
         ("sigma_fail", cb.offset_mc, (p["sigma_fail"], CELL, pl / "mc_sigma_fail"),
          dict(n_mc=5, seed=SEED, n_ramp=N_RAMP_SHORT)),
@@ -122,6 +124,8 @@ def jobs(net):
          dict(n_mc=5, seed=SEED, n_ramp=N_RAMP_SHORT)),
         ("worst_pass", cb.offset_mc, (p["worst_pass"], CELL, pl / "mc_worst_pass"),
          dict(n_mc=5, seed=SEED, n_ramp=N_RAMP_SHORT)),
+        ("sense_ok", cb.sense, (net, CELL, "tt", OUT / "sense_tt"), {}),
+        ("sense_inv", cb.sense, (inv, CELL, "tt", OUT / "sense_inverted"), {}),
         ("again", cb.offset_mc, (net, CELL, OUT / "offset_mc_again"), dict(n_mc=2, seed=SEED, n_ramp=4)),
         ("other", cb.offset_mc, (net, CELL, OUT / "offset_mc_seed12"), dict(n_mc=2, seed=SEED + 1, n_ramp=4)),
         *[(f"dec_{c}", cb.decisions, (net, CELL, c, OUT / f"sch_{c}", pattern()), {}) for c in CORNERS],
@@ -131,8 +135,6 @@ def jobs(net):
         ("sys", cb.offset_sys, (net, CELL, OUT / "offset_sys_tt", "tt"), {}),
         ("sys_fail", cb.offset_sys, (p["sys_fail"], CELL, pl / "sys_fail", "tt"), {}),
         ("sys_pass", cb.offset_sys, (p["sys_pass"], CELL, pl / "sys_pass", "tt"), {}),
-        ("sense_ok", cb.sense, (net, CELL, "tt", OUT / "sense_tt"), {}),
-        ("sense_inv", cb.sense, (inv, CELL, "tt", OUT / "sense_inverted"), {}),
     ]
     pool = ThreadPoolExecutor(2)
     futs = {name: pool.submit(fn, *args, **kw) for name, fn, args, kw in todo}
@@ -348,7 +350,7 @@ def test_offset_by_bisection_agrees_with_the_slow_ramp(offsets):
     second draw; 0.5 is the bracket's half-width), so 0.6 step is allowed. A ramp read a whole edge off
     or the bisection's sign turned around fail."""
     r = offsets
-    assert r.n_mc == 5 and len(r.bisect) == 5
+    assert r.n_mc == 5 and len(r.bisect) == 5 and r.seed == SEED
     assert r.v_range == pytest.approx(4 / 3 * spec.row("fcmp_offset_worst").limit * 1e-3)
     for b, m in zip(r.bisect, r.ramp):
         assert math.isfinite(b) and math.isfinite(m)

@@ -20,6 +20,7 @@ from lvf.blocks.comparator import benches as fb
 from lvf.errors import LvfError, SimError
 
 import deckcheck
+import fcmp_runs
 from conftest import BUILD, ROOT
 
 REF = ROOT / "lvf" / "blocks" / "comparator" / "comparator.sch"
@@ -60,7 +61,10 @@ def runs(net):
 
 @pytest.fixture(scope="module")
 def offsets(net):
-    return fb.offset(net, "comparator", OUT / "offset_mc", n_mc=5, seed=SEED)
+    """The 5-draw Monte Carlo at tt, seed 11, on the reference: core.offset_mc, as fb.offset runs it
+    (the grade tests below run fb.offset itself), shared with test_benches.py (made once a session)."""
+    assert (fcmp_runs.N_MC, fcmp_runs.SEED) == (5, SEED)
+    return fcmp_runs.offsets()
 
 
 @pytest.fixture(scope="module")

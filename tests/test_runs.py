@@ -51,7 +51,7 @@ def test_progress_counts_and_is_quiet_when_asked():
 def two_at_once(kit_ok, tmp_path_factory):
     """A clean sign-off and one with a short planted in its layout, started together in one build root."""
     d = tmp_path_factory.mktemp("two")
-    args = ["signoff", "comparator", "--corners", "tt", "--mc", "2", "--quiet", "--build", str(d / "b")]
+    args = ["signoff", "comparator", "--corners", "tt", "--mc", "2", "--pex", "c", "--quiet", "--build", str(d / "b")]
     with ThreadPoolExecutor(2) as pool:
         clean = pool.submit(run, *args, cwd=d)
         short = pool.submit(run, *args, "--fault", "short", cwd=d)

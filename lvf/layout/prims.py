@@ -266,9 +266,19 @@ def _fingers(kind: str, Wf: int, L: int, runs: list, met1: bool):
     return sh, strips, bars, geom
 
 
-def _mirror_y(Wf):
-    """The transform that puts gate contacts below the diffusion: mirror about y = Wf/2."""
-    return kdb.Trans(0, True, 0, Wf)
+def _placed_cell(layout, name, sh, geom, Wf, gate_side):
+    """The cell `name` drawn from shapes `sh` with gate contacts on `gate_side` (below the diffusion:
+    mirrored about y = Wf/2, the diffusion staying at y = 0 .. Wf), the function t() that moves a box
+    of `sh` the same way, and `geom` moved with it."""
+    trans = kdb.Trans(0, True, 0, Wf) if gate_side == "bottom" else None
+    cell = _prim_cell(layout, name, sh, trans)
+
+    def t(b):
+        return b if trans is None else b.transformed(trans)
+
+    geom = {k: ([t(x) for x in v] if k == "gates" else t(v) if isinstance(v, kdb.Box) else v)
+            for k, v in geom.items()}
+    return cell, t, geom, trans
 
 
 def _mos(layout, kind: str, w, l, nf, met1: bool, gate_side: str) -> Prim:
@@ -292,14 +302,7 @@ def _mos(layout, kind: str, w, l, nf, met1: bool, gate_side: str) -> Prim:
 
     name = f"{kind}_lvt_w{_tok(W)}_l{_tok(L)}_nf{nf}" + ("_m1" if met1 else "") + \
            ("_gb" if gate_side == "bottom" else "")
-    trans = _mirror_y(Wf) if gate_side == "bottom" else None
-    cell = _prim_cell(layout, name, sh, trans)
-
-    def t(b):
-        return b if trans is None else b.transformed(trans)
-
-    geom = {k: ([t(x) for x in v] if k == "gates" else t(v) if isinstance(v, kdb.Box) else v)
-            for k, v in geom.items()}
+    cell, t, geom, trans = _placed_cell(layout, name, sh, geom, Wf, gate_side)
     geom["poly_bar"] = t(bar)
     params = {"kind": kind, "model": f"sky130_fd_pr__{kind}_01v8_lvt", "w": tech.um(W), "l": tech.um(L),
               "nf": nf, "met1": met1, "gate_side": gate_side}
@@ -328,14 +331,7 @@ def finger_row(layout, kind: str, wf, l, runs, gate_side="top") -> Prim:
     sh, strips, bars, geom = _fingers(kind, Wf, L, runs, True)
     name = f"{kind}_lvt_w{_tok(Wf)}_l{_tok(L)}_r{'-'.join(map(str, runs))}" + \
            ("_gb" if gate_side == "bottom" else "")
-    trans = _mirror_y(Wf) if gate_side == "bottom" else None
-    cell = _prim_cell(layout, name, sh, trans)
-
-    def t(b):
-        return b if trans is None else b.transformed(trans)
-
-    geom = {k: ([t(x) for x in v] if k == "gates" else t(v) if isinstance(v, kdb.Box) else v)
-            for k, v in geom.items()}
+    cell, t, geom, _trans = _placed_cell(layout, name, sh, geom, Wf, gate_side)
     ports = {"strips": [(t(li), t(m1)) for li, m1 in strips],
              "bars": [(t(li), t(m1), t(p)) for li, m1, p in bars]}
     params = {"kind": kind, "wf": tech.um(Wf), "l": tech.um(L), "runs": tuple(runs), "gate_side": gate_side}
