@@ -1,9 +1,10 @@
 # lvf: the two commands of the README.
 #   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
-#   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade labs 1 and
-#               3 (references must pass, untouched templates must fail), sign off the
-#               comparator (before the first release a miss stands in the unmet list: exit 1 is
-#               taken, an error is not), print the unmet list, run the tests
+#   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade lab 1
+#               (the reference must pass, the untouched template must fail), run the tests (they
+#               grade lab 3's reference and template and sign off the comparator at tt, ss and ff
+#               with 30 draws, and print those tables at their end), then print the unmet list
+#               that those runs leave
 PY ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -41,12 +42,7 @@ test: setup
 	rm -rf build/ci-work
 	$(BIN)/lvf open 1 --work build/ci-work
 	$(BIN)/lvf grade 1 --work build/ci-work --mc 5; test $$? -eq 1  # the untouched template must fail
-	$(BIN)/lvf grade 3 --ref
-	$(BIN)/lvf open 3 --work build/ci-work
-	$(BIN)/lvf grade 3 --work build/ci-work --corners tt --mc 2; test $$? -eq 1  # lab 3's template must fail
-	$(BIN)/lvf signoff comparator --jobs 2; test $$? -le 1  # a miss stands in the unmet list below
-	$(BIN)/lvf unmet
-	$(BIN)/python -m pytest -q -p no:cacheprovider tests
+	$(BIN)/python -m pytest -q -p no:cacheprovider tests; rc=$$?; $(BIN)/lvf unmet; exit $$rc
 
 clean:
 	rm -rf build

@@ -249,7 +249,8 @@ def _signoff(args) -> int:
           f"offset Monte Carlo {args.mc} draws, seed {args.seed}; run folder {build}")
     print(rep.table())
     times = ", ".join(f"{k} {v:.0f} s" for k, v in rep.times.items())
-    print(f"run time {total:.0f} s ({times})")
+    print(f"run time {total:.0f} s, {args.jobs or flow.default_jobs()} tools at once; each step summed "
+          f"over its runs, from start to end, waits for a free core included: {times}")
     verdict = {0: "PASS", 1: "FAIL (a binding figure misses its limit)", 2: "ERROR"}[rep.exit_code]
     print(f"sign-off {args.cell}: {verdict}")
     rep.meta.update(command="lvf " + " ".join(args.argv), reference=args.gds is None and args.fault is None, n_mc=args.mc, seed=args.seed,

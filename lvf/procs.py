@@ -5,6 +5,7 @@ runs, so that stop_all() can end every group: SIGTERM, then SIGKILL to a group s
 a short grace. After stop_all() every run() raises Interrupted at once, and a run() whose child
 was stopped raises Interrupted too, so threads waiting on children unwind.
 """
+import contextlib
 import os
 import signal
 import subprocess
@@ -25,6 +26,7 @@ _running = {}  # pid -> Popen, children that have not been reaped
 _stopped = False
 _main_starting = False  # the main thread is between starting a child and registering it
 _pending = None  # an exception for the main thread, held back until its child is registered
+_slots = None  # a semaphore while limit() holds: children at once, whichever thread starts them
 
 
 class Interrupted(LvfError):
@@ -35,14 +37,52 @@ def stopped() -> bool:
     return _stopped
 
 
+@contextlib.contextmanager
+def limit(n):
+    """At most n children at once inside the block, whichever threads start them: a run() waits for
+    a free slot. A command may then give every independent step a thread of its own and let the
+    slots share the cores (a step that waits on a slow one no longer holds a core idle). A limit
+    already in force is kept (the outer one governs)."""
+    global _slots
+    if not (isinstance(n, int) and n >= 1):
+        raise LvfError(f"children at once: {n!r} is not a whole number >= 1")
+    if _slots is not None:
+        yield
+        return
+    _slots = threading.BoundedSemaphore(n)
+    try:
+        yield
+    finally:
+        _slots = None
+
+
+def _take(slots, name):
+    """Wait for a free slot of limit(), giving up when lvf is stopping."""
+    while not slots.acquire(timeout=POLL_S * 5):
+        if _stopped:
+            raise Interrupted(f"lvf is stopping: {name} not started")
+
+
 def run(cmd, cwd, stdout=PIPE, stderr=STDOUT, env=None, stdin=DEVNULL, timeout=None):
-    """Run cmd in cwd in a process group of its own and wait for it.
+    """Run cmd in cwd in a process group of its own and wait for it (for a free slot first, inside
+    limit()).
 
     Returns a subprocess.CompletedProcess (stdout: the text when stdout=PIPE, else None).
     Raises Interrupted when lvf is stopping or this child was stopped, and
     subprocess.TimeoutExpired (after ending the group) when timeout (s) passes."""
-    global _main_starting, _pending
     name = os.path.basename(str(cmd[0]))
+    slots = _slots
+    if slots is None:
+        return _run(cmd, cwd, stdout, stderr, env, stdin, timeout, name)
+    _take(slots, name)
+    try:
+        return _run(cmd, cwd, stdout, stderr, env, stdin, timeout, name)
+    finally:
+        slots.release()
+
+
+def _run(cmd, cwd, stdout, stderr, env, stdin, timeout, name):
+    global _main_starting, _pending
     main = threading.current_thread() is threading.main_thread()
     proc = None
     try:

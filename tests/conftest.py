@@ -34,3 +34,18 @@ def one_line_error(rc, err, text):
     assert "Traceback" not in err, err
     lines = [ln for ln in err.strip().splitlines() if not _PROGRESS.match(ln)]
     assert len(lines) == 1 and lines[0].startswith("lvf: error:") and text in lines[0], err
+
+
+# What the commands printed that a reader of the test run should see (the lab 3 grades, the
+# comparator's sign-off): (title, text), printed after the test summary.
+SHOWN = []
+
+
+def show(title, text):
+    SHOWN.append((title, text))
+
+
+def pytest_terminal_summary(terminalreporter):
+    for title, text in SHOWN:
+        terminalreporter.section(title)
+        terminalreporter.write(text if text.endswith("\n") else text + "\n")

@@ -1,7 +1,8 @@
 """Runs of lab 3's reference comparator that more than one test module needs, made once a session
 (test_benches.py and test_comparator_block.py both hold the 5-draw offset Monte Carlo at tt, seed 11,
-against its rows and its ramp)."""
+against its rows and its ramp; test_labs.py and test_comparator_block.py read lab 3's reference grade)."""
 import threading
+from pathlib import Path
 
 from lvf import xschem
 from lvf.blocks.comparator import core
@@ -33,3 +34,26 @@ def offsets():
     """core.offset_mc on the reference: N_MC draws at tt with seed SEED, bisection and the 64-period ramp."""
     net = netlist()
     return _once("offsets", lambda: core.offset_mc(net, CELL, OUT / "offset_mc", n_mc=N_MC, seed=SEED))
+
+
+def grade_ref():
+    """`lvf grade 3 --ref --mc 5 --seed 11` (tt, ss, ff) run in this process, its output captured and
+    shown after the tests, into build/tests/fcmp_shared/grade: (exit code, output, the run folder).
+    test_labs.py reads its table and test_comparator_block.py its run folder."""
+    def make():
+        import contextlib
+        import io
+        import re
+
+        from lvf import cli
+        from conftest import show
+
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            rc = cli.main(["grade", "3", "--ref", "--mc", str(N_MC), "--seed", str(SEED), "--quiet",
+                           "--build", str(OUT / "grade")])
+        out = buf.getvalue()
+        show(f"lvf grade 3 --ref --mc {N_MC} --seed {SEED} (exit {rc})", out)
+        run = re.search(r"^results: (\S+)/results\.json$", out, re.M)
+        return rc, out, None if run is None else Path(run.group(1))
+    return _once("grade_ref", make)

@@ -114,22 +114,6 @@ def test_a_missing_kit_is_reported_as_nokit(tmp_path):
     assert p.returncode == 2 and p.stderr.strip().startswith("lvf: error: nokit:"), p.stderr
 
 
-def test_signoff_command_exits_1_on_a_planted_miss(kit_ok, tmp_path):
-    """The command, not only the report: a poly spacing cut in the layout fails the two DRC rows (exit
-    1) with poly.2, LVS stays clean (the cut joins one net), and nothing errs. (C-only extraction and
-    2 draws keep it short; the extracted rows' own figures are test_signoff's.)"""
-    rc, out, err = run("signoff", "comparator", "--fault", "poly_spacing", "--corners", "tt", "--mc", "2",
-                       "--pex", "c", "--build", str(tmp_path))
-    assert rc == 1, out + err
-    rows = parse_table(out)           # (step, corner, view, figure, value, unit, limit, result, note)
-    failed = [r for r in rows if r[7] in ("FAIL", "ERROR")]
-    drc = [r for r in failed if r[0] in ("drc_magic", "drc_klayout")]
-    assert len(drc) == 2 and all("poly.2" in r[8] for r in drc), failed
-    assert [r[7] for r in rows if r[0] == "lvs"] == ["PASS"], rows
-    assert not [r for r in failed if r[7] == "ERROR"]
-    assert "sign-off comparator: FAIL" in out
-
-
 def test_signoff_command_exits_2_when_a_simulation_fails(kit_ok, tmp_path):
     """An ngspice that fails is an error (exit 2), never a pass or a miss."""
     bindir = tmp_path / "bin"

@@ -6,6 +6,7 @@ Each figure beside an independent measurement, and planted cases that must fail:
 triode, the template's minimum pairs, a second stage without its reset switches. The cell drives
 outp/outn from its RS latch (no output inverters); a decision's delay is the later of its two
 output crossings."""
+import json
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -371,24 +372,57 @@ def test_the_template_misses_rows(tpl_net):
 # ---------------------------------------------------------------------------------------------
 # the grade
 
-def test_grade_gives_the_block_rows(net):
-    rows = fb.grade(net, "comparator", ["tt"], 2, SEED, OUT / "grade", workers=2)
-    ids = [r[0] for r in rows]
-    assert ids == ["cmp_noise", "decisions", "fcmp_tcq", "fcmp_power", "fcmp_offset_sigma", "fcmp_offset_worst"]
-    for rid, corner, view, value, note in rows:
-        spec.row(rid)  # every row is in the spec table
-        assert corner == "tt" and view == "sch" and math.isfinite(value) and note
-    vals = {r[0]: r[3] for r in rows}
-    assert vals["decisions"] == 0
-    assert spec.row("fcmp_tcq").passes(vals["fcmp_tcq"]) and spec.row("fcmp_power").passes(vals["fcmp_power"])
-    assert vals["fcmp_tcq"] == pytest.approx(rows.decisions["tt"].tcq_max * 1e9)
-    # the decisions ran with the noise .noise gave, and the static case measured it back
-    dens, st = rows.noise["tt"]
-    assert rows.decisions["tt"].run.noise_sigma_v == pytest.approx(dens.sigma_v)
-    assert vals["cmp_noise"] == pytest.approx(st.sigma * 1e3)
-    lo, hi = st.sigma_ci
-    assert lo <= dens.sigma_v <= hi and spec.row("cmp_noise").passes(vals["cmp_noise"])
-    assert "XM0" in rows.extra_text() and rows.sense.wrong == 0
+def _result(log, name):
+    return float(re.search(rf"^RESULT {name} (\S+)$", log, re.M).group(1))
+
+
+def test_grade_gives_the_block_rows(kit_ok):
+    """lvf grade 3 --ref at tt, ss and ff, 5 draws (fcmp_runs.grade_ref, shared with test_labs.py): the
+    block's rows in order, each a spec row on the schematic at the corners it names, read back from
+    the run's own files at each corner: the delay is the slowest decision's later output crossing in
+    the decisions log (both edges); the power the log's mean supply current times the corner's supply
+    (Python's own readings: test_benches.py); the decisions and the static case ran with the noise the
+    .noise deck gave (the same sigma in both decks); the static case's 95 % interval holds that sigma;
+    the headroom table is printed and the sense bench ran."""
+    rc, out, run = fcmp_runs.grade_ref()
+    assert rc == 0, out
+    lines = json.loads((run / "results.json").read_text())["lines"]
+    order = ["cmp_noise", "decisions", "fcmp_tcq", "fcmp_power", "fcmp_offset_sigma", "fcmp_offset_worst",
+             "fcmp_sat"]
+    ids = [ln["row"] for ln in lines]
+    assert ids == sorted(ids, key=order.index) and set(ids) == set(order), ids
+    vals = {}
+    for ln in lines:
+        r = spec.row(ln["row"])  # every row is in the spec table
+        assert ln["view"] == "sch" and math.isfinite(ln["value"]) and ln["note"]
+        assert ln["status"] == "PASS" and r.passes(ln["value"])
+        vals[ln["row"], ln["corner"]] = ln
+    for rid in order:
+        want = {"tt"} if rid.startswith("fcmp_offset") else set(spec.row(rid).corners)
+        assert {c for r, c in vals if r == rid} == want, (rid, vals.keys())
+    src = r"^Vnoise inp inp_dc dc 0 trrandom\(2 \S+ \S+ (\S+) 0\)$"
+    for c in CORNERS:
+        assert vals["decisions", c]["value"] == 0
+        log = (run / f"decisions_{c}" / "bench.log").read_text()
+        n = len(re.findall(r"^RESULT tcq\d+ ", log, re.M))
+        assert n >= 16
+        slowest = max(max(_result(log, f"tcq{k}"), _result(log, f"tcqf{k}")) for k in range(1, n + 1))
+        assert vals["fcmp_tcq", c]["value"] == pytest.approx(slowest * 1e9, rel=1e-4)
+        power = -_result(log, "iavg") * spec.corner(c).vdd * 1e6
+        assert vals["fcmp_power", c]["value"] == pytest.approx(power, rel=1e-3)
+        # the noise: .noise's sigma in the decisions deck and in every level of the static case
+        injected = float(re.search(src, (run / f"decisions_{c}" / "bench.cir").read_text(), re.M).group(1))
+        for k in range(5):
+            deck = (run / f"noise_static_{c}" / f"level{k}" / "bench.cir").read_text()
+            assert float(re.search(src, deck, re.M).group(1)) == injected
+        m = re.search(r"95 % interval (\S+) to (\S+) mV; \.noise estimate (\S+) mV", vals["cmp_noise", c]["note"])
+        lo, hi, est = (float(x) for x in m.groups())
+        half_digit = 0.5 * 10 ** (math.floor(math.log10(est)) - 2)  # the note prints 3 significant digits
+        assert abs(est - injected * 1e3) <= half_digit * 1.001
+        assert lo <= vals["cmp_noise", c]["value"] <= hi and lo <= injected * 1e3 <= hi
+    assert re.search(r"^XM0 .* sat$", out, re.M)
+    # the sense bench ran (a wrong sense would have made the grade an error, exit 2)
+    assert (run / "sense_tt" / "bench.raw").is_file()
 
 
 def _reset_weak(net, folder):
@@ -396,7 +430,7 @@ def _reset_weak(net, folder):
     0.35): a memory of the last decision at ss. At the kit's minimum (0.42 / 0.35, as first drawn) the
     reference as it is now keeps a smaller one (measured at ss: P(one | one) - P(one | zero) 0.22 near
     zero input, the fitted sigma 0.86 of the injected, outside its interval); L 0.6 brings back the
-    memory first found (0.64, sigma 0.62 of the injected)."""
+    memory first found (0.64, sigma 0.62 of the injected, with the reference's sigma)."""
     small = OUT / folder / "comparator.spice"
     small.parent.mkdir(parents=True, exist_ok=True)
     text = Path(net).read_text()
@@ -417,30 +451,29 @@ def test_no_memory_of_the_last_decision_at_ss(net):
     """At ss, with the noise .noise gives, each decision near zero input is as likely one after a one
     as after a zero, and the static case measures the injected noise back; with the first stage's
     reset switch weakened (XM7/XM7N 0.42 / 0.6 um, _reset_weak) the last decision is remembered:
-    hysteresis, which narrows the static case's fitted sigma to about 0.6 of the injected one
-    (measured: memory -0.05 and 0.64, sigma 1.05 and 0.62 of the injected)."""
+    hysteresis, which narrows the static case's fitted sigma to under half the injected one
+    (measured, each cell with its own .noise sigma, 1.07 and 0.70 mV: memory -0.05 and 0.85, sigma 1.05
+    and 0.43 of the injected). The grade's noise row
+    (fb.noise_row, each cell with its own .noise sigma) passes the first and leaves the second not
+    measurable, naming the memory."""
     from lvf.blocks.comparator import noise
 
     small = _reset_weak(net, "reset_weak")
-    sigma = noise.density(net, "comparator", "ss", OUT / "memory_density_ss").sigma_v
     with ThreadPoolExecutor(2) as pool:
-        good = pool.submit(noise.static, net, "comparator", "ss", OUT / "memory_ss", sigma, SEED, jobs=1,
+        dg = pool.submit(noise.density, net, "comparator", "ss", OUT / "memory_density_ss")
+        db = pool.submit(noise.density, small, "comparator", "ss", OUT / "memory_density_ss_reset_weak")
+        dg, db = dg.result(), db.result()
+        good = pool.submit(noise.static, net, "comparator", "ss", OUT / "memory_ss", dg.sigma_v, SEED, jobs=1,
                            held=True)
-        bad = pool.submit(noise.static, small, "comparator", "ss", OUT / "memory_ss_reset_weak", sigma, SEED,
-                          jobs=1, held=True)
+        bad = pool.submit(noise.static, small, "comparator", "ss", OUT / "memory_ss_reset_weak", db.sigma_v,
+                          SEED, jobs=1, held=True)
         good, bad = good.result(), bad.result()
     assert abs(_memory(good)) < 0.25, _memory(good)
-    assert noise.check(good, injected=sigma) is None
+    assert noise.check(good, injected=dg.sigma_v) is None
     assert _memory(bad) > 0.4, _memory(bad)
-    assert noise.check(bad, injected=sigma) is not None and bad.sigma < 0.75 * sigma
-
-
-def test_a_comparator_with_memory_fails_the_noise_row_and_says_why(net):
-    """The grade on the cell with its first reset switch weakened (_reset_weak), at ss: the noise row is
-    not measurable (the static case does not hold the injected noise) and fails with that reason."""
-    small = _reset_weak(net, "reset_weak_grade")
-    rows = fb.grade(small, "comparator", ["ss"], 2, SEED, OUT / "grade_reset_weak", workers=2)
-    noise_rows = [r for r in rows if r[0] == "cmp_noise"]
-    assert len(noise_rows) == 1 and noise_rows[0][3] is None
-    assert "not measurable" in noise_rows[0][4] and "memory" in noise_rows[0][4]
-    assert not spec.row("cmp_noise").passes(noise_rows[0][3])
+    assert noise.check(bad, injected=db.sigma_v) is not None and bad.sigma < 0.75 * db.sigma_v
+    value, note = fb.noise_row(good, dg, dg.sigma_v)
+    assert spec.row("cmp_noise").passes(value) and value == pytest.approx(good.sigma * 1e3), note
+    value, note = fb.noise_row(bad, db, db.sigma_v)
+    assert value is None and "not measurable" in note and "memory" in note, note
+    assert not spec.row("cmp_noise").passes(value)

@@ -11,7 +11,8 @@ import pytest
 from lvf import labs, spec, unmet
 from lvf.errors import LvfError
 
-from conftest import BUILD, one_line_error
+import fcmp_runs
+from conftest import BUILD, one_line_error, show
 from tables import parse_table
 
 
@@ -142,17 +143,18 @@ def test_the_lab_registry_refuses_unknown_labs():
 
 
 def test_lab3_reference_passes_and_the_untouched_template_fails_on_noise(kit_ok, tmp_path):
-    """The reference at tt meets every row with the noise on; the template (minimum-size pairs) misses the
-    brief's noise row, and the grade names it."""
-    rc, out, err = run("grade", "3", "--ref", "--corners", "tt", "--mc", "2", "--quiet", cwd=tmp_path)
-    assert rc == 0, out + err
-    rows = {r[3]: r for r in parse_table(out)}
+    """The reference meets every row with the noise on (its table at tt read here); the template
+    (minimum-size pairs) misses the brief's noise row, and the grade names it."""
+    rc, out, _ = fcmp_runs.grade_ref()  # lvf grade 3 --ref --mc 5, shared with test_comparator_block.py
+    assert rc == 0, out
+    rows = {r[3]: r for r in parse_table(out) if r[1] in ("tt", "tt_mm")}
     noise = rows[spec.row("cmp_noise").figure]
     assert noise[7] == "PASS" and ".noise estimate" in noise[8] and "95 % interval" in noise[8]
     assert rows[spec.row("decisions").figure][7] == "PASS"
     assert "XM0" in out  # the headroom table of every device
     assert run("open", "3", cwd=tmp_path)[0] == 0
     rc, out, err = run("grade", "3", "--corners", "tt", "--mc", "2", "--quiet", cwd=tmp_path)
+    show(f"lvf grade 3 --corners tt --mc 2 on lab 3's untouched template (exit {rc})", out)
     assert rc == 1, out + err
     failed = {r[3] for r in parse_table(out) if r[7] == "FAIL"}
     assert spec.row("cmp_noise").figure in failed, failed

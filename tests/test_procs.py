@@ -265,3 +265,72 @@ def test_help_states_the_bounds(tmp_path):
     rc, out, err = _cli("signoff", "comparator", "--mc", "1000", "--seed", "2147483647", "--corners", "xx",
                         cwd=tmp_path)
     assert rc == 2 and "unknown corner 'xx'" in err, err  # the largest values pass the parser
+
+
+def _most_at_once(n_threads, limit, tmp_path):
+    """Children alive at once (sampled from procs' own table) when n_threads threads each run a
+    0.3 s child, inside procs.limit(limit) (None: no limit)."""
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    from lvf import procs
+
+    most, done = [0], threading.Event()
+
+    def watch():
+        while not done.is_set():
+            with procs._lock:
+                most[0] = max(most[0], len(procs._running))
+            time.sleep(0.01)
+
+    w = threading.Thread(target=watch)
+    w.start()
+    ctx = procs.limit(limit) if limit else contextlib.nullcontext()
+    try:
+        with ctx, ThreadPoolExecutor(n_threads) as pool:
+            rcs = list(pool.map(lambda k: procs.run(["sleep", "0.3"], cwd=tmp_path).returncode,
+                                range(n_threads)))
+    finally:
+        done.set()
+        w.join()
+    assert rcs == [0] * n_threads
+    return most[0]
+
+
+def test_limit_holds_the_children_at_once(tmp_path):
+    """procs.limit(n): never more than n children at once, whichever threads start them; every run
+    still runs; without a limit all start together; n must be a whole number >= 1."""
+    from lvf import procs
+    from lvf.errors import LvfError
+
+    assert _most_at_once(5, 2, tmp_path) == 2
+    assert _most_at_once(4, 1, tmp_path) == 1
+    assert _most_at_once(4, None, tmp_path) == 4
+    for bad in (0, -1, 1.5, "2"):
+        with pytest.raises(LvfError, match="children at once"):
+            with procs.limit(bad):
+                pass
+
+
+def test_a_run_waiting_for_a_slot_gives_up_when_lvf_stops(tmp_path, monkeypatch):
+    """A thread waiting for a slot of procs.limit() raises Interrupted once lvf is stopping, without
+    starting its child."""
+    import threading
+    import time
+
+    from lvf import procs
+
+    with procs.limit(1):
+        busy = threading.Thread(target=procs.run, args=(["sleep", "1"], tmp_path))
+        busy.start()
+        for _ in range(MAX_POLLS):
+            if procs._running:
+                break
+            time.sleep(0.01)
+        monkeypatch.setattr(procs, "_stopped", True)
+        with pytest.raises(procs.Interrupted, match="not started"):
+            procs.run(["touch", "started"], cwd=tmp_path)
+        monkeypatch.setattr(procs, "_stopped", False)
+        busy.join()
+    assert not (tmp_path / "started").exists()

@@ -49,13 +49,15 @@ def test_progress_counts_and_is_quiet_when_asked():
 
 @pytest.fixture(scope="module")
 def two_at_once(kit_ok, tmp_path_factory):
-    """A clean sign-off and one with a short planted in its layout, started together in one build root."""
+    """A clean sign-off and one with the poly spacing cut planted in its layout, started together in one
+    build root (C-only extraction and 2 draws keep them short; the extracted rows' own figures are
+    test_signoff's)."""
     d = tmp_path_factory.mktemp("two")
     args = ["signoff", "comparator", "--corners", "tt", "--mc", "2", "--pex", "c", "--quiet", "--build", str(d / "b")]
     with ThreadPoolExecutor(2) as pool:
         clean = pool.submit(run, *args, cwd=d)
-        short = pool.submit(run, *args, "--fault", "short", cwd=d)
-        return d, clean.result(), short.result()
+        cut = pool.submit(run, *args, "--fault", "poly_spacing", cwd=d)
+        return d, clean.result(), cut.result()
 
 
 def _results(out):
@@ -68,9 +70,10 @@ def test_two_signoffs_at_once_keep_their_own_runs(two_at_once):
     ra, pa = _results(out_a)
     rb, pb = _results(out_b)
     assert pa != pb
-    lvs_a = [ln for ln in ra["lines"] if ln["row"] == "cmp_lvs"][0]
-    lvs_b = [ln for ln in rb["lines"] if ln["row"] == "cmp_lvs"][0]
-    assert lvs_a["value"] == 0 and lvs_b["value"] > 0  # each signed off its own layout
+    drc_a = [ln["value"] for ln in ra["lines"] if ln["row"] in ("cmp_drc_magic", "cmp_drc_klayout")]
+    drc_b = [ln["value"] for ln in rb["lines"] if ln["row"] in ("cmp_drc_magic", "cmp_drc_klayout")]
+    assert len(drc_a) == len(drc_b) == 2
+    assert drc_a == [0, 0] and min(drc_b) > 0  # each signed off its own layout
     run_a, run_b = (d / "b" / "comparator" / re.search(r"(run-\d+)", p).group(1) for p in (pa, pb))
     assert ra["layout"].startswith(str(run_a.resolve())) and rb["layout"].startswith(str(run_b.resolve()))
     # the same seed drew the same offsets in both runs: no draw of one run reached the other
@@ -81,6 +84,20 @@ def test_two_signoffs_at_once_keep_their_own_runs(two_at_once):
     for out, r in ((out_a, run_a), (out_b, run_b)):
         assert (r / "report.txt").read_text().strip() in out
     assert rc_b == 1 and ra["reference"] is True and rb["reference"] is False
+
+
+def test_the_signoff_command_exits_1_on_a_planted_miss(two_at_once):
+    """The command, not only the report: the poly spacing cut fails the two DRC rows (exit 1) with
+    poly.2, LVS stays clean (the cut joins one net), and nothing errs."""
+    _, _, (rc, out, err) = two_at_once
+    assert rc == 1, out + err
+    rows = parse_table(out)           # (step, corner, view, figure, value, unit, limit, result, note)
+    failed = [r for r in rows if r[7] in ("FAIL", "ERROR")]
+    drc = [r for r in failed if r[0] in ("drc_magic", "drc_klayout")]
+    assert len(drc) == 2 and all("poly.2" in r[8] for r in drc), failed
+    assert [r[7] for r in rows if r[0] == "lvs"] == ["PASS"], rows
+    assert not [r for r in failed if r[7] == "ERROR"]
+    assert "sign-off comparator: FAIL" in out
 
 
 def test_an_edited_deck_is_never_overwritten(kit_ok, tmp_path):

@@ -1,10 +1,10 @@
-"""The whole sign-off of the comparator (lab 3's full comparator) on a layout handed in with --gds: the
-gates it prints, the corners, limits and RC pairs its decks used, its figures against an independent
-reading of the waveforms, and the planted faults that need extraction and re-simulation.
-
-The sign-off here runs at ff (the one corner where the extracted comparator decides in time today:
-docs/lab3-layout.md) with 3 draws; `make test` runs the whole sign-off at tt, ss and ff before the
-tests and prints its table."""
+"""The whole sign-off of the comparator (lab 3's full comparator): `lvf signoff comparator` at tt, ss and
+ff with 30 draws, the run whose table the test session prints at its end and whose results the unmet
+list reads: the gates it prints, the corners, limits and RC pairs its decks used, its figures against
+an independent reading of the waveforms, and the planted faults that need extraction and
+re-simulation. ff is the one corner where the extracted comparator decides in time today
+(docs/lab3-layout.md): the extracted figures are read there. A layout handed in with --gds goes
+through the same flow (tests/test_runs.py signs off an empty one)."""
 import contextlib
 import io
 import re
@@ -20,12 +20,14 @@ from lvf.blocks.comparator import layout as gen
 from lvf.signoff import extract, flow, lvs
 
 import deckcheck
-from conftest import BUILD
+from conftest import BUILD, show
 from tables import MISSING, parse_table
 
 OUT = BUILD / "signoff"
-CORNER = "ff"
+CORNERS = ("tt", "ss", "ff")
+CORNER = "ff"  # where the extracted comparator decides: its extracted figures are read here
 VIEWS = ("sch", "pex rc")
+N_MC = 30  # the draws the offset rows ask for: this run is the unmet list's evidence
 
 
 @pytest.fixture(scope="module")
@@ -36,15 +38,15 @@ def sch(kit_ok):
 
 @pytest.fixture(scope="module")
 def signed(sch):
-    """A layout brought as a stream (here: generated into a folder of its own), signed off through the
-    command line as a student would: lvf signoff comparator --gds FILE."""
-    student = OUT / "student" / "comparator.gds"
-    gen.build(sch, student)
+    """The comparator signed off through the command line, its layout generated from the schematic:
+    lvf signoff comparator --mc 30 --seed 11 --jobs 2 (tt, ss, ff). Its table is shown after the tests."""
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
-        rc = cli.main(["signoff", "comparator", "--gds", str(student), "--corners", CORNER, "--mc", "3",
-                       "--seed", "11", "--build", str(OUT / "run"), "--quiet"])
-    return rc, buf.getvalue(), (OUT / "run" / "comparator" / "latest").resolve()
+        rc = cli.main(["signoff", "comparator", "--mc", str(N_MC), "--seed", "11", "--jobs", "2",
+                       "--build", str(OUT / "run"), "--quiet"])
+    out = buf.getvalue()
+    show(f"lvf signoff comparator --mc {N_MC} --seed 11 --jobs 2 (exit {rc})", out)
+    return rc, out, (OUT / "run" / "comparator" / "latest").resolve()
 
 
 def _rid(figure):
@@ -64,10 +66,12 @@ def test_signoff_prints_every_gate_and_exits_by_them(signed):
     assert out.rstrip().splitlines()[-1] == f"results: {run / 'results.json'}"
     have = {(_rid(r[3]), r[0], r[1], r[2]) for r in rows}
     for view in VIEWS:
-        for rid, step in (("cmp_noise", "noise"), ("decisions", "decisions"), ("decisions", "recovery"),
-                          ("decisions", "sense"), ("fcmp_tcq", "delay"), ("fcmp_power", "power"),
-                          ("cmp_offset_sys", "offset_sys")):
-            assert (rid, step, CORNER, view) in have, (rid, step, view)
+        for c in CORNERS:
+            for rid, step in (("cmp_noise", "noise"), ("decisions", "decisions"), ("decisions", "recovery"),
+                              ("fcmp_tcq", "delay"), ("fcmp_power", "power"), ("cmp_offset_sys", "offset_sys")):
+                assert (rid, step, c, view) in have, (rid, step, c, view)
+        assert ("decisions", "sense", CORNERS[0], view) in have, view  # the sense at the first corner
+    assert ("fcmp_sat", "headroom", "ss", "sch") in have
     for rid in ("fcmp_offset_sigma", "fcmp_offset_worst", "cmp_drc_magic", "cmp_drc_klayout", "cmp_npc",
                 "cmp_lvs", "cmp_area"):
         assert any(h[0] == rid for h in have), rid
@@ -87,37 +91,44 @@ def test_printed_limits_are_the_spec_tables(signed):
 
 
 def test_every_deck_used_its_corner_and_rc_pair(signed, sch):
-    """Every deck of every step, read back: the corner's models, supply, temperature and clock; the
-    schematic for the sch steps; for the extracted steps the netlist extracted in this run at the corner's
-    RC style, with the supplies left out of the resistance extraction (the folder is emptied before the
-    step, so it holds only this run's script). The schematic is the run's own xschem netlist of
+    """Every deck of every step at every corner, read back: the corner's models, supply, temperature and
+    clock; the schematic for the sch steps; for the extracted steps the netlist extracted in this run at
+    the corner's RC style, with the supplies left out of the resistance extraction (the folder is
+    emptied before the step, so it holds only this run's script). The static noise case runs on a view
+    only where that view decides right (flow.static_unfit): every corner of the schematic, and the
+    extracted view where its decisions row passed. The schematic is the run's own xschem netlist of
     comparator.sch: the same devices as the benches' reference netlist."""
-    _, _, run = signed
+    _, out, run = signed
+    wrong = {(r[1], r[2]): int(r[4]) for r in parse_table(out) if r[0] == "decisions"}
     own = (run / "netlist" / "comparator.spice").resolve()
     assert netlist.read_subckt(own, "comparator") == netlist.read_subckt(sch, "comparator")
-    c = spec.corner(CORNER)
-    ext = run / f"extract_{CORNER}"
-    scripts = sorted(ext.glob("*.tcl"))
-    assert len(scripts) == 1, scripts
-    script = scripts[0].read_text()
-    assert re.search(rf"^extract style {re.escape(c.rc_style)}$", script, re.M)
-    assert re.findall(r"^extresist ignore (\S+)$", script, re.M) == list(flow.LUMPED)
-    log = scripts[0].with_suffix(".log").read_text()
-    assert f'Extraction style is now "{c.rc_style}"' in log
-    assert not any(f'"{o.rc_style}"' in log for o in spec.corners().values() if o.name != CORNER)
-    for view in ("sch", "pex"):
-        decks = [run / f"{s}_{view}_{CORNER}" / "bench.cir" for s in ("decisions", "offset_sys", "sense")]
-        decks += sorted((run / f"noise_static_{view}_{CORNER}").glob("level*/bench.cir"))
-        assert len(decks) == 3 + 5, decks
-        for d in decks:
-            deck = d.read_text()
-            deckcheck.check_corner(deck, CORNER)
-            dut = deckcheck.included_netlist(deck)
-            if view == "pex":
-                assert dut.parent == ext.resolve() and dut.with_suffix(".tcl") == scripts[0].resolve(), (d, dut)
-            else:
-                assert dut == own, (d, dut)
-        deckcheck.check_offset_stimuli((run / f"offset_sys_{view}_{CORNER}" / "bench.cir").read_text())
+    for name in CORNERS:
+        c = spec.corner(name)
+        ext = run / f"extract_{name}"
+        scripts = sorted(ext.glob("*.tcl"))
+        assert len(scripts) == 1, scripts
+        script = scripts[0].read_text()
+        assert re.search(rf"^extract style {re.escape(c.rc_style)}$", script, re.M)
+        assert re.findall(r"^extresist ignore (\S+)$", script, re.M) == list(flow.LUMPED)
+        log = scripts[0].with_suffix(".log").read_text()
+        assert f'Extraction style is now "{c.rc_style}"' in log
+        assert not any(f'"{o.rc_style}"' in log for o in spec.corners().values() if o.rc_style != c.rc_style)
+        for view, pview in (("sch", "sch"), ("pex", "pex rc")):
+            steps = ("decisions", "offset_sys") + (("sense",) if name == CORNERS[0] else ())
+            decks = [run / f"{st}_{view}_{name}" / "bench.cir" for st in steps]
+            static = sorted((run / f"noise_static_{view}_{name}").glob("level*/bench.cir"))
+            assert len(static) == (5 if wrong[name, pview] == 0 else 0), (name, view, static)
+            for d in decks + static:
+                deck = d.read_text()
+                deckcheck.check_corner(deck, name)
+                dut = deckcheck.included_netlist(deck)
+                if view == "pex":
+                    assert dut.parent == ext.resolve() and dut.with_suffix(".tcl") == scripts[0].resolve(), \
+                        (d, dut)
+                else:
+                    assert dut == own, (d, dut)
+            deckcheck.check_offset_stimuli((run / f"offset_sys_{view}_{name}" / "bench.cir").read_text())
+    assert wrong["ff", "pex rc"] == 0 and all(wrong[c, "sch"] == 0 for c in CORNERS)
     mc_deck = (run / "offset_mc" / "bench.cir").read_text()
     deckcheck.check_corner(mc_deck, "tt", mc=True)
     deckcheck.check_offset_stimuli(mc_deck)
@@ -168,20 +179,28 @@ def test_reported_figures_match_an_independent_reading(signed):
     rows = parse_table(out)
     val = {(_rid(r[3]), r[0], r[1], r[2]): float(r[4]) for r in rows if r[4] not in MISSING}
     n = len(fb.pattern())
-    for view in VIEWS:
-        folder = run / f"decisions_{view.split()[0]}_{CORNER}"
-        d = _settle_delays(folder / "bench.raw", spec.corner(CORNER).vdd, n)
-        assert len(d) == n - core.N_WARM and all(x == x for x in d), d
-        assert max(d) > 1.05 * min(d)
-        assert val[("fcmp_tcq", "delay", CORNER, view)] == pytest.approx(max(d) * 1e9, rel=0.01), view
-        w = sim.read_raw(folder / "bench.raw")
-        t = w["time"]
-        m = t >= core.N_WARM * spec.period()
-        p = -np.trapezoid(w["i(vdd)"][m], t[m]) * spec.corner(CORNER).vdd / (t[m][-1] - t[m][0])
-        assert val[("fcmp_power", "power", CORNER, view)] == pytest.approx(p * 1e6, rel=0.01), view
+    read = 0
+    for c in CORNERS:
+        vdd = spec.corner(c).vdd
+        for view in VIEWS:
+            folder = run / f"decisions_{view.split()[0]}_{c}"
+            d = _settle_delays(folder / "bench.raw", vdd, n)
+            assert len(d) == n - core.N_WARM, d
+            if ("fcmp_tcq", "delay", c, view) in val:
+                assert all(x == x for x in d) and max(d) > 1.05 * min(d), (c, view, d)
+                assert val[("fcmp_tcq", "delay", c, view)] == pytest.approx(max(d) * 1e9, rel=0.01), (c, view)
+                read += 1
+            else:  # printed as "no output edge": a decision that did not switch both outputs
+                assert any(x != x for x in d), (c, view)
+            w = sim.read_raw(folder / "bench.raw")
+            t = w["time"]
+            m = t >= core.N_WARM * spec.period()
+            p = -np.trapezoid(w["i(vdd)"][m], t[m]) * vdd / (t[m][-1] - t[m][0])
+            assert val[("fcmp_power", "power", c, view)] == pytest.approx(p * 1e6, rel=0.01), (c, view)
+    assert read >= len(CORNERS) + 1  # every schematic corner and at least ff extracted
     log = (run / "offset_mc" / "bench.log").read_text()
     draws = [float(v) for v in re.findall(r"^RESULT bis\d+ (\S+)$", log, re.M)]
-    assert len(draws) == 3
+    assert len(draws) == N_MC
     assert val[("fcmp_offset_sigma", "fcmp_offset", "tt_mm", "sch")] == \
         pytest.approx(statistics.stdev(draws) * 1e3, rel=1e-3)
     assert val[("fcmp_offset_worst", "fcmp_offset", "tt_mm", "sch")] == \
@@ -207,7 +226,8 @@ def test_planted_fault_reset_switch_opened_in_layout(signed, sch):
     among them the recovery from full scale, where the reference layout decides every one right at
     this corner (the signed-off run)."""
     _, out, run = signed
-    ref = [r for r in parse_table(out) if r[0] in ("decisions", "recovery") and r[2] == "pex rc"]
+    ref = [r for r in parse_table(out) if r[0] in ("decisions", "recovery") and r[2] == "pex rc"
+           and r[1] == CORNER]
     assert ref and all(r[4] == "0" for r in ref), ref
     d = OUT / "fault_reset_open"
     info = gen.build(sch, d / "comparator.gds", fault="reset_open")
@@ -243,3 +263,17 @@ def test_a_pex_netlist_without_its_capacitors_is_refused(sch, monkeypatch):
     monkeypatch.setattr(extract, "extract_pex", without_caps)
     with pytest.raises(LvfError, match="pex capacitance .*FAIL"):
         flow.pex_netlist(info["gds"], "comparator", d / "stripped", c, "rc", ports)
+
+
+def test_the_static_noise_case_waits_for_right_decisions():
+    """The sign-off measures a view's noise only where that view decides right: one wrong decision at
+    half an LSB (a view too slow for the period) is enough to leave the noise row unmeasured, with the
+    reason; none wrong lets the static case run; a decisions bench that failed is passed on."""
+    from types import SimpleNamespace
+
+    from lvf.errors import LvfError
+
+    assert flow.static_unfit(SimpleNamespace(wrong=0, counted=76)) is None
+    why = flow.static_unfit(SimpleNamespace(wrong=1, counted=76))
+    assert why and "1 wrong decisions of 76" in why and "not measured" in why
+    assert "ngspice failed" in flow.static_unfit(LvfError("ngspice failed"))

@@ -21,7 +21,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import netlist, spec
+from .. import netlist, procs, spec
 from ..errors import LvfError
 from ..layout.gds import read_cell
 from ..report import Line, Report  # noqa: F401  (Line: for callers that build reports)
@@ -43,7 +43,12 @@ def _timed(report, name, fn, *a, **k):
 
 
 def default_jobs():
-    return max(1, min(os.cpu_count() or 1, 4))
+    """Children at once: the cores this process may use (as nproc counts them), at most 4."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        n = os.cpu_count() or 1
+    return max(1, min(n, 4))
 
 
 def schematic_netlist(schematic, rundir) -> Path:
@@ -168,9 +173,12 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
         out["sigma"] = sigma
         run("dec", "decisions", fb.decisions, dut, CELL, c.name, step(f"decisions_{tag}"), sigma, seed,
             view=view)
-        if sigma > 0:
+        why = static_unfit(out["dec"])
+        if why:
+            out["st"] = LvfError(why)
+        elif sigma > 0:
             run("st", "noise static", fb.noise.static, dut, CELL, c.name, step(f"noise_static_{tag}"), sigma,
-                seed, jobs=1, held=True)
+                seed, jobs=len(fb.noise.LEVELS), held=True)  # the levels wait for slots
         else:
             out["st"] = out["dens"]
         run("off", "offset_sys", fb.cb.offset_sys, dut, CELL, step(f"offset_sys_{tag}"), c.name)
@@ -181,7 +189,10 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
 
     pex_view = f"pex {pex_mode}"
     t0 = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    # every independent step in a thread of its own; procs.limit lets `jobs` children run at once, so
+    # that a corner waiting on its slow extracted benches holds no core idle
+    n_steps = 1 + len(corners) * (3 if ports_ok else 2)
+    with procs.limit(jobs), ThreadPoolExecutor(max_workers=n_steps) as pool:
         fmc = pool.submit(progress.wrap, "offset Monte Carlo", _timed, rep, "offset Monte Carlo", fb.offset,
                           net, CELL, step("offset_mc"), n_mc, seed)
         fsat = {c.name: pool.submit(_timed, rep, "headroom", fb.headroom, net, CELL, c.name,
@@ -222,6 +233,35 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     return rep
 
 
+def static_unfit(dec):
+    """Why the static noise case cannot measure this view's noise (None when it can): it counts the
+    decisions of a comparator held near zero input, which is noise only when the comparator decides
+    right; one that already gets half-LSB decisions wrong (a view too slow for the period, or a
+    bench that failed) would be counted for its errors, not its noise."""
+    if isinstance(dec, LvfError):
+        return f"not measured: {dec}"
+    if dec.wrong:
+        return (f"not measured: the comparator makes {dec.wrong} wrong decisions of {dec.counted} at "
+                f"half an LSB on this view, so the static case would count its errors, not its noise")
+    return None
+
+
+def _sch_beside(rid, ref):
+    """'; sch <figure>': the schematic's figure of row rid, printed beside an extracted line that has
+    none of its own ('' without a schematic figure)."""
+    if ref is None:
+        return ""
+    if rid == "cmp_noise":
+        return "" if ref["st"].sigma is None else f"; sch {ref['st'].sigma * 1e3:.3g} mV"
+    if rid == "decisions":
+        return f"; sch {ref['dec'].wrong} wrong"
+    if rid == "fcmp_tcq":
+        return "" if math.isnan(ref["dec"].tcq_max) else f"; sch {ref['dec'].tcq_max * 1e9:.3f} ns"
+    if rid == "fcmp_power":
+        return f"; sch {ref['dec'].power * 1e6:.2f} uW"
+    return f"; sch {ref['off'].bisect[0] * 1e3:+.2f} mV"
+
+
 def _lines(rep, rid, corner, view, r, ref):
     """The lines of row rid for one corner and view from benches() results r (ref: the schematic's,
     printed beside an extracted figure)."""
@@ -230,19 +270,20 @@ def _lines(rep, rid, corner, view, r, ref):
     need = {"cmp_noise": ("st", "dens"), "decisions": ("dec", "sense"), "fcmp_tcq": ("dec",),
             "fcmp_power": ("dec",), "cmp_offset_sys": ("off",)}[rid]
     missing = [r[k] for k in need if isinstance(r.get(k), LvfError)]
-    if missing:
-        rep.add_row(rid, None, corner, view, note=str(missing[0]))
-        return
     ref = None if ref is None or any(isinstance(ref.get(k), LvfError) for k in need) else ref
+    if missing:
+        step = {"cmp_noise": "noise", "decisions": "decisions", "fcmp_tcq": "delay", "fcmp_power": "power",
+                "cmp_offset_sys": "offset_sys"}[rid]
+        rep.add_row(rid, None, corner, view, step=step, note=str(missing[0]) + _sch_beside(rid, ref))
+        return
     d = r["dec"]
     if rid == "cmp_noise":
         value, note = fb.noise_row(r["st"], r["dens"], r["sigma"])
-        if ref is not None and ref["st"].sigma is not None:
-            note += f"; sch {ref['st'].sigma * 1e3:.3g} mV"
+        note += _sch_beside(rid, ref)
         rep.add_row("cmp_noise", None if value is None else value * 1e-3, corner, view, scale=1e3,
                     step="noise", note=note)
     elif rid == "decisions":
-        note = fb.decision_note(d) + ("" if ref is None else f"; sch {ref['dec'].wrong} wrong")
+        note = fb.decision_note(d) + _sch_beside(rid, ref)
         rep.add_row("decisions", d.wrong, corner, view, step="decisions", note=note)
         rep.add_row("decisions", d.recovery_wrong, corner, view, step="recovery",
                     note=f"half LSB right after full scale of the other sign: {len(d.recovery)} "
@@ -255,20 +296,15 @@ def _lines(rep, rid, corner, view, r, ref):
     elif rid == "fcmp_tcq":
         T = spec.period()
         share = "no output edge" if math.isnan(d.tcq_max) else f"{d.tcq_max / T * 100:.1f} % of the period"
-        if ref is not None and not math.isnan(ref["dec"].tcq_max):
-            share += f"; sch {ref['dec'].tcq_max * 1e9:.3f} ns"
+        share += _sch_beside(rid, ref)
         rep.add_row("fcmp_tcq", d.tcq_max, corner, view, scale=1e9, step="delay",
                     note=f"both outputs switched, slowest of {d.counted}; " + share)
     elif rid == "fcmp_power":
-        note = f"INTEG {d.run.power_q * 1e6:.4g} uW"
-        if ref is not None:
-            note += f"; sch {ref['dec'].power * 1e6:.2f} uW"
+        note = f"INTEG {d.run.power_q * 1e6:.4g} uW" + _sch_beside(rid, ref)
         rep.add_row("fcmp_power", d.power, corner, view, scale=1e6, step="power", note=note)
     elif rid == "cmp_offset_sys":
         off = r["off"]
-        note = f"ramp check {off.ramp[0] * 1e3:+.2f} mV"
-        if ref is not None:
-            note += f"; sch {ref['off'].bisect[0] * 1e3:+.2f} mV"
+        note = f"ramp check {off.ramp[0] * 1e3:+.2f} mV" + _sch_beside(rid, ref)
         rep.add_row("cmp_offset_sys", abs(off.bisect[0]), corner, view, scale=1e3, step="offset_sys",
                     note=note)
 

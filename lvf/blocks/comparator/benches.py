@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import noise
-from ... import kit, netlist, sim, spec
+from ... import kit, netlist, procs, sim, spec
 from . import core as cb
 from ...errors import LvfError, SimError
 from ...runs import fresh
@@ -358,7 +358,10 @@ def grade(netlist_path, cell, corners, n_mc, seed, rundir, noise_sigma_v=None, w
     sim.check_draws(n_mc, "the offset Monte Carlo")
     sim.check_seed(seed)
     view = "sch"
-    with ThreadPoolExecutor(workers) as pool:
+    # a thread for every bench, `workers` ngspice at once (procs.limit): the static case's levels
+    # fill the cores the other benches leave
+    n_benches = 2 + 4 * len(names)
+    with procs.limit(workers), ThreadPoolExecutor(n_benches) as pool:
         mc = pool.submit(offset, netlist_path, cell, rundir / "offset_tt", n_mc, seed)
         dens = {nm: pool.submit(noise.density, netlist_path, cell, nm, rundir / f"noise_density_{nm}")
                 for nm in names}
@@ -368,7 +371,7 @@ def grade(netlist_path, cell, corners, n_mc, seed, rundir, noise_sigma_v=None, w
         dec = {nm: pool.submit(decisions, netlist_path, cell, nm, rundir / f"decisions_{nm}",
                                sig[nm], seed) for nm in names}
         st = {nm: pool.submit(noise.static, netlist_path, cell, nm, rundir / f"noise_static_{nm}",
-                              sig[nm], seed, jobs=1, held=True) for nm in names}
+                              sig[nm], seed, jobs=len(noise.LEVELS), held=True) for nm in names}
         hr = {nm: pool.submit(headroom, netlist_path, cell, nm, rundir / f"headroom_{nm}") for nm in names}
         se = pool.submit(sense, netlist_path, cell, "tt", rundir / "sense_tt")
         dec = {nm: f.result() for nm, f in dec.items()}

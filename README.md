@@ -14,8 +14,9 @@ chain; `lvf unmet` lists what is not built or not met yet.
 
 ```sh
 make demo     # sets up .venv and signs off the comparator: lvf signoff comparator
-make test     # sets up, prints the budget, grades labs 1 and 3, signs off the comparator, prints
-              # the unmet list, then runs the tests (pytest); CI runs this
+make test     # sets up, prints the budget, grades lab 1, runs the tests (pytest: they grade lab 3
+              # and sign off the comparator at tt, ss and ff, and print those tables at the end),
+              # then prints the unmet list those runs leave; CI runs this
 ```
 
 Both need the SKY130 kit and magic 8.3, netgen, ngspice 45, xschem and klayout on `PATH`;
@@ -132,8 +133,15 @@ figure met; 1: a figure missed its limit; 2: an error (bad input, a missing kit 
 simulation that failed or did not converge). Stretch rows print `INFO` and gate nothing.
 
 Before the first release a binding row that is not met yet stands in the unmet list, which CI
-prints; `make test` therefore takes the sign-off's exit 1 (a miss) and fails on its exit 2 (an
-error). From the first release on a miss fails CI.
+prints; the sign-off test (`tests/test_signoff.py`) therefore takes the sign-off's exit 1 (a miss)
+and fails on its exit 2 (an error). From the first release on a miss fails CI.
+
+The sign-off gives every independent step (each corner's schematic and extracted benches, each
+level of the static noise case, the Monte Carlo) a thread of its own, and lets `--jobs` tools run
+at once (default: the cores the process may use, at most 4), so a corner waiting on its slow
+extracted benches holds no core idle. The static noise case runs on a view only where that view
+decides right: a comparator that already gets half-LSB decisions wrong would be counted for its
+errors, not its noise, and its noise row says so ("not measured").
 
 Each run leaves its deck beside its results under `build/comparator/run-NNNN/<step>_<view>_<corner>/`
 (`bench.cir`, `.spiceinit`, log, raw file), so a bench can be rerun by hand with
@@ -244,20 +252,20 @@ planted faults, each a test that passes only when its gate fails:
 
 | fault | made by | caught by |
 |---|---|---|
-| latch tail XM8 at a quarter of its width | netlist source (the generator lays it out) | spec after extraction (`cmp_tcq` at ss) |
-| reset switch removed | netlist source | spec (`cmp_wrong`: hysteresis) |
+| first stage's reset switch opened (XM7, XM7N not drawn) | layout generator (`reset_open`) | LVS, and the extracted re-simulation at ff (wrong decisions) |
+| latch outputs x1-x2 bridged / the latch tail's net opened | layout generator (`short`, `open`) | LVS |
+| poly spacing cut | layout generator (`poly_spacing`) | Magic and KLayout DRC (`poly.2`) |
 | a W 2 % off, a pin label missing | the test's own netlist / layout | LVS (property error, unmatched pin) |
-| poly spacing cut | layout generator | Magic and KLayout DRC (`poly.2`) |
-| net shorted / net opened | layout generator | LVS |
-| reset switch opened | layout generator | LVS, and the extracted re-simulation (wrong decisions) |
-| bias replica XMR 0.42 → 0.75 µm | the test's netlist | `cmp_power` at ff (61.6 µW, limit 60) |
-| input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.5 mV, limit 2; 1.9 mV passes) |
-| latch pair at 0.75 µm a finger | the test's netlist | `cmp_offset_sigma` (13.8 mV, limit 13; 5 draws) |
-| input pair at W 0.8 µm (0.84 passes) | the test's netlist | `cmp_offset_worst` (39.5 mV, limit 39; 38.4 mV passes) |
+| bias replica XMR 0.42 → 0.70 µm (0.68 passes) | the test's netlist | `fcmp_power` at ff (60.5 µW, limit 60; 59.9 µW passes) |
+| input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.27 mV, limit 2; 1.71 mV passes) |
+| input pair at W 0.70 µm, one finger (0.75 passes) | the test's netlist | `fcmp_offset_sigma` (13.2 mV, limit 13; 12.7 mV passes; 5 draws) |
+| input pair at 0.42 µm and loads at 2.5 µm (3 µm passes) | the test's netlist | `fcmp_offset_worst` (39.5 mV, limit 39; 38.4 mV passes) |
 | outputs swapped inside the cell (inverted comparator) | the test's netlist | decisions bench (all wrong) and the sense bench |
+| tail in triode (XMB 0.42/1.5, XM0 2.94/1.5) | the test's netlist | the headroom bench at ss (`fcmp_sat`) |
+| the second stage's reset switches removed | the test's netlist | the recovery pattern (hysteresis) |
+| the first stage's reset switch at 0.42/0.6 µm | the test's netlist | the static case at ss (memory of the last decision) and the noise row ("not measurable") |
+| the template's minimum pairs | lab 3's template | `lvf grade 3` (offset and noise rows) |
 | every capacitor dropped from the extracted netlist | the test | the extraction step's capacitance check (ERROR) |
-| lab 3: the second stage's reset switches removed | the test's netlist | the recovery pattern (hysteresis) |
-| lab 3: the first stage's reset switch at minimum size | the test's netlist | the static case at ss (memory of the last decision) |
 | lab 3: the noise sources off | `lvf grade 3 --no-noise` | the noise row ("noise off") |
 | lab 1: tap t16 shorted to t17 | the test's netlist | the ladder's DNL row (the LVS half waits for the ladder's layout) |
 | an n-tap without a contact | the test's layout | Magic `drc(full)` only (`nwell.4`, `LU.3`; `drc(fast)` passes it) |

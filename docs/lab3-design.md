@@ -120,7 +120,7 @@ against the 0.94 mV injected: near zero input a decision was one 85 % of the tim
 which the ±10 mV decisions never see and which narrows the static case's curve. Widening XM7/XM7N
 to 0.84 um removes it (the probabilities agree within sampling error, and the static case holds
 the injected sigma); `tests/test_comparator_block.py::test_no_memory_of_the_last_decision_at_ss`
-keeps both cases. The wider switch lowers the track gain, so the noise rises: the hand figures
+keeps both cases (*revised*: its weak case is now XM7/XM7N at 0.42 / 0.6 um, which the revised cell needs for the memory to show: measured memory -0.05 for the cell and 0.85 for the weak case, sigma 1.05 and 0.43 of the injected, each with its own .noise sigma). The wider switch lowers the track gain, so the noise rises: the hand figures
 below are for the first drawing (0.42 um); the measured ones in "Benches and what they show" are
 for the cell as it is.
 

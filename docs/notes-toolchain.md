@@ -74,3 +74,17 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
 - C-only extraction of the generated comparator at tt: the extracted/estimate capacitance ratios of
   its nets lie between 1.4 and 2.2 with met3 columns 0.93 um apart; at 0.63 um (the met3 rule plus
   a via pad) ck3 reached 2.53, over pexcheck's 2.5 bound: lateral met3 coupling dominates a long column.
+
+## ngspice's solver (measured 2026-12-17)
+
+- ngspice 45 as installed prints "Using SPARSE 1.3 as Direct Linear Solver" unless the deck says
+  `.options klu`. With KLU, one level of the static noise case (201 periods, 50 ps max step) ran
+  in 49 s against 70 s with SPARSE on the extracted comparator (R and C, 699 resistors), and in
+  15.8 s against 16.4 s on the schematic; both solvers took the same 23578 time points, and the
+  outputs differed by at most 0.24 mV (clock 3 nV). `lvf.sim.run` adds `.options klu` to every
+  deck that names no solver and runs no noise analysis: under KLU ngspice 45 aborts `noise` with
+  "Noise simulation is not (yet) supported with 'option KLU'".
+- The sign-off's steps share the cores through `lvf.procs.limit(jobs)`: a thread per step, at
+  most `jobs` tools at once. On 2 cores the three-corner sign-off (5 draws) went from 1159 s
+  (a pool of 2 workers, each corner's benches in series, another job on the other cores) to
+  662 s, with the static noise case left out where the extracted view already decides wrong.
