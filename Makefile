@@ -2,7 +2,7 @@
 #   make demo   set up, then sign off the comparator (the main job, on built-in defaults)
 #   make test   set up, print the budget and its behavioural Monte Carlo, the labs, grade lab 1
 #               (the reference must pass, the untouched template must fail), run the tests (they
-#               grade lab 3's reference and template and sign off the comparator at tt, ss and ff
+#               grade labs 2 and 3, reference and template, and sign off the comparator at tt, ss and ff
 #               with 30 draws, and print those tables at their end), then print the unmet list
 #               that those runs leave
 PY ?= python3

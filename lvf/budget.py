@@ -54,6 +54,11 @@ PREAMP_W_UM, PREAMP_L_UM = 4.0, 0.5  # each input device
 PREAMP_CL_FF = 25.0  # load on each output: comparator input, trim DAC, own drains, wiring
 PREAMP_TAU_NS = 0.35  # output time constant: f3dB 455 MHz, 5 x the Nyquist input
 LOAD_MISMATCH = 0.015  # poly load resistor mismatch (sigma, relative)
+PREAMP_SYS_LSB = 0.025  # systematic threshold error the preamp may add: the ladder's share (LADDER_SYS_LSB)
+PREAMP_VCM_TOL = 0.025  # V: output common mode off vcm_cmp; half of the 50 mV that the comparator's tail
+# source keeps above its saturation voltage at ss (docs/lab3-design.md: 0.12-0.17 V under its pair)
+SETTLE_OVERDRIVE_SHARE = 0.25  # a full-scale step's residue at the latch instant may take this much of
+# the decisions row's half-LSB overdrive (the rest is for noise and offset drift)
 # ---------------------------------------------------------------- trim (lab 4)
 TRIM_CELLS = 16  # the paper's 16 cells
 TRIM_STEP_MV = 2.2  # one cell, referred to the preamp input
@@ -358,6 +363,35 @@ def derived(brief: dict, cond: dict) -> dict:
                 f"and {a['cmp_sigma_derived'].value:.2f} mV: {a['cmp_sigma_derived'].why}"),
         Derived("fcmp_offset_worst", worst, "max", "binding",
                 f"{WORST_IN_SIGMA:g} x fcmp_offset_sigma (first written {WRITTEN['fcmp_offset_worst']:g})"),
+        Derived("pre_gain", PREAMP_GAIN, "min", "binding",
+                f"the budget's gain: the comparator's {brief['cmp_noise']:g} mV noise and its offset count "
+                f"1/{PREAMP_GAIN:g} at the slice input (slice_noise {a['slice_noise'].value:.2f} mV)"),
+        Derived("pre_vcm", round(PREAMP_VCM_TOL * 1e3, 6), "max", "binding",
+                f"the comparator's input common mode vcm_cmp {cond['vcm_cmp']:g} V, within half of the 50 mV "
+                "its tail source keeps above saturation at ss"),
+        Derived("pre_thr", PREAMP_SYS_LSB, "max", "binding",
+                f"the preamp's systematic share of a threshold's {a['thr_sigma'].value:.3f} LSB budget, "
+                "as the ladder's"),
+        Derived("pre_settle", round(SETTLE_OVERDRIVE_SHARE * cond["overdrive_lsb"], 6), "max", "binding",
+                f"{SETTLE_OVERDRIVE_SHARE:g} of the decisions row's {cond['overdrive_lsb']:g} LSB overdrive "
+                "after a full-scale input"),
+        Derived("pre_noise", PREAMP_NOISE_MV, "max", "binding",
+                f"the budget's preamp noise: with the comparator's behind the gain, {a['slice_noise'].value:.2f} "
+                f"mV at the slice input, {a['slice_noise'].value / math.sqrt(TRIM_AVG):.2f} mV after the "
+                f"trim's majority of {TRIM_AVG}"),
+        Derived("pre_offset_sigma", math.floor(a["preamp_sigma"].value * 10) / 10, "max", "binding",
+                f"the budget's raw offset: {a['preamp_sigma'].why}; with the comparator's behind the gain "
+                f"the trim range covers {COVERAGE_SIGMA:g} sigma"),
+        Derived("pre_offset_worst", round(WORST_IN_SIGMA * math.floor(a["preamp_sigma"].value * 10) / 10, 6),
+                "max", "binding", f"{WORST_IN_SIGMA:g} x pre_offset_sigma: no draw beyond 3 sigma of the budget"),
+        Derived("pre_cin", round(a["preamp_cin"].value, 1), "max", "stretch",
+                "the milestone's estimate of a reference gate, at which the ladder's kickback and settling "
+                "were budgeted; when larger, lab 2's grade re-runs lab 1's settling at the measured value"),
+        Derived("pre_power", round(POWER_ALLOC_MW["preamps"] / n * 1e3, 6), "max", "binding",
+                f"{POWER_ALLOC_MW['preamps']:g} mW of the {brief['power']:g} mW over {n:g} slices"),
+        Derived("pre_sat", 0, "max", "binding",
+                "the tails and the pairs saturated at the end taps' thresholds at ss: the full scale's "
+                "headroom (fs_diff) holds"),
         Derived("fcmp_sat", 0, "max", "binding",
                 "every tail, input and load device saturated in the track phase at ss: none in triode"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",

@@ -29,8 +29,8 @@ def test_labs_lists_six_and_says_which_are_ready(tmp_path):
     assert [int(ln.split()[0]) for ln in lines] == [1, 2, 3, 4, 5, 6]
     ready = {int(ln.split()[0]) for ln in lines if ln.rstrip().endswith(" ready")}
     not_yet = {int(ln.split()[0]) for ln in lines if ln.rstrip().endswith("not yet")}
-    assert ready == {n for n in labs.LABS if labs.lab(n).ready} == {1, 3}
-    assert not_yet == {2, 4, 5, 6}
+    assert ready == {n for n in labs.LABS if labs.lab(n).ready} == {1, 2, 3}
+    assert not_yet == {4, 5, 6}
 
 
 def _tree(folder):
@@ -51,7 +51,7 @@ def test_open_copies_the_task_sheet_and_template_and_never_overwrites(tmp_path):
     assert _tree(lab) == before  # byte for byte as it was
 
 
-@pytest.mark.parametrize("n, why", [("2", "not built yet"), ("7", "unknown lab '7'"), ("x", "unknown lab 'x'"),
+@pytest.mark.parametrize("n, why", [("4", "not built yet"), ("7", "unknown lab '7'"), ("x", "unknown lab 'x'"),
                                     ("0", "unknown lab")])
 def test_open_refuses_an_unknown_or_unbuilt_lab(tmp_path, n, why):
     one_line_error(*run("open", n, cwd=tmp_path)[::2], why)
@@ -136,7 +136,7 @@ def test_the_lab_registry_refuses_unknown_labs():
     with pytest.raises(LvfError, match="unknown lab"):
         labs.lab(0)
     with pytest.raises(LvfError, match="not built yet"):
-        labs.built(2)
+        labs.built(4)
 
 
 # ---------------------------------------------------------------- lab 3

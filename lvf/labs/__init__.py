@@ -65,8 +65,10 @@ LABS = {
            "after kickback, power; kickback beside the paper's eq. 1 and 2 (printed)",
            "ladder", "ladder.sch", "ladder", ("refp", "refn", "vss") + _TAPS),
     2: Lab(2, "differential differencing preamp",
-           "gain, threshold accuracy, settling, .noise, offset by Monte Carlo, input capacitance",
-           "preamp", "preamp.sch", "preamp", ()),
+           "gain, output common mode, threshold accuracy at every tap, settling with the comparator's "
+           "load, .noise, offset by Monte Carlo, input capacitance, power, headroom at ss",
+           "preamp", "preamp.sch", "preamp",
+           ("vdd", "vss", "inp", "inn", "refp", "refn", "outp", "outn", "vbn", "vbp")),
     3: Lab(3, "two-stage regenerative comparator with reset switch and RS latch",
            "noise (the static case with noise sources sized by .noise), decisions and overdrive "
            "recovery at 200 MS/s with the noise on, delay, power, offset by Monte Carlo, headroom at ss",

@@ -14,9 +14,9 @@ chain; `lvf unmet` lists what is not built or not met yet.
 
 ```sh
 make demo     # sets up .venv and signs off the comparator: lvf signoff comparator
-make test     # sets up, prints the budget, grades lab 1, runs the tests (pytest: they grade lab 3
-              # and sign off the comparator at tt, ss and ff, and print those tables at the end),
-              # then prints the unmet list those runs leave; CI runs this
+make test     # sets up, prints the budget, grades lab 1, runs the tests (pytest: they grade labs 2
+              # and 3, reference and template, and sign off the comparator at tt, ss and ff, and
+              # print those tables at the end), then prints the unmet list those runs leave; CI runs this
 ```
 
 Both need the SKY130 kit and magic 8.3, netgen, ngspice 45, xschem and klayout on `PATH`;
@@ -84,6 +84,24 @@ at the latch instant after a full-scale step's kickback, and the references' pow
 simulates the kickback beside the paper's eq. 1 and 2 for alpha from 0.01 to 100 (a table and
 a PNG in the run folder; gates nothing). The template is the whole string at the symbol's
 default size (12.6 kΩ); it fails until the student sizes it.
+
+Lab 2 (`lvf/blocks/preamp/`, `docs/lab2-design.md`) is the paper's differential differencing
+preamp (Fig. 2): two pairs (inp against refp, inn against refn) summed in shared poly-resistor
+loads, with PMOS bleed sources that untie the gain from the 0.44-0.5 V left above the
+comparator's input common mode. Its bias comes from outside the slice, built by the benches: a
+bias diode for the tails (`vbn`) and a replica of the cell whose output common mode an ideal loop
+holds at `vcm_cmp` (`vbp`). The grade measures, at tt, ss and ff: the gain at all 31 taps' thresholds
+(DC slope; an AC gain as its second method), the output common mode there, every threshold
+against the ideal tap (the short form is the long form: 31 DC sweeps take seconds), the residue
+at the latch instant after a full-scale step with lab 3's comparator as the clocked load, the
+`.noise` of the output integrated past the preamp's pole over the gain, the offset Monte Carlo
+(bisection and transfer curve), the input capacitance of a reference gate (a stretch row at the
+milestone's estimate; when larger, lab 1's settling bench re-runs on the reference ladder at the
+measured value and must pass), the power, and the headroom of tails and pairs at the end taps
+at ss. The template has minimum pairs and short loads: it misses gain, common mode, noise and
+offset. The reference meets every row but the noise at ss (0.478 mV against 0.4): the
+design page gives the analysis and the four sizings that show it out of reach within the power
+row; it stands in the unmet list with that figure.
 
 Lab 3 (`lvf/blocks/comparator/`, `docs/lab3-design.md`, `docs/lab3-noise.md`) is the paper's
 two-stage regenerative comparator with reset switches and an RS latch that drives the outputs,
@@ -268,6 +286,9 @@ planted faults, each a test that passes only when its gate fails:
 | every capacitor dropped from the extracted netlist | the test | the extraction step's capacitance check (ERROR) |
 | lab 3: the noise sources off | `lvf grade 3 --no-noise` | the noise row ("noise off") |
 | lab 1: tap t16 shorted to t17 | the test's netlist | the ladder's DNL row (the LVS half waits for the ladder's layout) |
+| lab 2: the reference pairs crossed (refp and refn swapped inside) | the test's netlist | `pre_thr` (2 LSB and more off at every tap but 16) |
+| lab 2: XM1 (inp) 10 % wide, no mismatch | the test's netlist | the offset bench: negative, ln(1.1) / (gm/Id) |
+| lab 2: the template's minimum pairs and short loads | lab 2's template | `lvf grade 2` (gain, common mode, noise, offset) |
 | an n-tap without a contact | the test's layout | Magic `drc(full)` only (`nwell.4`, `LU.3`; `drc(fast)` passes it) |
 | a rule value one grid step off | the test's copy of `tech.RULES` | the check against the kit's decks |
 

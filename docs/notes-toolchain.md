@@ -88,3 +88,24 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
   most `jobs` tools at once. On 2 cores the three-corner sign-off (5 draws) went from 1159 s
   (a pool of 2 workers, each corner's benches in series, another job on the other cores) to
   662 s, with the static noise case left out where the extracted view already decides wrong.
+
+## ngspice and xschem, measured while building lab 2 (2026-12-17)
+
+- A DC sweep of a deck that also holds lab 3's comparator (an RS latch: two stable states) ran
+  dynamic gmin stepping at every point: 31 sweeps of 400 points took 274 s, 9.8 s without the
+  comparator. The preamp's DC bench has no load (DC does not see the comparator's gates); the
+  noise and settling benches, which need it, solve one operating point.
+- An ideal loop (a B source with max/min clamps, gain 30-1000) inside a DC sweep or a transient
+  made ngspice crawl; the preamp's replica bias is solved once per corner (pre_bias.cir.j2, a
+  linear E source) and held by a source in the other benches.
+- After `op` and two `ac` analyses, `noise` names its plots noise2 (densities) and noise3
+  (integrated), not noise1/noise2: read the integrated plot right after `noise` (it is current)
+  and `setplot previous` for the densities.
+- A one-point `ac lin 1 f f` makes each vector a scalar: `$&g` echoes it; `g[0]` is an error
+  ("indexing a scalar").
+- `noise v(outp, outn) ...` (a space after the comma) runs no noise analysis; `v(outp,outn)` does.
+- xschem exits 10 (netlist written, but an error) when an input pin's net drives nothing but
+  gates and the pin is renamed or removed; `lvf grade` reports it in one line.
+- gm/Id of nfet_01v8_lvt at 15-20 uA, gate at 0.95 V, drain at 0.7 V (ngspice, the kit's models):
+  W 4/8/12/20 at L 0.35: 15.4/18.6/20.1/21.7 at tt 27 C, 14.2/16.9/18.1/19.3 at ss 85 C,
+  17.5/21.2/23.0/24.8 at ff -40 C; at L 0.5 about 1.5 lower.
