@@ -121,6 +121,16 @@ def parse_subckt(text: str, name: str, where: str = "netlist", parasitics=False)
     return sub
 
 
+def cell_with_ports(path, cell: str, ports) -> Subckt:
+    """Subckt `cell` of a netlist (an extracted one's R and C accepted), refused (LvfError, one line)
+    unless its ports are `ports`, in that order: the cell a block's benches are written for."""
+    sub = read_subckt(path, cell, parasitics=True)
+    have = tuple(p.lower() for p in sub.ports)
+    if have != tuple(ports):
+        raise LvfError(f"{path}: subckt {cell} ports are {' '.join(have)}, not {' '.join(ports)} in this order")
+    return sub
+
+
 def check_devices(sub: Subckt) -> None:
     """Refuse devices outside the brief's rules: lvt only, L >= 0.35 um, W/nf >= 0.42 um."""
     for d in sub.devices:

@@ -90,12 +90,11 @@ def _rows(rows, rid):
 
 # ---------------------------------------------------------------- the grades
 
-def test_the_reference_meets_every_row_but_the_noise_at_ss(graded):
-    """Every binding row of lab 2 passes at every corner the spec names, except pre_noise at ss: out
-    of reach within the power row (docs/lab2-design.md: the analysis and the four sizings tried);
-    it misses there, by less than a quarter, and stands in the unmet list with that figure."""
+def test_the_reference_passes_every_row_and_leaves_the_unmet_list(graded):
+    """Every binding row of lab 2 passes at every corner (and draw count) the spec names; the stretch
+    row pre_cin is printed beside the milestone's estimate; the grade is the unmet list's evidence."""
     rc, out, rows, _ = graded
-    assert rc == 1, out
+    assert rc == 0, out
     for rid, row in spec.rows().items():
         if row.block != "preamp":
             continue
@@ -103,18 +102,12 @@ def test_the_reference_meets_every_row_but_the_noise_at_ss(graded):
         want = {"tt_mm" if row.draws else c for c in row.corners}
         assert set(got) == want, (rid, set(got))
         for c, r in got.items():
-            if rid == "pre_noise" and c == "ss":
-                assert r[7] == "FAIL" and row.limit < float(r[4]) < 1.25 * row.limit, r
-            elif row.kind == "binding":
-                assert r[7] == "PASS", r
-            else:
-                assert r[7] in ("PASS", "INFO miss"), r
-    last = [ln for ln in out.splitlines() if ln.startswith("lab 2:")][0]
-    assert last == f"lab 2: FAIL; still to fix: {spec.row('pre_noise').figure}"
-    items = {i.id: i for i in unmet.compute([OUT / "grade"])}
+            assert r[7] == ("PASS" if row.kind == "binding" else r[7]) and r[7] in ("PASS", "INFO miss"), r
+    assert [ln for ln in out.splitlines() if ln.startswith("lab 2:")] == ["lab 2: PASS"]
+    items = {i.id for i in unmet.compute([OUT / "grade"])}
     lab2 = {r for r, row in spec.rows().items() if row.block == "preamp" and row.kind == "binding"}
-    assert lab2 & set(items) == {"pre_noise"}
-    assert "FAIL" in items["pre_noise"].why and " at ss" in items["pre_noise"].why
+    assert lab2 and not lab2 & items
+    assert lab2 <= {i.id for i in unmet.compute([OUT / "nothing"])}  # without the evidence they stand
 
 
 def test_a_larger_input_capacitance_reruns_lab1s_settling(graded):
@@ -155,25 +148,32 @@ def test_a_cell_without_the_benches_devices_or_pins_is_refused(kit_ok, tmp_path)
 
 # ---------------------------------------------------------------- second methods
 
-def _op(net, vbp, corner, rundir, vd, refs, cmp=None, extra=""):
-    """An operating point written here (not from the bench templates): v(outp), v(outn), v(sa), v(sb),
-    i(vdda), with vd across inp/inn about vcm_in and refs = (refp, refn)."""
-    c = spec.corner(corner)
-    vcm = spec.condition("vcm_in")
-    deck = f"""* second method op
-.lib {kit.model_lib()} {c.models}
+def _head(net, c):
+    """The lines every deck written here starts with: the corner's models, the cell, the supplies and
+    the bias diode (the benches' own bias, lvf/blocks/preamp/templates/pre_common.cir.j2)."""
+    return f""".lib {kit.model_lib()} {c.models}
 .include {net}
 .temp {c.temp}
 Vdda vdda 0 {c.vdd}
 Vdd vdd 0 {c.vdd}
 Ibias vdd vbn {pb.I_BIAS}
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}
-Vvbp vbp 0 {vbp}
+Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}"""
+
+
+def _op(net, vbp, corner, rundir, vd, refs, extra=""):
+    """An operating point written here (not from the bench templates): v(outp), v(outn), v(sa), v(sb),
+    i(vdda), with vd across inp/inn about vcm_in and refs = (refp, refn)."""
+    c = spec.corner(corner)
+    vcm = spec.condition("vcm_in")
+    deck = f"""* second method op
+{_head(net, c)}Vvbp vbp 0 {vbp}
 Vinp inp 0 {vcm + vd / 2}
 Vinn inn 0 {vcm - vd / 2}
 Vrefp refp 0 {refs[0]}
 Vrefn refn 0 {refs[1]}
-Xdut vdda 0 inp inn refp refn outp outn vbn vbp preamp
+Veq eq 0 0
+Veqb eqb 0 {c.vdd}
+Xdut vdda 0 inp inn refp refn outp outn vbn vbp eq eqb preamp
 {extra}
 .control
 op
@@ -241,19 +241,14 @@ def test_input_capacitance_from_a_ramp(tt, net, tmp_path):
     c = spec.corner("tt")
     vcm, slope = spec.condition("vcm_in"), 1e6
     deck = f"""* cin by ramp
-.lib {kit.model_lib()} {c.models}
-.include {net}
-.temp {c.temp}
-Vdda vdda 0 {c.vdd}
-Vdd vdd 0 {c.vdd}
-Ibias vdd vbn {pb.I_BIAS}
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}
-Vvbp vbp 0 {tt['vbp']}
+{_head(net, c)}Vvbp vbp 0 {tt['vbp']}
 Vin inp 0 {vcm}
 Vinn inn 0 {vcm}
 Vrefn refn 0 {vcm}
 Vrefp refp 0 pwl(0 {vcm - 0.002} 4n {vcm + 0.002})
-Xdut vdda 0 inp inn refp refn outp outn vbn vbp preamp
+Veq eq 0 0
+Veqb eqb 0 {c.vdd}
+Xdut vdda 0 inp inn refp refn outp outn vbn vbp eq eqb preamp
 .control
 tran 10p 4n 0 10p
 meas tran i avg i(vrefp) from=2n to=4n
@@ -281,12 +276,14 @@ def test_noise_from_the_white_density_and_the_bandwidth(tt):
 
 def test_settling_has_the_sense_and_scale_of_a_late_step(tt):
     """The copy that steps up from the bottom is still below its steady copy at the latch instant,
-    the one that steps down still above; each steady copy's output over its input is the DC gain
-    (2 %)."""
+    the one that steps down still above; each steady copy's output over its input is the DC gain,
+    less what the output has not yet recovered since the equaliser let it go (0.3 ns into the
+    track phase): within 10 % below it, never above."""
     s, d = tt["settle"], tt["dc"]
     assert s.residue("up") < 0 < s.residue("dn")
     for w in ("sup", "sdn"):
-        assert abs(s.out[w]) / s.overdrive == pytest.approx(d.gain[pb.MID], rel=0.02)
+        ratio = abs(s.out[w]) / s.overdrive / d.gain[pb.MID]
+        assert 0.9 < ratio < 1.0, ratio
     assert s.worst_lsb == pytest.approx(max(abs(s.residue("up")), abs(s.residue("dn"))) / spec.lsb())
 
 
@@ -320,16 +317,11 @@ def test_a_wider_inp_device_gives_the_offset_gm_over_id_predicts(net, tmp_path):
     # gm/Id of XM1 at the balanced operating point, from the model
     c = spec.corner("tt")
     deck = f"""* gm/id
-.lib {kit.model_lib()} {c.models}
-.include {net}
-.temp {c.temp}
-Vdda vdda 0 {c.vdd}
-Vdd vdd 0 {c.vdd}
-Ibias vdd vbn {pb.I_BIAS}
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}
-Vvbp vbp 0 {vbp}
+{_head(net, c)}Vvbp vbp 0 {vbp}
 Vc cm 0 {spec.condition('vcm_in')}
-Xdut vdda 0 cm cm cm cm outp outn vbn vbp preamp
+Veq eq 0 0
+Veqb eqb 0 {c.vdd}
+Xdut vdda 0 cm cm cm cm outp outn vbn vbp eq eqb preamp
 .control
 op
 let r = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]

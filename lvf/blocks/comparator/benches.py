@@ -47,12 +47,8 @@ def _render(template, **params):
 
 def _ports(netlist_path, cell):
     """The cell's ports; refused unless they are the comparator's, in order."""
-    sub = netlist.read_subckt(netlist_path, cell, parasitics=True)
-    ports = tuple(p.lower() for p in sub.ports)
-    if ports != PORTS:
-        raise LvfError(f"{netlist_path}: subckt {cell} ports are {' '.join(ports)}, not "
-                       f"{' '.join(PORTS)} in this order")
-    return ports
+    netlist.cell_with_ports(netlist_path, cell, PORTS)
+    return PORTS
 
 
 def tcq_limit() -> float:

@@ -1,13 +1,15 @@
 """Benches of lab 2's block, the differential differencing preamp (preamp.sch, subckt `preamp`).
 
 The block (the lead paper's Fig. 2, ../shared/reference/000_9b35ba4dbd9d14ca.txt, lines 33-58):
-ports vdd vss inp inn refp refn outp outn vbn vbp. One pair compares inp with refp, the other inn
+ports vdd vss inp inn refp refn outp outn vbn vbp eq eqb. One pair compares inp with refp, the other inn
 with refn, their currents summed in shared loads: outp - outn = A ((inp - inn) - (refp - refn)).
 Slice k compares against the ideal taps refp = vcm_in + (k - 16) LSB / 2, refn = vcm_in - (k - 16)
 LSB / 2, so its threshold is (k - 16) LSB. vbn and vbp come from the converter's shared bias
 (outside the slice; the benches build it, lvf/blocks/preamp/templates/pre_common.cir.j2): vbn from
 a diode-connected nfet_01v8_lvt carrying I_BIAS, vbp from a replica of the cell whose output
-common mode an ideal loop holds at vcm_cmp.
+common mode an ideal loop holds at vcm_cmp; eq/eqb, the equaliser's pulse at the start of each
+track phase, from the converter's clock generator (the settling bench pulses it, T_EQ; the others
+hold it off).
 
 - dc: per corner, every tap's threshold, gain and output common mode (DC sweeps), the DUT's supply
   current, the AC gain, the refp gate's input capacitance, the headroom of the tails and pairs at
@@ -37,7 +39,7 @@ from ...runs import fresh
 
 TEMPLATES = Path(__file__).parent / "templates"
 BLOCKS = Path(__file__).resolve().parents[1]
-PORTS = ("vdd", "vss", "inp", "inn", "refp", "refn", "outp", "outn", "vbn", "vbp")
+PORTS = ("vdd", "vss", "inp", "inn", "refp", "refn", "outp", "outn", "vbn", "vbp", "eq", "eqb")
 N_TAPS = 31
 MID = 16
 # the tails and the pairs: saturated at the end taps' thresholds (pre_sat, at ss)
@@ -56,6 +58,8 @@ F_CIN = 10e6  # Hz: the input capacitance from the refp source's current
 # noise
 NOISE_F_START, NOISE_F_STOP, NOISE_POINTS = 1e3, 1e11, 20
 # settling
+T_EQ = 0.3e-9  # s: the clock generator's equalise pulse (eq high, eqb low) at the start of each track
+# phase, outside the slice like the bias; the benches without a clock hold eq low
 T_SETTLE_STEP = 5e-12  # transient maximum step
 T_READ_BEFORE = 50e-12  # the residue is read this long before the clock's rising edge
 # offset
@@ -69,17 +73,13 @@ def _render(template, **params):
 
 def _ports(netlist_path, cell):
     """The cell's ports; refused unless they are the preamp's, in order."""
-    sub = netlist.read_subckt(netlist_path, cell, parasitics=True)
-    ports = tuple(p.lower() for p in sub.ports)
-    if ports != PORTS:
-        raise LvfError(f"{netlist_path}: subckt {cell} ports are {' '.join(ports)}, not "
-                       f"{' '.join(PORTS)} in this order")
+    sub = netlist.cell_with_ports(netlist_path, cell, PORTS)
     names = {d.name.lower() for d in sub.devices}
     missing = [d for d in MUST_SAT if d.lower() not in names]
     if missing:
         raise LvfError(f"{netlist_path}: subckt {cell} has no device {', '.join(missing)} (the benches read "
                        "the tails XTA/XTB and the pairs XM1/XM2 (inp, refp) and XM5/XM4 (inn, refn))")
-    return ports
+    return PORTS
 
 
 def threshold(k) -> float:
@@ -111,7 +111,7 @@ def bias(netlist_path, cell, corner, rundir) -> float:
 
 
 def _common(cell, c, netlist_path, cmp_netlist, models=None, vbp=None):
-    return dict(vbp=vbp, model_lib=kit.model_lib(), models=models or c.models, dut_netlist=Path(netlist_path).resolve(),
+    return dict(vbp=vbp, eq_pulse=False, model_lib=kit.model_lib(), models=models or c.models, dut_netlist=Path(netlist_path).resolve(),
                 dut_cell=cell, cmp_netlist=None if cmp_netlist is None else Path(cmp_netlist).resolve(),
                 temp=c.temp, vdd=c.vdd, corner=c.name, vcm_in=spec.condition("vcm_in"),
                 vcm_cmp=spec.condition("vcm_cmp"), bias_w=BIAS_W, bias_l=BIAS_L, bias_nf=BIAS_NF,
@@ -231,6 +231,8 @@ def noise(netlist_path, cell, corner, rundir, cmp_netlist, vbp) -> Noise:
 
 # ---------------------------------------------------------------------------------------------
 # settling
+T_EQ = 0.3e-9  # s: the clock generator's equalise pulse (eq high, eqb low) at the start of each track
+# phase, outside the slice like the bias; the benches without a clock hold eq low
 
 @dataclass
 class Settle:
@@ -261,8 +263,8 @@ def settle(netlist_path, cell, corner, rundir, cmp_netlist, vbp) -> Settle:
     copies = [("up", -fs, od), ("dn", fs, -od), ("sup", od, od), ("sdn", -od, -od)]
     deck = _render("pre_settle.cir.j2", title=f"lvf {cell} settle {c.name}", expect=[f"o{n}" for n, _, _ in copies],
                    copies=copies, fs=fs, od=od, t_step=t_step, t_read=t_read, t_period=T, t_half=T / 2,
-                   t_edge=spec.condition("t_edge"), t_max_step=T_SETTLE_STEP, t_stop=t_step + T / 2,
-                   **_common(cell, c, netlist_path, cmp_netlist, vbp=vbp))
+                   t_edge=spec.condition("t_edge"), t_max_step=T_SETTLE_STEP, t_stop=t_step + T / 2, t_eq=T_EQ,
+                   **dict(_common(cell, c, netlist_path, cmp_netlist, vbp=vbp), eq_pulse=True))
     res = sim.run(deck, rundir)
     return Settle(corner=c.name, out={n: res[f"o{n}"] for n, _, _ in copies}, overdrive=od, rundir=rundir)
 

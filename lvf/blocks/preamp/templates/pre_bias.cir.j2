@@ -14,7 +14,9 @@ Vss vss 0 0
 Vcm cm 0 {{ vcm_in }}
 Ibias vdd vbn {{ i_bias }}
 Xbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W={{ bias_w }} L={{ bias_l }} nf={{ bias_nf }}
-Xrep vdd vss cm cm cm cm repp repn vbn vbp {{ dut_cell }}
+Veq eq 0 0
+Veqb eqb 0 {{ vdd }}
+Xrep vdd vss cm cm cm cm repp repn vbn vbp eq eqb {{ dut_cell }}
 Eloop vbp vstart repcm vcmc {{ loop_gain }}
 Vstart vstart 0 {{ vbp_start }}
 Vcmc vcmc 0 {{ vcm_cmp }}

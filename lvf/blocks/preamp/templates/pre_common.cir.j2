@@ -15,3 +15,7 @@ Xbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W={{ bias_w }} L={{ bias_l }} 
 * vbp: the replica bias (pre_bias.cir.j2 found it for this corner: a copy of the cell with every
 * input at vcm_in has its output common mode at vcm_cmp), held here by an ideal source.
 Vvbp vbp 0 {{ vbp }}
+{% if not eq_pulse %}* the equaliser off (eq low, eqb high): no clock in this bench
+Veq eq 0 0
+Veqb eqb 0 {{ vdd }}
+{% endif %}

@@ -17,7 +17,7 @@ Einp inp cm vd 0 0.5
 Einn inn cm vd 0 -0.5
 Vrefp refp 0 dc {{ vcm_in }} ac 0
 Vrefn refn 0 dc {{ vcm_in }}
-Xdut vdda vss inp inn refp refn outp outn vbn vbp {{ dut_cell }}
+Xdut vdda vss inp inn refp refn outp outn vbn vbp eq eqb {{ dut_cell }}
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@
 Vd vd 0 dc 0 ac 1
 Einp inp cm vd 0 0.5
 Einn inn cm vd 0 -0.5
-Xdut vdda vss inp inn cm cm outp outn vbn vbp {{ dut_cell }}
+Xdut vdda vss inp inn cm cm outp outn vbn vbp eq eqb {{ dut_cell }}
 Xcmp vdd vss vss vdd outp outn cqp cqn comparator
 
 .control

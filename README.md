@@ -88,20 +88,20 @@ default size (12.6 kΩ); it fails until the student sizes it.
 Lab 2 (`lvf/blocks/preamp/`, `docs/lab2-design.md`) is the paper's differential differencing
 preamp (Fig. 2): two pairs (inp against refp, inn against refn) summed in shared poly-resistor
 loads, with PMOS bleed sources that untie the gain from the 0.44-0.5 V left above the
-comparator's input common mode. Its bias comes from outside the slice, built by the benches: a
-bias diode for the tails (`vbn`) and a replica of the cell whose output common mode an ideal loop
-holds at `vcm_cmp` (`vbp`). The grade measures, at tt, ss and ff: the gain at all 31 taps' thresholds
-(DC slope; an AC gain as its second method), the output common mode there, every threshold
-against the ideal tap (the short form is the long form: 31 DC sweeps take seconds), the residue
-at the latch instant after a full-scale step with lab 3's comparator as the clocked load, the
-`.noise` of the output integrated past the preamp's pole over the gain, the offset Monte Carlo
-(bisection and transfer curve), the input capacitance of a reference gate (a stretch row at the
-milestone's estimate; when larger, lab 1's settling bench re-runs on the reference ladder at the
-measured value and must pass), the power, and the headroom of tails and pairs at the end taps
-at ss. The template has minimum pairs and short loads: it misses gain, common mode, noise and
-offset. The reference meets every row but the noise at ss (0.478 mV against 0.4): the
-design page gives the analysis and the four sizings that show it out of reach within the power
-row; it stands in the unmet list with that figure.
+comparator's input common mode, and an equaliser (a transmission gate across the outputs, pulsed
+for the first 0.3 ns of each track phase) that lets MOS capacitors slow the outputs for less noise
+and still settle. Its bias and clock come from outside the slice, built by the benches: a bias
+diode for the tails (`vbn`), a replica of the cell whose output common mode an ideal loop holds
+at `vcm_cmp` (`vbp`), and the equalise pulse (`eq`, `eqb`). The grade measures, at tt, ss and ff:
+the gain at all 31 taps' thresholds (DC slope; an AC gain as its second method), the output
+common mode there, every threshold against the ideal tap (the short form is the long form: 31 DC
+sweeps take seconds), the residue at the latch instant after a full-scale step with lab 3's
+comparator as the clocked load, the `.noise` of the output integrated past the preamp's pole over
+the gain, the offset Monte Carlo (bisection and transfer curve), the input capacitance of a
+reference gate (a stretch row at the milestone's estimate; when larger, lab 1's settling bench
+re-runs on the reference ladder at the measured value and must pass), the power, and the
+headroom of tails and pairs at the end taps at ss. The template has minimum pairs and short
+loads: it misses gain, common mode, noise and offset.
 
 Lab 3 (`lvf/blocks/comparator/`, `docs/lab3-design.md`, `docs/lab3-noise.md`) is the paper's
 two-stage regenerative comparator with reset switches and an RS latch that drives the outputs,

@@ -39,8 +39,19 @@ The loads are two `res_high_po_0p69` L 21 in series a side (21.4 kohm, 390 ohm o
 which the ladder's and the layout's poly-resistor primitive will share; a resistor matches to
 0.0317 / sqrt(W L) = 0.83 % (the kit's model), under the budget's 1.5 %.
 
-**Sizes** (the fourth sizing tried, below): M1, M2, M4, M5 W 12 L 0.35 nf 2; TA, TB W 8 L 1 nf 2
-(the bias diode's size, 35 uA in it); PP, PN W 4 L 1.
+**The equaliser and the output capacitors.** A transmission gate SWN/SWP (W 4 / W 8, L 0.35)
+shorts `outp` to `outn` for the first 0.3 ns of each track phase (`eq` high, `eqb` low: a pulse of
+the converter's clock generator, outside the slice like the bias; the benches without a clock
+hold it off), and two MOS capacitors CP/CN (nfet_01v8_lvt W 4 L 0.6, about 20 fF) load the
+outputs. The noise the comparator samples falls as the outputs slow down (below); without the
+equaliser a slower output could not settle from a full-scale input in the track phase, with it the
+last sample (and the comparator's kickback at the start of the track phase, which differs with its
+last decision) is erased, and what is left to settle is the small new input. This is the
+topology change the sizing attempts below called for; the paper's Fig. 2 has no clock.
+
+**Sizes**: M1, M2, M4, M5 W 12 L 0.35 nf 2; TA, TB W 8 L 1 nf 2 (the bias diode's size, 35 uA
+in it); PP, PN W 4 L 1; loads 2 x `res_high_po_0p69` L 21 a side; SWN W 4, SWP W 8 (L 0.35);
+CP, CN W 4 L 0.6.
 
 ## Figures (30 draws, seed 11)
 
@@ -48,17 +59,18 @@ which the ladder's and the layout's poly-resistor primitive will share; a resist
 |---|---|---|---|---|
 | pre_gain (smallest over 31 taps) | >= 4 | 5.16 | 4.44 | 5.87 |
 | pre_vcm (largest, tap 1) | <= 25 mV | 6.2 | 8.6 | 4.6 |
-| pre_thr | <= 0.025 LSB | 2e-12 | 8e-12 | 2e-12 |
-| pre_settle | <= 0.125 LSB | 0.102 | 0.122 | 0.078 |
-| pre_noise | <= 0.4 mV | 0.393 | **0.478** | 0.306 |
-| pre_offset_sigma (tt_mm) | <= 7.9 mV | 5.94 | | |
-| pre_offset_worst (tt_mm) | <= 23.7 mV | 14.6 | | |
+| pre_thr | <= 0.025 LSB | 1e-8 | 1e-12 | 1e-9 |
+| pre_settle | <= 0.125 LSB | 0.061 | 0.109 | 0.026 |
+| pre_noise | <= 0.4 mV | 0.299 | 0.362 | 0.233 |
+| pre_offset_sigma (tt_mm) | <= 7.9 mV | 5.99 | | |
+| pre_offset_worst (tt_mm) | <= 23.7 mV | 11.8 | | |
 | pre_cin (stretch) | <= 12.2 fF | 25.5 | 23.8 | 27.4 |
 | pre_power | <= 87.1 uW | 80.2 | 76.4 | 83.4 |
 | pre_sat | 0 at ss | | 0 | |
 
-The bandwidth with the comparator's load is 295-301 MHz: the comparator's input pair (W 8 L
-0.35) is about two thirds of the 35 fF on each output (*measured*: 755 MHz with no load).
+The bandwidth with the comparator's load and CP/CN is 174-178 MHz (295-301 MHz without CP/CN;
+755 MHz with no load at all: the comparator's input pair, W 8 L 0.35, is about two thirds of the
+35 fF each output had before CP/CN).
 
 **The input capacitance** of a reference gate is 24-27 fF, twice the milestone's 12.2 fF (W 12 L
 0.35 against W 4 L 0.5). As the issue asks, the grade then re-runs lab 1's settling bench on the
@@ -66,36 +78,38 @@ reference ladder with 62 of the measured gates (1.70 pF): 0.0088 / 0.0098 / 0.00
 ss / ff against 0.02. The kickback, which gates nothing, scales with it (eq. 1's alpha 0.36 ->
 0.82 at 90 MHz).
 
-**Settling** is read with lab 3's comparator as the load and clocked: without it (15 fF caps in
-its place) the residue at tt is 5.1 mV at the output, with it 12.9 mV, of which the rest is the
-comparator's kickback at the start of the track phase, which differs with its last decision.
+**Settling** is read with lab 3's comparator as the load and clocked. Before the equaliser
+(attempt 4 below), without the comparator (15 fF caps in its place) the residue at tt was 5.1 mV
+at the output, with it 12.9 mV: the rest was the comparator's kickback at the start of the track
+phase, which differs with its last decision. With the equaliser the residue is what the outputs
+have not recovered of the new half-LSB input since the switch opened (the steady copy too is 5-8 %
+short of the DC gain at the latch instant), and what the switch leaves of the old one.
 
-## The noise row at ss: out of reach within the power row
+## The noise row: how it was met
 
-`pre_noise` (0.4 mV, the budget's `PREAMP_NOISE_MV`) passes at tt (0.393) and ff (0.306) and
-misses at ss: 0.478 mV, its best figure. It stands in the unmet list.
+The first four sizings had no equaliser and no output capacitors, and missed `pre_noise` (0.4 mV,
+the budget's `PREAMP_NOISE_MV`) at ss while passing at tt and ff.
 
 *Analysis.* The preamp's thermal noise referred to its input is about 4 kT gamma / (gm tau) from
 the pairs (plus the loads' and the bleed sources' share), with tau the output time constant: the
 comparator samples everything the preamp's pole lets through. At ss and 85 C, gm = 0.33 mS a
 device at the current the power row allows (83.4 of 87.1 uW at ff, where the supply is highest),
-and tau = 0.53 ns, which the settling row (0.122 of 0.125 LSB) does not let grow. Getting
-0.478 -> 0.4 mV needs gm tau 1.43 times larger: 1.43 times the current (about 120 uW, over the
-row), or a slower output (the settling row fails), or a larger gm/Id, which saturates at about 19
-at 85 C (W 20 L 0.35: +6 % gm, -3 % noise). Flicker noise is not the cause: from 1 kHz or from
-10 MHz the integral differs by 1 %.
+and tau = 0.53 ns, which the settling row (0.122 of 0.125 LSB in attempt 4) did not let grow.
+Getting 0.478 -> 0.4 mV needed gm tau 1.43 times larger: 1.43 times the current (about 120 uW,
+over the row), or a larger gm/Id, which saturates at about 19 at 85 C (W 20 L 0.35: +6 % gm,
+-3 % noise), or a slower output, which fails the settling row unless the history is erased.
+Flicker noise is not the cause: from 1 kHz or from 10 MHz the integral differs by 1 %.
 
-*Attempts* (each at ss, with the comparator's load; `lvf grade 2`'s benches):
+*Attempts* (each at ss, with the comparator's load):
 
-| attempt | inputs | loads | bias | noise | settle | gain | power at ff |
-|---|---|---|---|---|---|---|---|
-| 1 | W 8 L 0.35 | 2 x L 25 | 33 uA | 0.520 mV | 0.132 LSB | 4.49 | 78.4 uW |
-| 2 | W 8 L 0.35 | 2 x L 23 | 36 uA | 0.529 mV | 0.096 LSB | 4.39 | 85.5 uW |
-| 3 | W 12 L 0.35 | 2 x L 25 | 33 uA | 0.469 mV | 0.152 LSB | 4.73 | 78.7 uW |
-| 4 (the reference) | W 12 L 0.35 | 2 x L 21 | 35 uA | 0.478 mV | 0.122 LSB | 4.44 | 83.4 uW |
+| attempt | inputs | loads | bias | equaliser, CP/CN | noise | settle | gain | power at ff |
+|---|---|---|---|---|---|---|---|---|
+| 1 | W 8 L 0.35 | 2 x L 25 | 33 uA | none | 0.520 mV | 0.132 LSB | 4.49 | 78.4 uW |
+| 2 | W 8 L 0.35 | 2 x L 23 | 36 uA | none | 0.529 mV | 0.096 LSB | 4.39 | 85.5 uW |
+| 3 | W 12 L 0.35 | 2 x L 25 | 33 uA | none | 0.469 mV | 0.152 LSB | 4.73 | 78.7 uW |
+| 4 | W 12 L 0.35 | 2 x L 21 | 35 uA | none | 0.478 mV | 0.122 LSB | 4.44 | 83.4 uW |
+| 5 (the reference) | W 12 L 0.35 | 2 x L 21 | 35 uA | 0.3 ns, 20 fF | 0.362 mV | 0.109 LSB | 4.44 | 83.4 uW |
 
-(Attempts 1-3 were run with the drain areas of W 8; the reference's figures are the grade's.)
-The route left open is a change of topology, not of sizes: a switch that equalises the outputs at
-the start of the track phase (a clock pin on the preamp) would erase the full-scale history and
-the comparator's kickback, so that a deliberately slower output (more capacitance, less noise)
-still settles; that is a new cell and a new issue.
+(Attempts 1-3 were run with the drain areas of W 8. Before attempt 5, an ideal switch and ideal
+capacitors of 0, 10 and 20 fF on attempt 4 gave 0.478, 0.418 and 0.377 mV with residues of 0.010,
+0.013 and 0.016 LSB; the real transmission gate equalises less in 0.3 ns, hence 0.109 LSB.)

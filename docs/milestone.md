@@ -64,11 +64,12 @@ drops 0.5 V: the output common mode is **0.70 V**, the comparator's input common
 2.66 mW for 31 slices. The input devices W 4 L 0.5 give a reference gate of 12 fF (the ladder's
 load) and, with two pairs and the loads, a raw offset of 7.9 mV (sigma).
 *Confirmed by:* lab 2's gain, settling, input capacitance, `.noise` and offset benches.
-*Lab 2's outcome* (`docs/lab2-design.md`): gain 4.44-5.87 (the smallest tap, ss to ff) and offset
-sigma 5.9 mV confirm the budget; the design took PMOS bleed sources (gm/Id reaches 17, not 16,
-at ss and 85 C, and only 0.44 V is left above `vcm_cmp` there) and W 12 L 0.35 inputs, whose
-reference gate is 24-27 fF, twice the estimate (lab 1's settling holds at it); the noise misses
-the 0.4 mV written here at ss (0.478 mV) within the power allocation: the row stands unmet.
+*Lab 2's outcome* (`docs/lab2-design.md`): gain 4.44-5.87 (the smallest tap, ss to ff), noise
+0.36 mV at ss and offset sigma 6.0 mV meet the budget; the design took PMOS bleed sources (gm/Id
+reaches 17, not 16, at ss and 85 C, and only 0.44 V is left above `vcm_cmp` there), W 12 L 0.35
+inputs, whose reference gate is 24-27 fF, twice the estimate (lab 1's settling holds at it), and
+an equaliser with output capacitors: without them the 0.4 mV noise written here was out of reach
+at ss within the power allocation.
 
 ## Trim (lab 4)
 

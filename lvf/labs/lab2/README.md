@@ -20,12 +20,15 @@ threshold is (k - 16) LSB, and both pairs are balanced right at it. The inputs s
 - pair A: M1 (gate `inp`, drain `outn`) and M2 (gate `refp`, drain `outp`) on the tail TA;
 - pair B: M5 (gate `inn`, drain `outp`) and M4 (gate `refn`, drain `outn`) on the tail TB;
 - the loads: two poly resistors in series from `vdd` to each output;
-- the bleed sources PP and PN (gate `vbp`) from `vdd` to each output.
+- the bleed sources PP and PN (gate `vbp`) from `vdd` to each output;
+- the equaliser SWN/SWP (gates `eq`, `eqb`), a transmission gate across the outputs, and the MOS
+  capacitors CP and CN on them.
 
 The bias comes from outside the slice (the benches build it): `vbn` is the gate of a
 diode-connected `nfet_01v8_lvt` W 8 L 1 nf 2 that carries 35 uA, so a tail of the same size
 carries about as much; `vbp` is set by a replica of your cell (every input at `vcm_in`) so that
-its output common mode is `vcm_cmp`.
+its output common mode is `vcm_cmp`; `eq` is high (and `eqb` low) for the first 0.3 ns of each
+track phase in the settling bench, and off in the others.
 
 The cell simulates, but its input devices and loads are far too small for the rows below. Size
 them, and whatever else you change. The budget behind each row is in `docs/milestone.md` (`lvf
@@ -38,10 +41,11 @@ budget` prints it); the limits are in `lvf spec`. Things to work out by hand fir
   full-scale step half a period later;
 - the offset two pairs and two loads leave (Pelgrom: sigma(dVt) = 5.46 mV um / sqrt(W L) for one
   nfet_01v8_lvt), and the capacitance one reference gate puts on the ladder;
-- the noise: gm, R and C set it; what does the power row leave?
+- the noise: gm, R and C set it; what does the power row leave? What would a larger C cost the
+  settling, and what does the equaliser give back?
 
 Keep the cell name `preamp`, its pins in their order (vdd vss inp inn refp refn outp outn vbn
-vbp) and the names of the pairs and tails (M1, M2, M4, M5, TA, TB). Use `nf` for fingers (W is
+vbp eq eqb) and the names of the pairs and tails (M1, M2, M4, M5, TA, TB). Use `nf` for fingers (W is
 the total width), never `m`; L at least 0.35 um, W per finger at least 0.42 um. No ideal element
 inside the cell.
 
