@@ -338,6 +338,9 @@ def derived(brief: dict, cond: dict) -> dict:
         Derived("cmp_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
         Derived("cmp_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
         Derived("cmp_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
+        Derived("cmp_match", 0, "max", "binding",
+                "the brief's planted fault: a broken common-centroid pair, which DRC and LVS pass, fails the "
+                "project's layout check (lvf.layout.matching)"),
         Derived("lad_r", round(LADDER_R * (1 + LADDER_R_TOL), 6), "max", "binding",
                 f"the budget's {LADDER_R:g} ohm + {LADDER_R_TOL:.0%}: kickback (eq. 1) and settling were "
                 "budgeted at it"),

@@ -18,13 +18,11 @@ from .errors import LvfError, SimError
 # ngbehavior=hsa: W is the total width over nf fingers (as the kit's models expect);
 # without it some multi-finger lvt devices fall into a wrong bin and fail parameter checks.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-# ngspice 45 as installed solves with SPARSE 1.3 unless a deck asks for KLU: KLU ran the extracted
-# comparator's static noise level in 0.70 of the time (0.97 on the schematic), the same time points and
-# outputs within 0.3 mV (docs/notes-toolchain.md). run() adds this line to a deck that names no solver
-# and runs no noise analysis: ngspice 45 refuses .noise under KLU ("not (yet) supported").
-SOLVER_LINE = ".options klu"
-_SOLVER = re.compile(r"^\.options?\b.*\b(klu|sparse)\b", re.I | re.M)
-_NOISE = re.compile(r"^\s*\.?noise\b", re.I | re.M)
+# ngspice 45 solves with SPARSE 1.3 unless a deck asks for KLU (`.options klu`). The benches keep
+# SPARSE: KLU ran some decks faster (the extracted comparator's static noise level in 0.70 of the
+# time), but stalled on another (an extracted offset transient: one time step after another for
+# over 35 min, where SPARSE took about 30 s), depending on the order Magic wrote the parasitics in;
+# and it refuses .noise (docs/notes-toolchain.md).
 
 _ENVS = {}
 
@@ -102,9 +100,6 @@ def run(deck_text: str, rundir: Path, name: str = "bench") -> dict:
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     deck = rundir / f"{name}.cir"
-    if not _SOLVER.search(deck_text) and not _NOISE.search(deck_text):
-        title, _, rest = deck_text.partition("\n")  # the first line of a deck is its title
-        deck_text = f"{title}\n{SOLVER_LINE}\n{rest}"
     deck.write_text(deck_text)
     (rundir / ".spiceinit").write_text(SPICEINIT)
     log = rundir / f"{name}.log"

@@ -326,24 +326,22 @@ def test_raw_reader_reads_what_ngspice_wrote(decided):
     assert np.all(np.diff(t) >= 0)  # time runs forward
 
 
-def test_decks_ask_for_klu_unless_they_name_a_solver(decided, tmp_path):
-    """sim.run adds sim.SOLVER_LINE after a deck's title, and ngspice then solves with KLU; a deck that
-    names its solver keeps it, and one with a noise analysis (which KLU refuses) stays with SPARSE."""
+def test_decks_run_with_sparse_and_a_deck_may_name_klu(decided, tmp_path):
+    """sim.run writes a deck as it is: the benches solve with ngspice's default SPARSE (KLU stalled on an
+    extracted netlist, docs/notes-toolchain.md); a deck that names KLU gets KLU. A noise analysis, which
+    KLU refuses, gives kT/C."""
     d = decided["tt"].rundir
-    lines = (d / "bench.cir").read_text().splitlines()
-    assert lines[1] == sim.SOLVER_LINE and lines.count(sim.SOLVER_LINE) == 1
-    assert "Using KLU as Direct Linear Solver" in (d / "bench.log").read_text()
-    rc = "* rc\n.options sparse\nV1 a 0 pulse(0 1 0 1p 1p 1 2)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\n" \
+    assert ".options klu" not in (d / "bench.cir").read_text()
+    assert "Using SPARSE" in (d / "bench.log").read_text()
+    rc = "* rc\n.options klu\nV1 a 0 pulse(0 1 0 1p 1p 1 2)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\n" \
          "let v = v(b)[length(v(b)) - 1]\necho \"RESULT vb $&v\"\n.endc\n.end\n"
-    res = sim.run(rc, tmp_path / "sparse")
-    assert sim.SOLVER_LINE not in (tmp_path / "sparse" / "bench.cir").read_text()
-    assert "Using SPARSE" in (tmp_path / "sparse" / "bench.log").read_text()
+    res = sim.run(rc, tmp_path / "klu")
+    assert "Using KLU" in (tmp_path / "klu" / "bench.log").read_text()
     assert res["vb"] == pytest.approx(1 - math.exp(-5), rel=1e-3)
     # the thermal noise of 1 kohm on 1 pF, integrated to far past its pole: kT/C
     kt = "* kTC\nV1 a 0 0 ac 1\nR1 a b 1k\nC1 b 0 1p\n.control\nnoise v(b) V1 dec 20 1k 100g\n" \
          "setplot noise2\nlet o = onoise_total\necho \"RESULT vn $&o\"\n.endc\n.end\n"
     res = sim.run(kt, tmp_path / "noise")
-    assert sim.SOLVER_LINE not in (tmp_path / "noise" / "bench.cir").read_text()
     assert "Using SPARSE" in (tmp_path / "noise" / "bench.log").read_text()
     assert res["vn"] == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12), rel=0.02)
 

@@ -380,3 +380,99 @@ def test_render_png(clean):
     assert all(px[f] > 0 for f in fills.values()), {n: px[f] for n, f in fills.items()}
     with pytest.raises(LvfError):
         render.png(clean["build"]["gds"], "nosuchcell", BUILD / "x.png")
+
+
+# ------------------------------------------------------------------ the matched-pair layout check
+
+def _check(gds, spice):
+    from lvf.layout import matching
+
+    return matching.check(gds, SCH, spice, CELL)
+
+
+def _gate_strip(ly, top, x, y):
+    """The poly box of the finger whose gate centre is (x, y) (the finger's own strip, L wide)."""
+    hits = [s for s in top.shapes(ly.layer(*tech.LAYERS["poly"])).each()
+            if s.is_box() and s.box.contains(kdb.Point(x, y)) and s.box.height() > s.box.width()]
+    assert len(hits) == 1, hits
+    return hits[0]
+
+
+def _moved(gds, out, moves):
+    """A copy of the flat layout `gds` with the gate strips at the points of `moves` shifted by dx."""
+    ly, top = _read(gds)
+    for (x, y), dx in moves:
+        _gate_strip(ly, top, x, y).transform(kdb.Trans(dx, 0))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _fingers_of(gds, spice, *names):
+    from lvf.layout import matching
+
+    f = matching.fingers(gds)
+    who = matching.assign(f, netlist.read_subckt(spice, CELL))
+    return {n: [(f[i].x, f[i].y) for i, d in sorted(who.items()) if d == n] for n in names}
+
+
+def test_the_input_pair_passes_the_matched_pair_check(clean):
+    """The schematic marks XM1/XM2 as the pair 'in' with the dummy XDI; the check finds their fingers
+    in the layout alone (KLayout's extraction, named by the layout's labels) and passes them: units,
+    centroids, orientation, neighbours, dummies."""
+    pairs = _check(clean["build"]["gds"], clean["spice"])
+    assert [(p.group, p.a, p.b, p.dummies) for p in pairs] == [("in", "XM1", "XM2", ("XDI",))]
+    assert all(p.ok for p in pairs), [p.problems for p in pairs]
+    f = _fingers_of(clean["build"]["gds"], clean["spice"], "XM1", "XM2", "XDI")
+    assert [len(f[n]) for n in ("XM1", "XM2", "XDI")] == [4, 4, 4]
+    # the same gates the generator's record has (a second reading of the extraction)
+    for n in ("XM1", "XM2"):
+        assert sorted(f[n]) == sorted((round(_centre(g)[0]), round(_centre(g)[1])) for _, g in _gates(clean["built"], n))
+
+
+def test_one_unit_moved_by_one_grid_step_fails_the_check(clean):
+    """Just past the limit: one XM1 finger moved by one grid step (5 nm) fails on its centroid; one
+    finger of each device moved by the same step passes (the centroids still coincide)."""
+    gds = clean["build"]["gds"]
+    f = _fingers_of(gds, clean["spice"], "XM1", "XM2")
+    one = _moved(gds, BUILD / "matching" / "one.gds", [(f["XM1"][0], G)])
+    pairs = _check(one, clean["spice"])
+    assert not pairs[0].ok and any("centroids apart in x" in p for p in pairs[0].problems), pairs[0].problems
+    both = _moved(gds, BUILD / "matching" / "both.gds", [(f["XM1"][0], G), (f["XM2"][0], G)])
+    assert _check(both, clean["spice"])[0].ok
+
+
+def test_a_missing_finger_or_bad_marks_are_named(clean, tmp_path):
+    """A layout without one of XM2's gates is reported by count (its strips merge, so the pair's nets are
+    no longer the schematic's); a schematic whose pair marks one
+    device, or marks a dummy for no pair, is refused in one line."""
+    from lvf.layout import matching
+
+    gds = clean["build"]["gds"]
+    f = _fingers_of(gds, clean["spice"], "XM2")
+    ly, top = _read(gds)
+    _gate_strip(ly, top, *f["XM2"][0]).delete()
+    ly.write(str(tmp_path / "missing.gds"))
+    p = _check(tmp_path / "missing.gds", clean["spice"])[0]
+    # without that gate its two strips (ta, d2) are one diffusion: one net, so no finger of the pair is
+    # either device's any more, and the check says so by count
+    assert p.problems == [f"{n}: 0 fingers found in the layout, the schematic has nf=4" for n in ("XM1", "XM2")]
+    text = SCH.read_text()
+    for bad, why in ((text.replace("{name=M2\nmatch=in\n", "{name=M2\n"), "marks 1 devices"),
+                     (text.replace("dummy=in", "dummy=latch"), "no matched pair names")):
+        sch = tmp_path / "comparator.sch"
+        sch.write_text(bad)
+        with pytest.raises(LvfError, match=why):
+            matching.check(gds, sch, clean["spice"], CELL)
+
+
+def test_planted_broken_common_centroid(clean, faults):
+    """The brief's planted fault: the input pair's cross-coupled quad broken into a plain pair (all of
+    XM1 in one row, all of XM2 in the other; the same devices, dummies and nets). Magic, KLayout and
+    LVS stay clean; the matched-pair check alone fails, on the centroids in y."""
+    mg, kl = faults[("cc_broken", "magic")], faults[("cc_broken", "klayout")]
+    assert mg.count == 0 and kl.count == 0, f"{mg.summary()} / {kl.summary()}"
+    _, res = faults[("cc_broken", "lvs")]
+    assert res.ok and res.faults == 0, res.summary
+    p = _check(faults["build"]["cc_broken"]["gds"], clean["spice"])[0]
+    assert not p.ok and any("centroids apart in y" in q for q in p.problems), p.problems

@@ -73,12 +73,12 @@ def test_signoff_prints_every_gate_and_exits_by_them(signed):
         assert ("decisions", "sense", CORNERS[0], view) in have, view  # the sense at the first corner
     assert ("fcmp_sat", "headroom", "ss", "sch") in have
     for rid in ("fcmp_offset_sigma", "fcmp_offset_worst", "cmp_drc_magic", "cmp_drc_klayout", "cmp_npc",
-                "cmp_lvs", "cmp_area"):
+                "cmp_match", "cmp_lvs", "cmp_area"):
         assert any(h[0] == rid for h in have), rid
     # the layout's checks pass: a miss, if any, is a figure of the extracted re-simulation
-    assert {r[0] for r in rows if r[0] in ("drc_magic", "drc_klayout", "layout_check", "lvs")} == \
-        {"drc_magic", "drc_klayout", "layout_check", "lvs"}
-    assert all(r[7] == "PASS" for r in rows if r[0] in ("drc_magic", "drc_klayout", "layout_check", "lvs"))
+    checks = ("drc_magic", "drc_klayout", "layout_check", "matching", "lvs")
+    assert {r[0] for r in rows if r[0] in checks} == set(checks)
+    assert all(r[7] == "PASS" for r in rows if r[0] in checks)
     assert all(r[2] == "pex rc" for r in failed), failed
 
 

@@ -91,7 +91,7 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
         gds = check_gds(gds, CELL)
         if build in gds.parents:
             raise LvfError(f"the layout {gds} lies in the run folder {build}; move it out of there first")
-    progress = progress or Progress(5 + 1 + 2 * len(corners), quiet=True)
+    progress = progress or Progress(6 + 1 + 2 * len(corners), quiet=True)
 
     def step(name):
         return fresh(build / name, keep=(gds,))
@@ -127,6 +127,15 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
             except LvfError as e:
                 rep.add_error(name, str(e))
             progress.done(name)
+        try:  # the project's check of the schematic's matched pairs, on the layout alone
+            from ..layout import matching
+
+            pairs = _timed(rep, "drc", matching.check, layout_gds, schematic or SCHEMATIC, net, CELL)
+            rep.add_row("cmp_match", sum(not p.ok for p in pairs), step="matching",
+                        note=matching.summary(pairs).replace("\n", "; "))
+        except LvfError as e:
+            rep.add_error("matching", str(e))
+        progress.done("matching")
         try:
             lvsdir = step("lvs")
             ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, CELL, lvsdir)

@@ -331,6 +331,7 @@ C {devices/lab_pin.sym} 320 -90 2 0 {name=l74 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l75 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 320 -60 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1
+match=in
 W=8
 L=0.35
 nf=4
@@ -347,6 +348,7 @@ C {devices/lab_pin.sym} -280 70 2 0 {name=l78 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -280 130 2 0 {name=l79 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} -280 100 2 0 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M2
+match=in
 W=8
 L=0.35
 nf=4
@@ -651,6 +653,7 @@ C {devices/lab_pin.sym} 1820 -150 2 0 {name=l154 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1820 -90 2 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -120 2 0 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=DI
+dummy=in
 W=8
 L=0.35
 nf=4

@@ -44,7 +44,7 @@ from ...layout.rows import Group, Row, Tap
 
 CELL = "comparator"
 PORTS = ("vdd", "vss", "clk", "clkb", "inp", "inn", "outp", "outn")
-FAULTS = (None, "reset_open", "short", "open", "poly_spacing")
+FAULTS = (None, "reset_open", "short", "open", "poly_spacing", "cc_broken")
 # the first stage's reset switch: a p and an n device between x1 and x2
 RESET_SWITCH = ("XM7", "XM7N")
 
@@ -65,11 +65,17 @@ def _g(fingers, strips, name=""):
     return Group.of(fingers, strips, name)
 
 
-def floorplan() -> rows.Floorplan:
-    """The comparator's floorplan (device names and nets as the schematic's netlist writes them)."""
+def floorplan(cc_broken=False) -> rows.Floorplan:
+    """The comparator's floorplan (device names and nets as the schematic's netlist writes them).
+    cc_broken: the brief's planted fault, the input pair's cross-coupled quad broken into a plain pair
+    (all of XM1 in one row, all of XM2 in the other, the same dummies, devices and nets): DRC and LVS
+    stay clean, the matched-pair check (lvf.layout.matching) fails."""
     m = lambda left, centre=(): rows.mirrored(left, centre, PAIRS)  # noqa: E731
     quad = rows.common_centroid
     in_ab, in_ba = (quad("XM1", "XM2", "ta", "d1", "d2", 1, "XDI", o) for o in ("AB", "BA"))
+    if cc_broken:
+        in_ab = _g("XDI XM1 XM1 XM1 XM1 XDI", "ta ta d1 ta d1 ta ta", "XM1_plain")
+        in_ba = _g("XDI XM2 XM2 XM2 XM2 XDI", "ta ta d2 ta d2 ta ta", "XM2_plain")
     l4, r4 = quad("XM4", "XM5", "tb", "x1", "x2", 1, "XDL", "AB", split=True)
     l5, r5 = quad("XM4", "XM5", "tb", "x1", "x2", 1, "XDL", "BA", split=True)
     m6 = _g("XM6 XM6", "vss tb vss", "latch_switch")
@@ -110,7 +116,7 @@ def draw(layout, sub, fault=None) -> rows.Built:
     if fault not in FAULTS:
         raise LvfError(f"comparator layout: unknown fault {fault!r} (known: "
                        f"{', '.join(f for f in FAULTS if f)})")
-    fp = floorplan()
+    fp = floorplan(cc_broken=fault == "cc_broken")
     omit = RESET_SWITCH if fault == "reset_open" else (("N5", "tb"),) if fault == "open" else ()
     b = rows.build(layout, CELL, sub, fp, omit=omit)
     if fault == "short":

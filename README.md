@@ -65,6 +65,7 @@ lvf labs                                    # the six labs, what each grades, re
 lvf open 1                                  # copies lab 1's task sheet and template into work/lab1
 lvf grade 1                                 # grades work/lab1/ladder.sch at tt, ss, ff, 30 draws
 lvf grade 1 --ref --corners tt --mc 5       # the reference solution, quickly
+lvf open 2; lvf grade 2 --corners tt,ss,ff --mc 30 --seed 11   # lab 2, the preamp
 lvf grade 3 --no-noise                      # lab 3 with its noise sources off: see why it fails
 ```
 
@@ -245,8 +246,19 @@ eased.
 - `lvf/blocks/comparator/layout.py` — the comparator's floorplan (`docs/lab3-layout.md`): input
   and latch pairs as cross-coupled quads over two rows with dummies, the stage-1 rows
   mirror-symmetric about the axis, the clock chain and the RS latch in rows of their own; its
-  planted faults (`reset_open`, `short`, `open`, `poly_spacing`). LVS compares the layout with
-  the schematic the benches simulate.
+  planted faults (`reset_open`, `short`, `open`, `poly_spacing`, `cc_broken`). LVS compares the
+  layout with the schematic the benches simulate.
+- `lvf/layout/matching.py` — the project's check of matched pairs, which no kit deck does: the
+  schematic marks a pair (`match=<pair>` on its two devices, `dummy=<pair>` on its dummies; the
+  comparator marks its input pair XM1/XM2 with XDI), KLayout's netlist extraction finds every gate
+  of the layout with its gate net and the nets of the strips beside it (by the layout's labels,
+  nothing from the generator), and each pair must have its nf fingers a device, centroids that
+  coincide (n |dc| under one grid step, so one finger moved by 5 nm fails), as many drains on the
+  right, the same neighbours with A and B swapped, and a dummy at both ends of its rows. It is
+  the sign-off's `matching` step (`cmp_match`); the brief's planted fault `cc_broken` (the input
+  quad redrawn as a plain pair: all of XM1 in one row, all of XM2 in the other) is DRC- and
+  LVS-clean and fails it alone. The latch quad (split around its switch, dummies only at its
+  outer ends) is not marked yet: the check's dummy rule would refuse it.
 - `lvf/signoff/` — Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), the
   project's NPC check, Magic extraction + netgen LVS (read from netgen's JSON report), Magic
   parasitic extraction (C, or R+C with a repair of extresist's capacitances) at each corner's
@@ -273,6 +285,8 @@ planted faults, each a test that passes only when its gate fails:
 | first stage's reset switch opened (XM7, XM7N not drawn) | layout generator (`reset_open`) | LVS, and the extracted re-simulation at ff (wrong decisions) |
 | latch outputs x1-x2 bridged / the latch tail's net opened | layout generator (`short`, `open`) | LVS |
 | poly spacing cut | layout generator (`poly_spacing`) | Magic and KLayout DRC (`poly.2`) |
+| the input pair's common-centroid quad broken into a plain pair | layout generator (`cc_broken`) | the matched-pair check alone (`cmp_match`; DRC and LVS clean) |
+| one XM1 finger moved by 5 nm (one of each device moved: passes) | the test's layout | the matched-pair check (centroids) |
 | a W 2 % off, a pin label missing | the test's own netlist / layout | LVS (property error, unmatched pin) |
 | bias replica XMR 0.42 → 0.70 µm (0.68 passes) | the test's netlist | `fcmp_power` at ff (60.5 µW, limit 60; 59.9 µW passes) |
 | input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.27 mV, limit 2; 1.71 mV passes) |

@@ -81,9 +81,11 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
   `.options klu`. With KLU, one level of the static noise case (201 periods, 50 ps max step) ran
   in 49 s against 70 s with SPARSE on the extracted comparator (R and C, 699 resistors), and in
   15.8 s against 16.4 s on the schematic; both solvers took the same 23578 time points, and the
-  outputs differed by at most 0.24 mV (clock 3 nV). `lvf.sim.run` adds `.options klu` to every
-  deck that names no solver and runs no noise analysis: under KLU ngspice 45 aborts `noise` with
-  "Noise simulation is not (yet) supported with 'option KLU'".
+  outputs differed by at most 0.24 mV (clock 3 nV). But on another extraction of the same layout
+  (Magic wrote the parasitics in another order) KLU stalled in the systematic-offset transient at
+  ff: one tiny time step after another, over 35 min of CPU for 6 of 11 transients, where SPARSE
+  ran two bisection steps and the ramp in 69 s. KLU also refuses `noise` ("Noise simulation is not
+  (yet) supported with 'option KLU'"). The benches keep SPARSE; `lvf.sim.run` writes a deck as it is.
 - The sign-off's steps share the cores through `lvf.procs.limit(jobs)`: a thread per step, at
   most `jobs` tools at once. On 2 cores the three-corner sign-off (5 draws) went from 1159 s
   (a pool of 2 workers, each corner's benches in series, another job on the other cores) to
@@ -109,3 +111,15 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
 - gm/Id of nfet_01v8_lvt at 15-20 uA, gate at 0.95 V, drain at 0.7 V (ngspice, the kit's models):
   W 4/8/12/20 at L 0.35: 15.4/18.6/20.1/21.7 at tt 27 C, 14.2/16.9/18.1/19.3 at ss 85 C,
   17.5/21.2/23.0/24.8 at ff -40 C; at L 0.5 about 1.5 lower.
+
+## KLayout's netlist extraction for the matched-pair check (measured 2026-12-17, KLayout 0.30.8)
+
+- `klayout.db.LayoutToNetlist` with `DeviceExtractorMOS4Transistor` on the sky130 layers (gate =
+  diff & poly & nsdm/psdm, S/D = diff & nsdm/psdm - poly) and no `combine_devices` gives one
+  device per finger: 82 on the comparator (its 41 devices' fingers). `Device.trans.disp` is the
+  gate's centre in um; the MOS4 extractor's W and L parameters are in um.
+- The bulk terminal must be on a layer that is part of the connectivity (`connect(layer)`), even
+  an empty one, or `extract_netlist` stops: "Terminal 'B' ... isn't connected".
+- `probe_net(layer, DPoint)` on the S/D layer 50 nm beside a gate gives the strip's net, named by
+  the labels (text layers connected to their metal); removing one gate strip merges its two S/D
+  strips into one net.
