@@ -157,7 +157,8 @@ def _head(net, c):
 Vdda vdda 0 {c.vdd}
 Vdd vdd 0 {c.vdd}
 Ibias vdd vbn {pb.I_BIAS}
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}"""
+Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W={pb.BIAS_W} L={pb.BIAS_L} nf={pb.BIAS_NF}
+"""
 
 
 def _op(net, vbp, corner, rundir, vd, refs, extra=""):
