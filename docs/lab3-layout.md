@@ -104,3 +104,17 @@ denser layout: fewer, shorter columns, the stage-1 nets in two or three rows ins
 or a schematic with more margin where the wiring lands (ss delay, ff power), or both. The next
 attempt is the floorplan: the stage-2 and RS-latch nets (ya/yb, the outputs) and the clock
 chain's outputs are the longest per fF of load.
+
+## The matched-pair check (the brief's planted fault `cc_broken`)
+
+The schematic marks the input pair (`match=in` on M1 and M2, `dummy=in` on DI); the sign-off's
+`matching` step (`lvf/layout/matching.py`, row `cmp_match`) finds their fingers in the layout
+alone (KLayout's extraction: 82 gates, each with its gate net and the nets of its two strips) and
+passes the quad: 4 fingers each, centroids coinciding exactly (n |dc| = 0 in x and y), two drains
+on the right each, the same neighbours with the pair swapped, XDI at both ends of both rows.
+Moving one XM1 finger by one grid step (5 nm) fails it; moving one finger of each by the same step
+passes. The planted fault `cc_broken` draws the quad as a plain pair (all of XM1 in row N2, all of
+XM2 in N3, same dummies and nets): Magic, KLayout and LVS pass it, the check alone fails (centroids
+3.94 um apart in y). The latch quad is not marked: it is split around its switch XM6 and reset
+switch XM7N with dummies only at its outer ends, which the check's dummy rule refuses; marking it
+waits for a floorplan with dummies beside the switches.

@@ -1,25 +1,20 @@
 # Datasheet: comparator
 
-The spine comparator signed off with 30 offset draws (`lvf signoff comparator --mc 30 --seed 11`),
-as the run wrote it into its run folder; only the paths are made relative. It misses its offset rows
-(sigma 16.54 mV against 13, largest 40.4 mV against 39): they stand in the unmet list until lab 3's
-comparator meets them.
-
 | | |
 |---|---|
-| command | `lvf signoff comparator --mc 30 --seed 11 --build build/report30b --quiet` |
-| source revision | `56f30b5-dirty` |
+| command | `lvf signoff comparator --mc 30 --seed 11 --jobs 2 --build /tmp/ci/p/build/tests/signoff/run --quiet` |
+| source revision | `8990435` |
 | seed | 11 |
 | draws | 30 |
 | corners | tt, ss, ff |
-| layout stream | `build/comparator/run-NNNN/layout/comparator.gds` |
-| layout sha256 | `63cab62f184861dae76c74bc026c1b96782a96f5391bba32f9b501b424c71d4a` |
+| layout stream | `/tmp/ci/p/build/tests/signoff/run/comparator/run-0002/layout/comparator.gds` |
+| layout sha256 | `cb8bc6dfb4803114278a6ae863fa36466062271e344d97fe64eb429d7ec91a42` |
 | ngspice | 45 |
 | magic | 8.3.629 |
 | netgen | 1.5.321 |
 | klayout | 0.30.8 |
 | xschem | 3.4.7 |
-| date | 2026-12-17 00:37:04 UTC |
+| date | 2026-12-17 15:18:48 UTC |
 | verdict | **FAIL** |
 
 ## Figures
@@ -28,43 +23,53 @@ Margin: how far the value lies inside its limit (negative: outside), in the row'
 
 | step | corner | view | figure | value | unit | limit | margin | margin % of limit | result | note |
 |---|---|---|---|---:|---|---|---:|---:|---|---|
-| layout | - | - | layout area of the comparator | 227.1 | um2 | <= 600 (brief: none) | +372.9 um2 | +62.1 % | INFO |  |
+| layout | - | - | layout area of the comparator | 951.7 | um2 | <= 600 (brief: none) | -351.7 um2 | -58.6 % | INFO miss |  |
 | drc_magic | - | - | Magic drc(full) errors | 0 | count | <= 0 | +0 count | - | PASS |  |
 | drc_klayout | - | - | KLayout sky130A_mr.drc items (FEOL BEOL off-grid) | 0 | count | <= 0 | +0 count | - | PASS |  |
 | layout_check | - | - | poly contacts without NPC enclosure | 0 | count | <= 0 | +0 count | - | PASS |  |
-| lvs | - | - | LVS faults (devices, nets, pins, properties) | 0 | count | <= 0 | +0 count | - | PASS | LVS ok: 15/15 nets, 18/18 devices, 8 pins match uniquely; report build/comparator/run-NNNN/lvs/comparator.lvs.out |
-| cmp_sense | tt | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | tt | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB |
-| cmp_decisions | tt | sch | clock-to-output delay of the slowest decision | 0.4183 | ns | <= 1.25 (brief: none) | +0.8317 ns | +66.5 % | PASS | 8.4 % of the period |
-| cmp_decisions | tt | sch | comparator power at 200 MS/s | 34.54 | uW | <= 60 (brief: none) | +25.46 uW | +42.4 % | PASS |  |
-| cmp_offset_sys | tt | sch | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV |
-| cmp_sense | ss | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | ss | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB |
-| cmp_decisions | ss | sch | clock-to-output delay of the slowest decision | 0.6212 | ns | <= 1.25 (brief: none) | +0.6288 ns | +50.3 % | PASS | 12.4 % of the period |
-| cmp_decisions | ss | sch | comparator power at 200 MS/s | 23.77 | uW | <= 60 (brief: none) | +36.23 uW | +60.4 % | PASS |  |
-| cmp_offset_sys | ss | sch | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV |
-| cmp_sense | ff | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | ff | sch | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB |
-| cmp_decisions | ff | sch | clock-to-output delay of the slowest decision | 0.2767 | ns | <= 1.25 (brief: none) | +0.9733 ns | +77.9 % | PASS | 5.5 % of the period |
-| cmp_decisions | ff | sch | comparator power at 200 MS/s | 50.46 | uW | <= 60 (brief: none) | +9.543 uW | +15.9 % | PASS |  |
-| cmp_offset_sys | ff | sch | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV |
-| cmp_offset | tt_mm | sch | offset sigma (mismatch Monte Carlo) | 16.54 | mV | <= 13 (brief: none) | -3.543 mV | -27.3 % | FAIL | 30 draws, seed 11, ramp check 16.56 mV |
-| cmp_offset | tt_mm | sch | largest offset magnitude (mismatch Monte Carlo) | 40.43 | mV | <= 39 (brief: none) | -1.435 mV | -3.7 % | FAIL | mean +0.87 mV |
-| cmp_sense | tt | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | tt | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB; sch 0 |
-| cmp_decisions | tt | pex rc | clock-to-output delay of the slowest decision | 0.5453 | ns | <= 1.25 (brief: none) | +0.7047 ns | +56.4 % | PASS | 10.9 % of the period; sch 0.418 ns |
-| cmp_decisions | tt | pex rc | comparator power at 200 MS/s | 34.77 | uW | <= 60 (brief: none) | +25.23 uW | +42.1 % | PASS | sch 34.54 uW |
-| cmp_offset_sys | tt | pex rc | systematic offset (no mismatch) | 0.02734 | mV | <= 2 (brief: none) | +1.973 mV | +98.6 % | PASS | ramp check +0.00 mV; sch +0.00 mV |
-| cmp_sense | ss | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | ss | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB; sch 0 |
-| cmp_decisions | ss | pex rc | clock-to-output delay of the slowest decision | 0.9222 | ns | <= 1.25 (brief: none) | +0.3278 ns | +26.2 % | PASS | 18.4 % of the period; sch 0.621 ns |
-| cmp_decisions | ss | pex rc | comparator power at 200 MS/s | 24.04 | uW | <= 60 (brief: none) | +35.96 uW | +59.9 % | PASS | sch 23.77 uW |
-| cmp_offset_sys | ss | pex rc | systematic offset (no mismatch) | 0.05859 | mV | <= 2 (brief: none) | +1.941 mV | +97.1 % | PASS | ramp check +1.50 mV; sch -0.00 mV |
-| cmp_sense | ff | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
-| cmp_decisions | ff | pex rc | wrong decisions at 200 MS/s (+-half LSB; also right after +-8 LSB) | 0 | count | <= 0 | +0 count | - | PASS | 12 +, 12 -: +-0.5 LSB, some after +-8 LSB; sch 0 |
-| cmp_decisions | ff | pex rc | clock-to-output delay of the slowest decision | 0.3447 | ns | <= 1.25 (brief: none) | +0.9053 ns | +72.4 % | PASS | 6.9 % of the period; sch 0.277 ns |
-| cmp_decisions | ff | pex rc | comparator power at 200 MS/s | 50.6 | uW | <= 60 (brief: none) | +9.398 uW | +15.7 % | PASS | sch 50.46 uW |
-| cmp_offset_sys | ff | pex rc | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV; sch -0.00 mV |
+| matching | - | - | matched pairs failing the layout check (units, centroids, orientation, neighbours, dummies) | 0 | count | <= 0 (brief: none) | +0 count | - | PASS | in (XM1, XM2): matched |
+| lvs | - | - | LVS faults (devices, nets, pins, properties) | 0 | count | <= 0 | +0 count | - | PASS | LVS ok: 26/26 nets, 41/41 devices, 8 pins match uniquely; report build/tests/signoff/run/comparator/run-0002/lvs/comparator.lvs.out |
+| noise | tt | sch | comparator input-referred noise | 0.9378 | mV rms | <= 1.5 | +0.5622 mV rms | +37.5 % | PASS | static case: 5 levels x 200 decisions, 95 % interval 0.85 to 1.04 mV; .noise estimate 0.906 mV over 1.24 GHz |
+| noise | tt | pex rc | comparator input-referred noise | - | mV rms | <= 1.5 | - | - | FAIL | not measured: the comparator makes 72 wrong decisions of 76 at half an LSB on this view, so the static case would count its errors, not its noise; sch 0.938 mV |
+| noise | ss | sch | comparator input-referred noise | 1.13 | mV rms | <= 1.5 | +0.3698 mV rms | +24.7 % | PASS | static case: 5 levels x 200 decisions, 95 % interval 1.02 to 1.25 mV; .noise estimate 1.07 mV over 0.856 GHz |
+| noise | ss | pex rc | comparator input-referred noise | - | mV rms | <= 1.5 | - | - | FAIL | not measured: the comparator makes 76 wrong decisions of 76 at half an LSB on this view, so the static case would count its errors, not its noise; sch 1.13 mV |
+| noise | ff | sch | comparator input-referred noise | 0.704 | mV rms | <= 1.5 | +0.796 mV rms | +53.1 % | PASS | static case: 5 levels x 200 decisions, 95 % interval 0.638 to 0.78 mV; .noise estimate 0.68 mV over 1.64 GHz |
+| noise | ff | pex rc | comparator input-referred noise | 0.4517 | mV rms | <= 1.5 | +1.048 mV rms | +69.9 % | PASS | static case: 5 levels x 200 decisions, 95 % interval 0.342 to 0.616 mV; .noise estimate 0.492 mV over 0.847 GHz; sch 0.704 mV |
+| decisions | tt | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | 76 decisions, 0 wrong at the end of the latch phase, 0 not held; recovery from full scale 0 wrong of 4; noise 0.906 mV rms, seed 11 |
+| recovery | tt | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| sense | tt | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
+| decisions | tt | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 72 | count | <= 0 | -72 count | - | FAIL | 76 decisions, 72 wrong at the end of the latch phase, 0 not held; recovery from full scale 4 wrong of 4; noise 0.634 mV rms, seed 11; sch 0 wrong |
+| recovery | tt | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 4 | count | <= 0 | -4 count | - | FAIL | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| sense | tt | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | outp high for inp > inn: 2 static decisions at +-4 LSB, ports wired by name |
+| decisions | ss | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | 76 decisions, 0 wrong at the end of the latch phase, 0 not held; recovery from full scale 0 wrong of 4; noise 1.07 mV rms, seed 11 |
+| recovery | ss | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| decisions | ss | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 76 | count | <= 0 | -76 count | - | FAIL | 76 decisions, 40 wrong at the end of the latch phase, 36 not held; recovery from full scale 4 wrong of 4; noise 0.708 mV rms, seed 11; sch 0 wrong |
+| recovery | ss | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 4 | count | <= 0 | -4 count | - | FAIL | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| decisions | ff | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | 76 decisions, 0 wrong at the end of the latch phase, 0 not held; recovery from full scale 0 wrong of 4; noise 0.68 mV rms, seed 11 |
+| recovery | ff | sch | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| decisions | ff | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | 76 decisions, 0 wrong at the end of the latch phase, 0 not held; recovery from full scale 0 wrong of 4; noise 0.492 mV rms, seed 11; sch 0 wrong |
+| recovery | ff | pex rc | wrong decisions at 200 MS/s with half-LSB overdrive (full two-stage comparator with RS latch) | 0 | count | <= 0 | +0 count | - | PASS | half LSB right after full scale of the other sign: 4 decisions, both ways |
+| delay | tt | sch | full comparator: clock-to-output delay of the slowest decision (RS latch output) | 1.423 | ns | <= 2.5 (brief: none) | +1.077 ns | +43.1 % | PASS | both outputs switched, slowest of 76; 28.5 % of the period |
+| delay | tt | pex rc | full comparator: clock-to-output delay of the slowest decision (RS latch output) | no output edge | ns | <= 2.5 (brief: none) | - | - | FAIL | both outputs switched, slowest of 76; no output edge; sch 1.423 ns |
+| delay | ss | sch | full comparator: clock-to-output delay of the slowest decision (RS latch output) | 2.085 | ns | <= 2.5 (brief: none) | +0.4148 ns | +16.6 % | PASS | both outputs switched, slowest of 76; 41.7 % of the period |
+| delay | ss | pex rc | full comparator: clock-to-output delay of the slowest decision (RS latch output) | no output edge | ns | <= 2.5 (brief: none) | - | - | FAIL | both outputs switched, slowest of 76; no output edge; sch 2.085 ns |
+| delay | ff | sch | full comparator: clock-to-output delay of the slowest decision (RS latch output) | 1.078 | ns | <= 2.5 (brief: none) | +1.422 ns | +56.9 % | PASS | both outputs switched, slowest of 76; 21.6 % of the period |
+| delay | ff | pex rc | full comparator: clock-to-output delay of the slowest decision (RS latch output) | 1.599 | ns | <= 2.5 (brief: none) | +0.9005 ns | +36.0 % | PASS | both outputs switched, slowest of 76; 32.0 % of the period; sch 1.078 ns |
+| power | tt | sch | full comparator: power at 200 MS/s | 42.62 | uW | <= 60 (brief: none) | +17.38 uW | +29.0 % | PASS | INTEG 42.63 uW |
+| power | tt | pex rc | full comparator: power at 200 MS/s | 60.48 | uW | <= 60 (brief: none) | -0.4829 uW | -0.8 % | FAIL | INTEG 60.48 uW; sch 42.62 uW |
+| power | ss | sch | full comparator: power at 200 MS/s | 34.87 | uW | <= 60 (brief: none) | +25.13 uW | +41.9 % | PASS | INTEG 34.87 uW |
+| power | ss | pex rc | full comparator: power at 200 MS/s | 40.57 | uW | <= 60 (brief: none) | +19.43 uW | +32.4 % | PASS | INTEG 40.56 uW; sch 34.87 uW |
+| power | ff | sch | full comparator: power at 200 MS/s | 51.02 | uW | <= 60 (brief: none) | +8.977 uW | +15.0 % | PASS | INTEG 51.03 uW |
+| power | ff | pex rc | full comparator: power at 200 MS/s | 71.04 | uW | <= 60 (brief: none) | -11.04 uW | -18.4 % | FAIL | INTEG 71.04 uW; sch 51.02 uW |
+| offset_sys | tt | sch | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV |
+| offset_sys | tt | pex rc | systematic offset (no mismatch) | 1.254 | mV | <= 2 (brief: none) | +0.7461 mV | +37.3 % | PASS | ramp check -1.50 mV; sch -0.00 mV |
+| offset_sys | ss | sch | systematic offset (no mismatch) | 0.01953 | mV | <= 2 (brief: none) | +1.98 mV | +99.0 % | PASS | ramp check +0.00 mV |
+| offset_sys | ss | pex rc | systematic offset (no mismatch) | 1.965 | mV | <= 2 (brief: none) | +0.03516 mV | +1.8 % | PASS | ramp check +inf mV; sch -0.02 mV |
+| offset_sys | ff | sch | systematic offset (no mismatch) | 0.003906 | mV | <= 2 (brief: none) | +1.996 mV | +99.8 % | PASS | ramp check +0.00 mV |
+| offset_sys | ff | pex rc | systematic offset (no mismatch) | 1.426 | mV | <= 2 (brief: none) | +0.5742 mV | +28.7 % | PASS | ramp check -1.50 mV; sch -0.00 mV |
+| fcmp_offset | tt_mm | sch | full comparator: offset sigma (mismatch Monte Carlo) | 8.151 | mV | <= 13 (brief: none) | +4.849 mV | +37.3 % | PASS | 30 draws, seed 11, ramp check 7.91 mV |
+| fcmp_offset | tt_mm | sch | full comparator: largest offset magnitude (mismatch Monte Carlo) | 18.01 | mV | <= 39 (brief: none) | +20.99 mV | +53.8 % | PASS | ramp check 16.2 mV; mean +0.95 mV |
+| headroom | ss | sch | full comparator: tail, input and load devices out of saturation in the track phase | 0 | count | <= 0 (brief: none) | +0 count | - | PASS | of XM0, XM1, XM2, XL1, XL2, XMB: all saturated |
 
 ## Plots
 
