@@ -6,6 +6,7 @@ a short grace. After stop_all() every run() raises Interrupted at once, and a ru
 was stopped raises Interrupted too, so threads waiting on children unwind.
 """
 import contextlib
+import errno
 import os
 import signal
 import subprocess
@@ -20,6 +21,11 @@ STDOUT = subprocess.STDOUT
 
 GRACE_S = 2.0  # a group still alive this long after SIGTERM gets SIGKILL
 POLL_S = 0.02
+START_TRIES = 4  # a child whose start fails for want of a resource is tried this many times
+START_PAUSE_S = 0.25  # times the try's number, between tries
+# errors of fork/exec that a busy machine gives for a while (a missing program or folder is not one)
+TRANSIENT = {errno.EAGAIN, errno.ENOMEM, errno.ETXTBSY, errno.EINTR, errno.ENFILE, errno.EMFILE,
+             errno.EBUSY}
 
 _lock = threading.RLock()  # re-entrant: a signal handler in the main thread may call stop_all()
 _running = {}  # pid -> Popen, children that have not been reaped
@@ -92,8 +98,7 @@ def _run(cmd, cwd, stdout, stderr, env, stdin, timeout, name):
             if main:
                 _main_starting = True
             try:
-                proc = subprocess.Popen(cmd, cwd=cwd, stdin=stdin, stdout=stdout, stderr=stderr,
-                                        env=env, start_new_session=True, text=True, errors="replace")
+                proc = _start(cmd, cwd, stdin, stdout, stderr, env, name)
                 _running[proc.pid] = proc
             finally:
                 if main:
@@ -116,6 +121,22 @@ def _run(cmd, cwd, stdout, stderr, env, stdin, timeout, name):
     if _stopped:
         raise Interrupted(f"lvf is stopping: {name} stopped (exit code {proc.returncode})")
     return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+
+
+def _start(cmd, cwd, stdin, stdout, stderr, env, name):
+    """Popen, tried again (START_TRIES in all) when the start fails for want of a resource; any other
+    failure, or the last one, is a one-line LvfError naming the program, the folder and the errno."""
+    for k in range(1, START_TRIES + 1):
+        try:
+            return subprocess.Popen(cmd, cwd=cwd, stdin=stdin, stdout=stdout, stderr=stderr,
+                                    env=env, start_new_session=True, text=True, errors="replace")
+        except OSError as e:
+            code = errno.errorcode.get(e.errno, str(e.errno))
+            if e.errno in TRANSIENT and k < START_TRIES:
+                time.sleep(START_PAUSE_S * k)
+                continue
+            tries = f" after {k} tries" if k > 1 else ""
+            raise LvfError(f"cannot start {name} in {cwd}: {e.strerror} ({code}){tries}") from None
 
 
 def stop_all(grace=GRACE_S) -> int:

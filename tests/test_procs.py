@@ -231,6 +231,40 @@ def test_run_returns_the_exit_code_and_the_text(tmp_path):
     assert not procs._running  # ended and forgotten
 
 
+def test_a_start_that_fails_for_want_of_a_resource_is_tried_again(tmp_path, monkeypatch):
+    """fork/exec failing with EAGAIN (a busy machine) is tried again, START_TRIES times in all; the
+    last failure, or any failure that is no want of a resource (a missing folder), is one line naming
+    the program, the folder and the errno."""
+    import errno
+
+    from lvf import procs
+    from lvf.errors import LvfError
+
+    real, calls = subprocess.Popen, []
+
+    def flaky(fails):
+        def popen(*a, **kw):
+            calls.append(1)
+            if len(calls) <= fails:
+                raise BlockingIOError(errno.EAGAIN, "Resource temporarily unavailable")
+            return real(*a, **kw)
+        return popen
+
+    monkeypatch.setattr(procs, "START_PAUSE_S", 0.01)
+    monkeypatch.setattr(subprocess, "Popen", flaky(procs.START_TRIES - 1))
+    assert procs.run(["sh", "-c", "echo up"], cwd=tmp_path).stdout == "up\n"
+    assert len(calls) == procs.START_TRIES  # the last try started it
+    calls.clear()
+    monkeypatch.setattr(subprocess, "Popen", flaky(procs.START_TRIES))
+    with pytest.raises(LvfError, match=rf"cannot start sh in {tmp_path}: .*\(EAGAIN\) after {procs.START_TRIES} tries$"):
+        procs.run(["sh", "-c", "echo up"], cwd=tmp_path)
+    assert len(calls) == procs.START_TRIES
+    monkeypatch.setattr(subprocess, "Popen", real)
+    with pytest.raises(LvfError, match=r"cannot start sh in .*gone: No such file or directory \(ENOENT\)$"):
+        procs.run(["sh", "-c", "echo up"], cwd=tmp_path / "gone")
+    assert not procs._running
+
+
 def _cli(*args, cwd):
     p = subprocess.run([sys.executable, "-m", "lvf.cli", *args], cwd=cwd, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=WAIT_S)
