@@ -93,6 +93,7 @@ POWER_ALLOC_MW = {
 # ---------------------------------------------------------------- floorplan (stretch rows)
 SLICE_PITCH_UM = 20.0  # the 31 slices stacked in a column at this pitch
 CMP_WIDTH_UM = 30.0  # the comparator's share of a slice's width
+PRE_WIDTH_UM = 40.0  # the preamp's share of a slice's width (its load resistors lie along the slice)
 SLICE_WIDTH_UM = 400.0  # ladder tap, preamp, trim DAC, comparator, encoder and routing
 FLASH_AREA_MM2 = 0.25  # target: the column of slices plus clock drivers and references
 
@@ -395,6 +396,18 @@ def derived(brief: dict, cond: dict) -> dict:
         Derived("pre_sat", 0, "max", "binding",
                 "the tails and the pairs saturated at the end taps' thresholds at ss: the full scale's "
                 "headroom (fs_diff) holds"),
+        Derived("pre_offset_sys", round(PREAMP_SYS_LSB * lsb * 1e3, 6), "max", "binding",
+                f"pre_thr's {PREAMP_SYS_LSB:g} LSB of the {lsb * 1e3:g} mV LSB at the mid tap, found by bisection: "
+                "the layout's asymmetry must keep the preamp's systematic share"),
+        Derived("pre_drc_magic", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
+        Derived("pre_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
+        Derived("pre_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
+        Derived("pre_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
+        Derived("pre_match", 0, "max", "binding",
+                "the brief's planted fault: a broken common-centroid pair, which DRC and LVS pass, fails the "
+                "project's layout check (lvf.layout.matching)"),
+        Derived("pre_area", round(SLICE_PITCH_UM * PRE_WIDTH_UM, 6), "max", "stretch",
+                f"{SLICE_PITCH_UM:g} um slice pitch x {PRE_WIDTH_UM:g} um"),
         Derived("fcmp_sat", 0, "max", "binding",
                 "every tail, input and load device saturated in the track phase at ss: none in triode"),
         Derived("cmp_area", round(SLICE_PITCH_UM * CMP_WIDTH_UM, 6), "max", "stretch",

@@ -21,9 +21,12 @@ from pathlib import Path
 from . import __version__, sim, spec
 from .errors import LvfError
 
-SIGNOFF_CELLS = ("comparator",)
+SIGNOFF_CELLS = ("comparator", "preamp")
 COMMANDS = ("labs", "open", "grade", "signoff", "budget", "spec", "unmet")
-FAULTS = ("poly_spacing", "short", "open", "reset_open")
+# the planted layout faults of each cell's generator (lvf/blocks/<cell>/layout.py FAULTS)
+CELL_FAULTS = {"comparator": ("poly_spacing", "short", "open", "reset_open", "cc_broken"),
+               "preamp": ("cc_broken",)}
+FAULTS = tuple(dict.fromkeys(f for fs in CELL_FAULTS.values() for f in fs))
 
 
 def _parser():
@@ -99,7 +102,10 @@ def _parser():
                                    "the schematic and on the netlist extracted at that corner's RC style "
                                    "(noise, decisions with recovery, sense, delay, power, systematic "
                                    "offset), the offset Monte Carlo and the headroom. comparator: lab 3's "
-                                   "full comparator (lvf/blocks/comparator).")
+                                   "full comparator (lvf/blocks/comparator). preamp: lab 2's preamp "
+                                   "(lvf/blocks/preamp): the matched-pair check, and gain, threshold "
+                                   "accuracy (taps 1, 16, 31) and systematic offset, schematic beside "
+                                   "extracted.")
     s.add_argument("cell", help=f"cell to sign off ({', '.join(SIGNOFF_CELLS)})")
     s.add_argument("--gds", metavar="FILE", help="sign off this layout stream instead of the generated one")
     run_options(s, 5, "Monte Carlo draws for the offset")
@@ -226,6 +232,9 @@ def _signoff(args) -> int:
         raise LvfError("--jobs must be at least 1")
     if args.gds and args.fault:
         raise LvfError("--fault plants a fault in the generated layout; it cannot go with --gds")
+    if args.fault and args.fault not in CELL_FAULTS[args.cell]:
+        raise LvfError(f"--fault {args.fault}: not a fault of the {args.cell}'s layout "
+                       f"(its faults: {', '.join(CELL_FAULTS[args.cell])})")
     corners = spec.parse_corners(args.corners)
     from . import kit
     from .signoff import flow
@@ -238,15 +247,23 @@ def _signoff(args) -> int:
     if args.gds:
         flow.check_gds(args.gds, args.cell)  # a bad stream stops here, before any simulation
     build = new_run(Path(args.build) / args.cell)
-    progress = Progress(5 + 1 + 2 * len(corners), quiet=args.quiet)
     if not args.quiet:
         print(f"lvf: sign-off of {args.cell} in {build}", file=sys.stderr, flush=True)
     t0 = time.monotonic()
-    rep = flow.signoff_comparator(build, corners, n_mc=args.mc, seed=args.seed, gds=args.gds,
-                                  jobs=args.jobs, pex_mode=args.pex, fault=args.fault, progress=progress)
+    if args.cell == "preamp":
+        from .blocks.preamp import signoff as pre
+
+        progress = Progress(pre.n_steps(len(corners)), quiet=args.quiet)
+        rep = pre.signoff_preamp(build, corners, seed=args.seed, gds=args.gds, jobs=args.jobs,
+                                 pex_mode=args.pex, fault=args.fault, progress=progress)
+        what = "no Monte Carlo (lab 2's grade has the offset's)"
+    else:
+        progress = Progress(5 + 1 + 2 * len(corners), quiet=args.quiet)
+        rep = flow.signoff_comparator(build, corners, n_mc=args.mc, seed=args.seed, gds=args.gds,
+                                      jobs=args.jobs, pex_mode=args.pex, fault=args.fault, progress=progress)
+        what = f"offset Monte Carlo {args.mc} draws, seed {args.seed}"
     total = time.monotonic() - t0
-    print(f"sign-off of {args.cell}: corners {', '.join(c.name for c in corners)}; "
-          f"offset Monte Carlo {args.mc} draws, seed {args.seed}; run folder {build}")
+    print(f"sign-off of {args.cell}: corners {', '.join(c.name for c in corners)}; {what}; run folder {build}")
     print(rep.table())
     times = ", ".join(f"{k} {v:.0f} s" for k, v in rep.times.items())
     print(f"run time {total:.0f} s, {args.jobs or flow.default_jobs()} tools at once; each step summed "

@@ -13,7 +13,17 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 ALLOWED_MODELS = (NFET, PFET)
 L_MIN = 0.35  # um, the brief's minimum length for the lvt devices
+RES_L_MIN = 0.5  # um, the kit's shortest res_high_po body
 W_MIN = 0.42  # um per finger, the kit's minimum for pfet_01v8_lvt (and our floor for nfet)
+
+
+_RES = re.compile(r"^sky130_fd_pr__res_high_po_(\d)p(\d\d)$")
+
+
+def res_width(model: str):
+    """The width (um) a res_high_po model name carries (res_high_po_0p69: 0.69), None for another model."""
+    m = _RES.match(model)
+    return None if m is None else int(m.group(1)) + int(m.group(2)) / 100
 
 
 @dataclass
@@ -37,7 +47,12 @@ class Device:
 
     @property
     def kind(self) -> str:
-        return "nfet" if self.model == NFET else "pfet"
+        """'nfet', 'pfet', 'res' (a res_high_po of one of the kit's widths) or 'other'."""
+        if self.model == NFET:
+            return "nfet"
+        if self.model == PFET:
+            return "pfet"
+        return "res" if res_width(self.model) is not None else "other"
 
 
 @dataclass
@@ -132,10 +147,23 @@ def cell_with_ports(path, cell: str, ports) -> Subckt:
 
 
 def check_devices(sub: Subckt) -> None:
-    """Refuse devices outside the brief's rules: lvt only, L >= 0.35 um, W/nf >= 0.42 um."""
+    """Refuse devices outside the brief's rules: lvt only, L >= 0.35 um, W/nf >= 0.42 um; the kit's
+    res_high_po (one of its fixed widths, L >= RES_L_MIN um, one resistor per device: m = mult = 1)."""
     for d in sub.devices:
+        if d.kind == "res":
+            if len(d.nodes) != 3:
+                raise LvfError(f"{sub.name}: {d.name} needs 3 nodes (its two ends and its body)")
+            try:
+                l, m = d.l, float(d.params.get("m", 1)) * float(d.params.get("mult", 1))
+            except (KeyError, ValueError):
+                raise LvfError(f"{sub.name}: {d.name} needs a numeric L (um, no unit suffix)") from None
+            if l < RES_L_MIN - 1e-9:
+                raise LvfError(f"{sub.name}: {d.name} L={l:g} is below {RES_L_MIN} um")
+            if m != 1:
+                raise LvfError(f"{sub.name}: {d.name}: m x mult = {m:g}; draw one device per resistor")
+            continue
         if d.model not in ALLOWED_MODELS:
-            raise LvfError(f"{sub.name}: {d.name} uses {d.model}; only nfet/pfet_01v8_lvt are allowed")
+            raise LvfError(f"{sub.name}: {d.name} uses {d.model}; only nfet/pfet_01v8_lvt and res_high_po are allowed")
         if len(d.nodes) != 4:
             raise LvfError(f"{sub.name}: {d.name} needs 4 nodes (d g s b)")
         try:

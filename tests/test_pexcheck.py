@@ -250,6 +250,18 @@ def test_check_band_floor_and_names(test_cell, work):
     both = P.check(f, test_cell, "t", "ngspice()")
     got = {n.name: n.extracted_ff for n in both.nets}
     assert got["G"] == pytest.approx(est["N"] + 0.2 * est["G"]) and got["N"] == pytest.approx(est["N"])
+    # a net coupled to one other signal net by more than COUPLING_SHARE of its estimate is listed, not
+    # judged; coupling to the substrate net is no such coupling
+    def coupled(k, other="M"):
+        _netlist(f, {("N", "B"): (1 - k) * est["N"], ("N", other): k * est["N"], ("G", "B"): est["G"],
+                     ("M", "B"): est["M"]})
+        return {n.name: n for n in P.check(f, test_cell, "t", "ngspice()").nets}
+
+    share = P.COUPLING_SHARE
+    assert coupled(share * 0.999)["N"].ok is True
+    n = coupled(share * 1.001)["N"]
+    assert n.ok is None and n.note.startswith("coupling-dominated") and "fF to M " in n.note, n.note
+    assert coupled(0.9, other="B")["N"].ok is True
     # nothing to judge is no pass
     _netlist(f, {})
     none = P.check(f, test_cell, "t", "ngspice()", floor_ff=100.0)
@@ -312,9 +324,11 @@ def test_comparator_true_netlists_pass(comparator):
         assert res.ok, (tag, res.table())
         assert inner <= {n.name for n in res.nets}, (tag, inner - {n.name for n in res.nets})
         small = {n.name for n in res.nets if n.estimate_ff < P.FLOOR_FF}
-        assert {n.name for n in res.judged} == inner - {"vdd", "vss"} - small, tag
-        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"} | small, tag
-        assert len(res.judged) >= 20, tag
+        coupled = {n.name for n in res.nets if n.note.startswith("coupling-dominated")}
+        print(tag, "coupling-dominated:", sorted(coupled))
+        assert {n.name for n in res.judged} == inner - {"vdd", "vss"} - small - coupled, tag
+        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"} | small | coupled, tag
+        assert len(res.judged) >= 16 and len(coupled) <= 6, tag
 
 
 @pytest.mark.parametrize("factor", [0.0, 0.5, 2.0])

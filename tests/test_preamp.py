@@ -313,8 +313,8 @@ def test_a_wider_inp_device_gives_the_offset_gm_over_id_predicts(net, tmp_path):
     bad = tmp_path / "preamp.spice"
     bad.write_text(netlist.resize(text, "XM1", W=round(w * 1.1, 3)))
     vbp = pb.bias(bad, "preamp", "tt", tmp_path / "bias")
-    off = pb.offset_mc(bad, "preamp", tmp_path / "mc", vbp, n_mc=2, seed=SEED, mismatch=False)
-    assert off.bisect[0] == pytest.approx(off.bisect[1], abs=1e-9)
+    off = pb.offset_mc(bad, "preamp", tmp_path / "mc", vbp, n_mc=1, seed=SEED, mismatch=False)
+    assert off.bisect[0] == pytest.approx(off.sweep[0], abs=50e-6)  # bisection beside the transfer curve
     # gm/Id of XM1 at the balanced operating point, from the model
     c = spec.corner("tt")
     deck = f"""* gm/id
@@ -378,3 +378,5 @@ def test_bad_arguments_are_refused():
         pb.threshold(32)
     with pytest.raises(LvfError, match="at least 2 draws"):
         pb.offset_mc(REF, "preamp", OUT / "never", 0.5, n_mc=1)
+    with pytest.raises(LvfError, match="one run without mismatch, not 2"):
+        pb.offset_mc(REF, "preamp", OUT / "never", 0.5, n_mc=2, mismatch=False)

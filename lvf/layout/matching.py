@@ -104,7 +104,9 @@ def fingers(gds, cell=None) -> list:
         raise LvfError(f"{gds}: no cell {cell!r}")
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     L = {k: l2n.make_layer(ly.layer(*v), k) for k, v in tech.LAYERS.items()}
-    diff, poly = L["diff"], L["poly"]
+    # a poly resistor's body (under the poly resistor marker) is a device, not a wire: without it the
+    # resistors' heads are nets of their own, as Magic extracts them
+    diff, poly = L["diff"], L["poly"] - L["polyres"]
     gate = diff & poly
     ngate, pgate = gate & L["nsdm"], gate & L["psdm"]
     nsd, psd = (diff & L["nsdm"]) - poly, (diff & L["psdm"]) - poly

@@ -10,6 +10,8 @@ in the given Layout, named deterministically from its sizes, e.g. ``nfet_lvt_w1p
   row of poly licons inside one NPC box, and an li1 bar (optionally met1) over it. Ports 'g', 's', 'd'.
   The pfet draws its own nwell, which needs an n-tap (:func:`ntap`) in the same merged nwell for
   Magic drc(full) (nwell.4).
+* :func:`hrpoly`: sky130_fd_pr__res_high_po, a vertical poly bar of one of the kit's widths with a contact
+  head at each end (ports 'a' bottom, 'b' top), its body under the poly resistor marker.
 * :func:`ptap` / :func:`ntap`: horizontal substrate / n-well tap strips with licons and li1 (optionally
   met1). Port 'b'.
 * :func:`contact` (licon -> li1 on diff, tap or poly) and :func:`via_stack` (li1/met1/met2 -> met1/met2/met3):
@@ -395,6 +397,59 @@ def ptap(layout, length, met1=False) -> Prim:
 def ntap(layout, length, met1=False) -> Prim:
     """N-well tap strip (n+ tap in nsdm) with its own nwell (merge it with the pfets'). Port 'b'."""
     return _tap(layout, "ntap", length, met1)
+
+
+# ---------------------------------------------------------------- the precision poly resistor
+
+# the kit's fixed widths of sky130_fd_pr__res_high_po (Magic extracts each as its own model, res_high_po_0p69 ...)
+HRPOLY_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+HRPOLY_L_MIN = 0.5  # um, the kit's smallest body length
+
+
+def hrpoly_model(w) -> str:
+    """The kit's model name of a res_high_po of width w (um)."""
+    return "sky130_fd_pr__res_high_po_" + f"{w:.2f}".replace(".", "p")
+
+
+def hrpoly_head() -> int:
+    """Length (dbu) of a resistor head outside the body marker: the contact slot (licon.1c) with li.5 on
+    both ends, less the li.5 by which Magic's terminal reaches into the marked body."""
+    return R("licon.1c") + 2 * R("li.5") - R("li.5")
+
+
+def hrpoly(layout, w, l) -> Prim:
+    """sky130_fd_pr__res_high_po (width w, one of the kit's HRPOLY_WIDTHS, body length l in um), a vertical
+    poly bar from y = 0: a head with one contact slot (licon.1b x licon.1c, li1, a column of mcons and
+    met1) at each end, the body between them under the poly resistor marker (66/13, exactly l long, so
+    that Magic extracts L = l), all in rpm (rpm.3, at least rpm.1a wide), psdm and npc. Ports 'a'
+    (bottom head) and 'b' (top head), each [(li1, box), (met1, box)]; geom 'poly', 'body', 'rpm'."""
+    if not any(abs(w - k) < 1e-9 for k in HRPOLY_WIDTHS):
+        raise ValueError(f"res_high_po: width {w} um is not one of the kit's {', '.join(map(str, HRPOLY_WIDTHS))}")
+    W, L = tech.dbu(w), tech.dbu(l)
+    if L < tech.dbu(HRPOLY_L_MIN):
+        raise ValueError(f"res_high_po: L = {l} um is below the kit's {HRPOLY_L_MIN} um")
+    H = hrpoly_head()
+    top = 2 * H + L
+    sh = _Shapes()
+    poly = sh.add("poly", kdb.Box(0, 0, W, top))
+    body = sh.add("polyres", kdb.Box(0, H, W, H + L))
+    sw, sl, e = R("licon.1b"), R("licon.1c"), R("li.5")
+    x0 = _floor_grid((W - sw) // 2)
+    ports = {}
+    for role, yb in (("a", e), ("b", top - e - sl)):
+        sh.add("licon", kdb.Box(x0, yb, x0 + sw, yb + sl))
+        li = sh.add("li1", kdb.Box(x0 - e, yb - e, x0 + sw + e, yb + sl + e))
+        c = R("ct.1")
+        xc = _floor_grid((li.left + li.right - c) // 2)
+        m1 = _mcon_met1(sh, kdb.Box(xc, li.bottom, xc + c, li.top), False)
+        ports[role] = [("li1", li), ("met1", m1)]
+    rpm = _grow_to_width(poly.enlarged(R("rpm.3"), R("rpm.3")), R("rpm.1a"))
+    sh.add("rpm", rpm)
+    sh.add("psdm", _grow_to_width(poly.enlarged(R("psd.5a"), R("psd.5a")), R("psdm.2")))
+    sh.add("npc", _grow_to_width(poly.enlarged(R("licon.15"), R("licon.15")), R("npc.1")))
+    cell = _prim_cell(layout, f"hrpoly_w{_tok(W)}_l{_tok(L)}", sh)
+    return Prim(cell, ports, {"w": w, "l": l, "model": hrpoly_model(w)},
+                {"poly": poly, "body": body, "rpm": rpm})
 
 
 # ---------------------------------------------------------------- contacts and via stacks

@@ -35,6 +35,7 @@ import klayout.db as kdb
 
 from . import prims, tech
 from ..errors import LvfError
+from ..netlist import res_width as netlist_res_width
 
 R = tech.rule
 G = tech.GRID
@@ -68,6 +69,8 @@ ISLAND_TAP_SPACE = R("difftap.3")                  # a p island's diffusion to i
 # a p island's diffusion or tap to an n diffusion beside it: n-well (0.18 past them) 0.34 from the n
 # diffusion, and the tap's nsdm a full nsdm.1 from the n group's
 ISLAND_GAP = max(ENC + R("difftap.9"), R("nsdm.1") + 2 * R("nsd.5a")) + 2 * G
+RES_GAP = 2 * R("poly.2")                          # 0.42: poly between two resistor bars of a row
+RES_KEEP = R("rpm.3")                              # a resistor row's FEOL reaches this far past its poly
 
 
 # ------------------------------------------------------------------ the floorplan
@@ -123,6 +126,34 @@ class Tap:
 
 
 @dataclass(frozen=True)
+class ResRow:
+    """A row of vertical res_high_po bars, left to right: `devices` names each bar's resistor, `bottom`
+    and `top` the nets of its two heads (a resistor's two ends, either way round). Every bar has the
+    schematic's width and length (all of one size), `gap` (um) between bars, the row centred on x = 0;
+    its bottom heads route in the channel below, its top heads in the channel above."""
+
+    devices: tuple
+    bottom: tuple
+    top: tuple
+    gap: float = None
+    name: str = ""
+    share: bool = True
+    gate_side: str = "bottom"   # none: the bars are placed from their bottom ends, as a gate-bottom row
+
+    def __post_init__(self):
+        for k in ("devices", "bottom", "top"):
+            object.__setattr__(self, k, tuple(getattr(self, k)))
+        if not (len(self.devices) == len(self.bottom) == len(self.top)):
+            raise LvfError(f"floorplan resistor row {self.name}: {len(self.devices)} bars need as many bottom "
+                           f"and top nets, not {len(self.bottom)} and {len(self.top)}")
+
+    @classmethod
+    def of(cls, devices: str, bottom: str, top: str, name="", gap=None):
+        """ResRow.of('XRP1 XRN1', 'rp rn', 'vdd vdd'): the same from space-separated words."""
+        return cls(tuple(devices.split()), tuple(bottom.split()), tuple(top.split()), gap, name)
+
+
+@dataclass(frozen=True)
 class Floorplan:
     """Rows bottom to top; `pairs`: mirrored partners, devices and nets alike ('XM1': 'XM2', 'x1': 'x2',
     in one direction; the reverse is implied); `priority`: nets routed first (the nearest slot to the
@@ -135,7 +166,7 @@ class Floorplan:
     pairs: dict = field(default_factory=dict)
     priority: tuple = ()
     quiet: tuple = ()
-    body: dict = field(default_factory=lambda: {"nfet": "vss", "pfet": "vdd"})
+    body: dict = field(default_factory=lambda: {"nfet": "vss", "pfet": "vdd", "res": "vss"})
 
     def swap(self, name: str) -> str:
         for a, b in self.pairs.items():
@@ -253,6 +284,7 @@ class PlacedGroup:
     gates: list        # poly gate boxes (over the diffusion), left to right
     npc: kdb.Box = None
     tap: kdb.Box = None   # a p island's n-tap (its met1 is the last of strips)
+    rpm: kdb.Box = None   # a resistor bar's rpm (kind 'res': diff is its poly, strips its heads' met1)
 
 
 @dataclass
@@ -301,6 +333,34 @@ def check_floorplan(fp: Floorplan, sub) -> dict:
             if row.kind not in ("ptap", "ntap"):
                 raise LvfError(f"floorplan row {ri}: tap kind must be ptap or ntap, not {row.kind!r}")
             continue
+        if isinstance(row, ResRow):
+            wl = set()
+            for gi, (f, lo, hi) in enumerate(zip(row.devices, row.bottom, row.top)):
+                where = f"{sub.name} layout: resistor row {row.name or ri}, bar {gi}"
+                d = devs.get(f.upper())
+                if d is None:
+                    raise LvfError(f"{where}: no device {f} in the schematic")
+                if d.kind != "res":
+                    raise LvfError(f"{where}: {d.name} is an {d.kind}, not a res_high_po")
+                if len(d.nodes) != 3:
+                    raise LvfError(f"{where}: {d.name} needs 3 nodes (its two ends and its body)")
+                a, b, bn = (n.lower() for n in d.nodes)
+                if bn != fp.body["res"].lower():
+                    raise LvfError(f"{where}: {d.name}'s body is {bn}, the substrate's is {fp.body['res']}")
+                if sorted((lo.lower(), hi.lower())) != sorted((a, b)):
+                    raise LvfError(f"{where} ({d.name}) joins {lo} and {hi}; its ends are {a} and {b}")
+                if float(d.params.get("m", 1)) != 1 or float(d.params.get("mult", 1)) != 1:
+                    raise LvfError(f"{where}: {d.name} has m or mult > 1; one bar is one resistor")
+                try:
+                    wl.add((round(netlist_res_width(d.model), 4), round(d.l, 4)))
+                except (KeyError, ValueError):
+                    raise LvfError(f"{where}: {d.name} needs a numeric L (um)") from None
+                count[f.upper()] += 1
+                sizes[(ri, gi)] = (netlist_res_width(d.model), d.l)
+            if len(wl) != 1:
+                raise LvfError(f"{sub.name} layout: resistor row {row.name or ri}: one row needs one width and "
+                               f"length; its resistors have {sorted(wl)} (W, L)")
+            continue
         if row.kind not in ("nfet", "pfet") or row.gate_side not in ("top", "bottom"):
             raise LvfError(f"floorplan row {ri} ({row.name}): kind {row.kind!r} / gate side {row.gate_side!r}")
         for gi, g in enumerate(row.groups):
@@ -330,6 +390,10 @@ def check_floorplan(fp: Floorplan, sub) -> dict:
                                f"{sorted(wl)} (W/nf, L)")
             sizes[(ri, gi)] = wl.pop()
     for k, n in count.items():
+        if devs[k].kind == "res":
+            if n != 1:
+                raise LvfError(f"{sub.name} layout: {devs[k].name} is placed as {n} bars; a resistor is one bar")
+            continue
         if n != devs[k].nf:
             raise LvfError(f"{sub.name} layout: {devs[k].name} has nf={devs[k].nf} in the schematic and "
                            f"{n} finger(s) in the floorplan")
@@ -390,6 +454,9 @@ class _Builder:
         for ri, row in enumerate(self.fp.rows):
             if isinstance(row, Tap):
                 continue
+            if isinstance(row, ResRow):
+                self._place_bars(ri, row)
+                continue
             items = []
             for gi, g in enumerate(row.groups):
                 wf, l = self.sizes[(ri, gi)]
@@ -430,6 +497,22 @@ class _Builder:
                 self.pg[(ri, gi)] = (prim, xd, runs, tap, side)
                 x += w + (gaps[k] if k < len(gaps) else 0)
 
+    def _place_bars(self, ri, row):
+        """A resistor row: one res_high_po primitive per bar, `gap` apart (RES_GAP by default), centred."""
+        w, l = self.sizes[(ri, 0)]
+        try:
+            prim = prims.hrpoly(self.ly, w, l)
+        except ValueError as e:
+            raise LvfError(f"{self.sub.name} layout: resistor row {row.name or ri}: {e}") from None
+        gap = RES_GAP if row.gap is None else tech.dbu(row.gap)
+        bw = prim.geom["poly"].width()
+        n = len(row.devices)
+        total = n * bw + (n - 1) * gap
+        x = -((total // 2) // G) * G
+        for gi in range(n):
+            self.pg[(ri, gi)] = (prim, x, None, None, None)
+            x += bw + gap
+
     # -------------------------------------------------------------- bands
     def make_bands(self):
         """Bands bottom to top: rails, rows and the routing channels between them. Two device rows next to
@@ -467,6 +550,9 @@ class _Builder:
         self.placed = []
         for (ri, gi), (prim, x0, runs, tap, side) in sorted(self.pg.items()):
             row = self.fp.rows[ri]
+            if isinstance(row, ResRow):
+                self._bar_terminals(ri, gi, row, prim, x0)
+                continue
             g = row.groups[gi]
             t = kdb.Trans(x0, 0)
             strips = [m1.transformed(t) for (_li, m1) in prim.ports["strips"]]
@@ -502,6 +588,26 @@ class _Builder:
                 xc = (m1.left + m1.right) // 2
                 xc -= xc % G
                 self.terms.append(Terminal(net, "gate", "/".join(sorted(devs)), xc, None, gate_band, pgp, k))
+
+    def _bar_terminals(self, ri, gi, row, prim, x0):
+        """A resistor bar as a placed group of one 'finger' (its resistor) between two 'strips' (its heads'
+        met1): the bottom head routes in the channel below the row, the top head in the one above."""
+        t = kdb.Trans(x0, 0)
+        dev = row.devices[gi]
+        g = Group((dev,), (row.bottom[gi], row.top[gi]), dev, "res")
+        heads = [prim.port(r, "met1").transformed(t) for r in ("a", "b")]
+        poly = prim.geom["poly"].transformed(t)
+        pgp = PlacedGroup(g, ri, "res", 0, prim.geom["body"].height(), poly, heads, [], [], kdb.Box(),
+                          rpm=prim.geom["rpm"].transformed(t))
+        pgp.gi = gi
+        self.placed.append(pgp)
+        for j, face in enumerate(("lo", "hi")):
+            if dev.upper() in self.omit or (row.name, g.strips[j].lower()) in self.omit_nets:
+                continue
+            m1 = heads[j]
+            xc = (m1.left + m1.right) // 2
+            xc -= xc % G
+            self.terms.append(Terminal(g.strips[j].lower(), "sd", dev, xc, None, self.face[(ri, face)], pgp, j))
 
     def mark_drops(self):
         """A terminal in a channel next to a rail of its own net drops straight onto the rail in met1 (it
@@ -760,7 +866,7 @@ class _Builder:
         rank = {n: i for i, n in enumerate(self.priority)}
         sp = R("met2.2")
         for ri, row in enumerate(self.fp.rows):
-            if isinstance(row, Tap):
+            if isinstance(row, (Tap, ResRow)):
                 continue
             band = self.channel(ri, "sd")
             here = []
@@ -915,6 +1021,11 @@ class _Builder:
             e = R("psd.5a") + (ENC if row.kind == "ntap" else 0)
             return (-tech.dbu(0.025), tech.dbu(0.315)), (-e, tech.dbu(0.29) + e), \
                 ("p" if row.kind == "ntap" else "n")
+        if isinstance(row, ResRow):
+            # placed from the bars' bottom ends: the heads' metal lies within the poly, the rpm (and the
+            # psdm and npc inside it) RES_KEEP beyond it
+            h = max(p.diff.height() for p in self.placed if p.row == ri)
+            return (0, h), (-RES_KEEP, h + RES_KEEP), "r"
         wmax = max(p.wf for p in self.placed if p.row == ri)
         s = 1 if row.gate_side == "top" else -1
         metal = sorted((s * tech.dbu(0.435), -s * (wmax + tech.dbu(0.04))))
@@ -965,6 +1076,9 @@ class _Builder:
         for (ri, gi), (prim, x0, runs, tap, side) in self.pg.items():
             row = self.fp.rows[ri]
             y = self.row_y[ri]
+            if isinstance(row, ResRow):
+                self.top.insert(kdb.CellInstArray(prim.cell.cell_index(), kdb.Trans(x0, y)))
+                continue
             wf = prim.geom["finger_w"]
             # aligned on the gate side: gate-top rows keep their diffusion tops at y
             oy = y - wf if row.gate_side == "top" else y
@@ -983,6 +1097,8 @@ class _Builder:
             p.npc = p.npc.transformed(t)
             if p.tap is not None:
                 p.tap = p.tap.transformed(t)
+            if p.kind == "res":
+                p.rpm = p.rpm.transformed(t)
         seg_at = {(s.net, s.band): s for s in self.segs}
         # stubs and via1; two stubs of one net landing on its segment closer than a via pitch (a rising and
         # a falling gate stub aimed at the same point) share one via, their pads joined in met1
@@ -1110,6 +1226,16 @@ class _Builder:
             if isinstance(row, Tap):
                 continue
             ps = sorted((p for p in self.placed if p.row == ri), key=lambda p: p.diff.left)
+            if isinstance(row, ResRow):
+                # one rpm, psdm and npc over the whole row (the bars' own ones closer than their spacings)
+                rpm, poly = kdb.Box(), kdb.Box()
+                for p in ps:
+                    rpm += p.rpm
+                    poly += p.diff
+                self.box("rpm", rpm)
+                self.box("psdm", poly.enlarged(R("psd.5a"), R("psd.5a")))
+                self.box("npc", poly.enlarged(R("licon.15"), R("licon.15")))
+                continue
             bb = kdb.Box()
             for p in ps:
                 bb += p.diff
@@ -1131,7 +1257,7 @@ class _Builder:
             self.box("npc", npc)
         # neighbouring p islands of a row share one n-well (two wells closer than nwell.2a would break it)
         for ri, row in enumerate(self.fp.rows):
-            if isinstance(row, Tap):
+            if isinstance(row, (Tap, ResRow)):
                 continue
             isl = sorted((p for p in self.placed if p.row == ri and p.tap is not None), key=lambda p: p.diff.left)
             for a, b in zip(isl, isl[1:]):

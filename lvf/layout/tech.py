@@ -36,6 +36,8 @@ LAYERS = {
     "lvtn": (125, 44),
     "hvtp": (78, 44),
     "npc": (95, 20),
+    "rpm": (86, 20),       # the high-sheet-resistance poly implant of res_high_po
+    "polyres": (66, 13),   # poly resistor marker: the resistor's body
 }
 
 # Pin datatype: a shape plus a text label here becomes a Magic port (toolchain facts).
@@ -74,6 +76,14 @@ RULES = {
     "poly.5": 0.055,      # poly on field spacing to tap
     "poly.7": 0.25,       # diff extension beyond gate (source/drain length)
     "poly.8": 0.13,       # poly extension beyond gate (endcap)
+    "poly.9": 0.48,       # poly resistor spacing to poly and to diffusion
+    # the precision (high-sheet) poly resistor res_high_po
+    "rpm.1a": 1.27,       # min rpm width
+    "rpm.2": 0.84,        # min rpm spacing
+    "rpm.3": 0.20,        # rpm enclosure of the resistor's poly
+    "rpm.7": 0.20,        # rpm spacing to unrelated poly
+    "licon.1b": 0.19,     # a resistor contact's width (a slot)
+    "licon.1c": 2.0,      # a resistor contact's length
     # implants
     "nsdm.1": 0.38,       # min nsdm spacing
     "nsdm.2": 0.38,       # min nsdm width
@@ -195,6 +205,16 @@ SOURCE = {
                Src(FULL, "poly.4 : min. poly on field spacing to diff :", UM)),
     "poly.5": (Src(MAGIC, "poly spacing to diffusion tap < %d (poly.5)", NM),
                Src(FULL, "poly.5 : min. poly on field spacing to tap :", UM)),
+    "poly.9": (Src(MAGIC, "xhrpoly/uhrpoly resistor spacing to diffusion < %d (poly.9)", NM),
+               Src(MAGIC, "Poly resistor spacing to poly < %d (poly.9)", NM)),
+    "rpm.1a": (Src(MR, "rpm.1a : min. rpm width :", UM),),
+    "rpm.2": (Src(MR, "rpm.2 : min. rpm spacing :", UM),),
+    # Magic writes only their sum, as the resistor's distance to unrelated poly
+    "rpm.3": (Src(MAGIC, "Distance from precision resistor to poly < %d (rpm.7 + rpm.3)", NM, (("rpm.7", 1),)),),
+    "rpm.7": (Src(MAGIC, "Distance from precision resistor to poly < %d (rpm.7 + rpm.3)", NM, (("rpm.3", 1),)),),
+    # Magic checks the li1 over the slot: the slot plus li.5 on both sides
+    "licon.1b": (Src(MAGIC, "poly resistor contact width < %d (licon.1b + 2 * li.5)", NM, (("li.5", 2),)),),
+    "licon.1c": (Src(MAGIC, "poly contact extends poly resistor by < %d (licon.1c + li.5)", NM, (("li.5", 2),)),),
     "poly.7": (Src(MAGIC, "N-Diffusion overhang of nFET < %d (poly.7)", NM),
                Src(MAGIC, "P-Diffusion overhang of pmos < %d (poly.7)", NM),
                Src(FULL, "poly.7 : min. source/drain length :", UM)),

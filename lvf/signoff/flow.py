@@ -51,14 +51,14 @@ def default_jobs():
     return max(1, min(n, 4))
 
 
-def schematic_netlist(schematic, rundir) -> Path:
-    """The comparator's SPICE netlist: an xschem schematic (.sch) netlisted into rundir, or a SPICE
-    file used as it is."""
+def schematic_netlist(schematic, rundir, cell=CELL) -> Path:
+    """A cell's SPICE netlist (the comparator's by default): an xschem schematic (.sch) netlisted into
+    rundir, or a SPICE file used as it is."""
     from .. import xschem
 
     schematic = Path(schematic)
     if schematic.suffix == ".sch":
-        return xschem.netlist(schematic, fresh(rundir), CELL)
+        return xschem.netlist(schematic, fresh(rundir), cell)
     if not schematic.is_file():
         raise LvfError(f"schematic {schematic} not found")
     return schematic.resolve()

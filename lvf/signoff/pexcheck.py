@@ -48,6 +48,14 @@ FLOOR_FF = 0.3
 # hi = 2.5 is 36 % over the highest true ratio and under 2.77, the lowest *highest* net ratio of any
 # netlist with every capacitance doubled. Without capacitors the ratio is 0.
 BAND = (0.7, 2.5)
+# A net whose coupling to one other signal net exceeds this share of its estimate is listed but not
+# judged, for the reason of FLOOR_FF: the estimate leaves coupling out, so there the ratio says little.
+# Measured (docs/notes-pexcheck.md): the preamp's equaliser gate eqb, 0.80 fF estimated, couples 0.57 fF
+# to vbp beside it in one channel, ratio 2.6 to 3.0 over the styles, past the band's 2.5; set aside by
+# this share with it: the comparator's ck2 (to ck3) and d2 (to ta) at every style, pa, pb, rp1, rp2 at
+# hrhc, ratios 1.64 to 2.12. With them set aside every extracted comparator keeps 16 judged nets or more
+# (the preamp 5 to 9), and every netlist with its capacitance halved or doubled still fails.
+COUPLING_SHARE = 0.5
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^({_NUM})(meg|[tgkmunpfa])?f?$", re.I)
@@ -333,7 +341,8 @@ def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> P
     """Hold each labelled net's extracted capacitance (:func:`capacitances`, total) to
     band[0] .. band[1] times its :func:`estimate` from the GDS. style: the extraction style of the netlist
     (default: its ``.style`` attribute, as :func:`lvf.signoff.extract.extract_pex` sets it). Nets that
-    reach a tap, and nets estimated below floor_ff, are listed but not judged. LvfError for unreadable
+    reach a tap, nets estimated below floor_ff and nets whose coupling to one other signal net exceeds
+    COUPLING_SHARE of their estimate are listed but not judged. LvfError for unreadable
     inputs or a missing style."""
     style = style or getattr(pex_netlist, "style", "")
     if not style:
@@ -346,6 +355,18 @@ def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> P
     caps = capacitances(pex_netlist)
     est = estimate(gds, cell, style)
     low = {k.lower(): k for k in caps.total}
+    body = {t.lower() for e in est.values() if e.body for t in e.labels}
+
+    def coupling(key):
+        """(fF, net): the largest capacitance between this net and one other signal net."""
+        best = (0.0, "")
+        for (a, b), v in caps.pairs.items():
+            if key in (a, b):
+                o = b if a == key else a
+                if o.lower() not in body and v > best[0]:
+                    best = (v, o)
+        return best
+
     nets = []
     for name, e in est.items():
         # the net under any of its labels, exact case first (Magic keeps one name per net)
@@ -356,6 +377,10 @@ def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> P
             nets.append(NetCheck(name, e.cap_ff, got, ratio, None, "substrate/well net"))
         elif e.cap_ff < floor_ff:
             nets.append(NetCheck(name, e.cap_ff, got, ratio, None, f"below {floor_ff} fF"))
+        elif keys and coupling(keys[0])[0] > COUPLING_SHARE * e.cap_ff:
+            c, o = coupling(keys[0])
+            nets.append(NetCheck(name, e.cap_ff, got, ratio, None,
+                                 f"coupling-dominated: {c:.3f} fF to {o} (over {COUPLING_SHARE:g} x the estimate)"))
         else:
             nets.append(NetCheck(name, e.cap_ff, got, ratio, lo <= ratio <= hi))
     return PexCheck(str(pex_netlist), style, (lo, hi), floor_ff, nets)

@@ -7,7 +7,7 @@ Slice k compares against the ideal taps refp = vcm_in + (k - 16) LSB / 2, refn =
 LSB / 2, so its threshold is (k - 16) LSB. vbn and vbp come from the converter's shared bias
 (outside the slice; the benches build it, lvf/blocks/preamp/templates/pre_common.cir.j2): vbn from
 a diode-connected nfet_01v8_lvt carrying I_BIAS, vbp from a replica of the cell whose output
-common mode an ideal loop holds at vcm_cmp; eq/eqb, the equaliser's pulse at the start of each
+common mode sits at vcm_cmp (a sweep of vbp finds it); eq/eqb, the equaliser's pulse at the start of each
 track phase, from the converter's clock generator (the settling bench pulses it, T_EQ; the others
 hold it off).
 
@@ -45,11 +45,11 @@ MID = 16
 # the tails and the pairs: saturated at the end taps' thresholds (pre_sat, at ss)
 MUST_SAT = ("XTA", "XTB", "XM1", "XM2", "XM4", "XM5")
 SAT_TAPS = (1, N_TAPS)
+SHORT_TAPS = (1, MID, N_TAPS)  # the short form of the threshold bench: the end taps and the mid tap
 # the converter's shared bias (the benches' own; the slice sees only vbn and vbp)
 BIAS_W, BIAS_L, BIAS_NF = 8, 1, 2  # um: the diode the tails mirror
 I_BIAS = 35e-6  # A in that diode
-LOOP_GAIN = 1000.0  # the replica loop's gain on the output common mode's error (V/V)
-VBP_START = 0.5  # V: vbp when the replica sits at vcm_cmp exactly
+VBP_STEP = 0.005  # V: the replica bias's sweep of vbp from vss to vdd
 # DC transfer
 SWEEP_LSB = 2.0  # each tap's sweep: +- this many LSB about the threshold
 SWEEP_POINTS = 200
@@ -71,9 +71,13 @@ def _render(template, **params):
     return sim.render(template, TEMPLATES, **params)
 
 
-def _ports(netlist_path, cell):
-    """The cell's ports; refused unless they are the preamp's, in order."""
+def _ports(netlist_path, cell, devices=True):
+    """The cell's ports; refused unless they are the preamp's, in order. devices: the netlist must also
+    hold the tails and pairs by their schematic names (the DC bench probes them); an extracted
+    netlist, whose devices Magic numbers, is held to its ports only."""
     sub = netlist.cell_with_ports(netlist_path, cell, PORTS)
+    if not devices:
+        return PORTS
     names = {d.name.lower() for d in sub.devices}
     missing = [d for d in MUST_SAT if d.lower() not in names]
     if missing:
@@ -96,13 +100,13 @@ def comparator_load(rundir) -> Path:
                           cell="comparator")
 
 
-def bias(netlist_path, cell, corner, rundir) -> float:
+def bias(netlist_path, cell, corner, rundir, extracted=False) -> float:
     """V: vbp of the replica bias at this corner (pre_bias.cir.j2): the output common mode of a copy
     of the cell with every input at vcm_in sits at vcm_cmp. Where the bleed sources cannot get it
-    there, vbp is held at the rail the loop ran into (vss: fully on, vdd: off), and the common-mode
+    there, vbp is the rail the common mode asks for (vss: fully on, vdd: off), and the common-mode
     row shows the miss."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    _ports(netlist_path, cell)
+    _ports(netlist_path, cell, devices=not extracted)
     rundir = fresh(rundir, keep=(netlist_path,))
     deck = _render("pre_bias.cir.j2", title=f"lvf {cell} bias {c.name}", expect=["vbp", "cm"],
                    **_common(cell, c, netlist_path, None))
@@ -115,7 +119,7 @@ def _common(cell, c, netlist_path, cmp_netlist, models=None, vbp=None):
                 dut_cell=cell, cmp_netlist=None if cmp_netlist is None else Path(cmp_netlist).resolve(),
                 temp=c.temp, vdd=c.vdd, corner=c.name, vcm_in=spec.condition("vcm_in"),
                 vcm_cmp=spec.condition("vcm_cmp"), bias_w=BIAS_W, bias_l=BIAS_L, bias_nf=BIAS_NF,
-                i_bias=I_BIAS, loop_gain=LOOP_GAIN, vbp_start=VBP_START)
+                i_bias=I_BIAS, vbp_step=VBP_STEP)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -132,7 +136,7 @@ class Dc:
     i_tails: float  # A: XTA + XTB drain currents (the power's second reading)
     gain_ac: float  # V/V at F_GAIN, mid tap
     cin: float  # F: the refp gate at F_CIN
-    vbp: float  # V: the replica loop's bias
+    vbp: float  # V: the replica bias
     sat: dict  # tap -> {device: (vds, vdsat)}
     rundir: Path = None
 
@@ -174,25 +178,33 @@ class Dc:
                 if not vds > vdsat]
 
 
-def dc(netlist_path, cell, corner, rundir, vbp) -> Dc:
+def dc(netlist_path, cell, corner, rundir, vbp, taps=None, extracted=False) -> Dc:
+    """The DC bench at every tap, or at `taps` (the short form: SHORT_TAPS). extracted: a netlist whose
+    devices Magic numbered: no device is probed (no headroom, no tail currents: empty / nan)."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    _ports(netlist_path, cell)
+    _ports(netlist_path, cell, devices=not extracted)
+    taps = tuple(range(1, N_TAPS + 1)) if taps is None else tuple(taps)
+    for k in taps:
+        threshold(k)  # a tap outside 1..31 is refused
+    if MID not in taps:
+        raise LvfError(f"the DC bench needs the mid tap {MID} (its operating point, AC gain and input capacitance)")
     rundir = fresh(rundir, keep=(netlist_path,))
     lsb = spec.lsb()
-    taps = [(k, threshold(k)) for k in range(1, N_TAPS + 1)]
-    expect = [f"{w}_{d.lower()}_{k}" for k in SAT_TAPS for d in MUST_SAT for w in ("vds", "vdsat")]
-    expect += ["idd", "ita", "itb", "gac", "cin", "vbp"]
+    sat_taps = () if extracted else tuple(k for k in SAT_TAPS if k in taps)
+    expect = [f"{w}_{d.lower()}_{k}" for k in sat_taps for d in MUST_SAT for w in ("vds", "vdsat")]
+    expect += ["idd", "gac", "cin", "vbp"] + ([] if extracted else ["ita", "itb"])
     sweep = SWEEP_LSB * lsb
-    deck = _render("pre_dc.cir.j2", title=f"lvf {cell} dc {c.name}", expect=expect, taps=taps,
+    deck = _render("pre_dc.cir.j2", title=f"lvf {cell} dc {c.name}", expect=expect,
+                   taps=[(k, threshold(k)) for k in taps], probe_tails=not extracted,
                    sweep=sweep, sweep_step=2 * sweep / SWEEP_POINTS, sweep_lsb=SWEEP_LSB,
-                   sat_taps=SAT_TAPS, must_sat=MUST_SAT, f_gain=F_GAIN, f_cin=F_CIN,
+                   sat_taps=sat_taps, must_sat=MUST_SAT, f_gain=F_GAIN, f_cin=F_CIN,
                    **_common(cell, c, netlist_path, None, vbp=vbp))
     res = sim.run(deck, rundir)
-    n = range(1, N_TAPS + 1)
     sat = {k: {d: (res[f"vds_{d.lower()}_{k}"], res[f"vdsat_{d.lower()}_{k}"]) for d in MUST_SAT}
-           for k in SAT_TAPS}
-    got = {w: {k: res.get(f"{w}{k}", math.nan) for k in n} for w in ("z", "g", "cm")}  # nan: no crossing
-    return Dc(corner=c.name, vdd=c.vdd, crossing=got["z"], gain=got["g"], cm=got["cm"], idd=res["idd"], i_tails=res["ita"] + res["itb"],
+           for k in sat_taps}
+    got = {w: {k: res.get(f"{w}{k}", math.nan) for k in taps} for w in ("z", "g", "cm")}  # nan: no crossing
+    i_tails = math.nan if extracted else res["ita"] + res["itb"]
+    return Dc(corner=c.name, vdd=c.vdd, crossing=got["z"], gain=got["g"], cm=got["cm"], idd=res["idd"], i_tails=i_tails,
               gain_ac=res["gac"], cin=res["cin"], vbp=res["vbp"], sat=sat, rundir=rundir)
 
 
@@ -292,13 +304,17 @@ class Offsets:
 
 
 def offset_mc(netlist_path, cell, rundir, vbp, n_mc=30, seed=11, corner="tt", v_range=None,
-              mismatch=True) -> Offsets:
+              mismatch=True, extracted=False) -> Offsets:
     """Input offset of n_mc mismatch draws (the corner's _mm models) at the mid tap, by bisection and
-    by the transfer curve. The range defaults to 4/3 of the worst-offset limit."""
-    sim.check_draws(n_mc, "the offset Monte Carlo")
-    sim.check_seed(seed)
+    by the transfer curve. The range defaults to 4/3 of the worst-offset limit. mismatch=False: the
+    corner's plain models, one run (n_mc must be 1): the systematic offset."""
+    if mismatch:
+        sim.check_draws(n_mc, "the offset Monte Carlo")
+        sim.check_seed(seed)
+    elif n_mc != 1:
+        raise LvfError(f"the systematic offset is one run without mismatch, not {n_mc}")
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    _ports(netlist_path, cell)
+    _ports(netlist_path, cell, devices=not extracted)
     if v_range is None:
         v_range = round(4 / 3 * spec.row("pre_offset_worst").limit * 1e-3, 6)
     rundir = fresh(rundir, keep=(netlist_path,))

@@ -90,14 +90,15 @@ C {devices/lab_pin.sym} -140 -390 2 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -140 -330 2 0 {name=l19 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -140 -360 2 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -100 0 0 {name=M1
+match=pa
 W=12
 L=0.35
-nf=2
+nf=4
 mult=1
 ad=1.74
-as=3.48
-pd=12.58
-ps=25.16
+as=2.61
+pd=13.16
+ps=19.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -106,14 +107,15 @@ C {devices/lab_pin.sym} -680 -130 2 0 {name=l22 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -680 -70 2 0 {name=l23 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} -680 -100 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -100 0 0 {name=M2
+match=pa
 W=12
 L=0.35
-nf=2
+nf=4
 mult=1
 ad=1.74
-as=3.48
-pd=12.58
-ps=25.16
+as=2.61
+pd=13.16
+ps=19.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -122,14 +124,15 @@ C {devices/lab_pin.sym} -480 -130 2 0 {name=l26 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -480 -70 2 0 {name=l27 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} -480 -100 2 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -100 0 0 {name=M4
+match=pb
 W=12
 L=0.35
-nf=2
+nf=4
 mult=1
 ad=1.74
-as=3.48
-pd=12.58
-ps=25.16
+as=2.61
+pd=13.16
+ps=19.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -138,14 +141,15 @@ C {devices/lab_pin.sym} -280 -130 2 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -280 -70 2 0 {name=l31 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -280 -100 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -100 0 0 {name=M5
+match=pb
 W=12
 L=0.35
-nf=2
+nf=4
 mult=1
 ad=1.74
-as=3.48
-pd=12.58
-ps=25.16
+as=2.61
+pd=13.16
+ps=19.74
 model=nfet_01v8_lvt
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
@@ -250,4 +254,55 @@ C {devices/lab_pin.sym} -220 100 0 0 {name=l57 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -180 70 2 0 {name=l58 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -180 130 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 100 2 0 {name=l60 sig_type=std_logic lab=vss}
+T {layout dummies: DA and DB end the rows of pair A and pair B (gate at vss, drain and source on the pair's tail node); RD1 and RD2 end the row of load resistors (both ends at vss). They carry no current.} 100 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=DA
+dummy=pa
+W=12
+L=0.35
+nf=4
+mult=1
+ad=1.74
+as=2.61
+pd=13.16
+ps=19.74
+model=nfet_01v8_lvt
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 180 320 0 0 {name=lDAg sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 290 2 0 {name=lDAd sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 220 350 2 0 {name=lDAs sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 220 320 2 0 {name=lDAb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 320 0 0 {name=DB
+dummy=pb
+W=12
+L=0.35
+nf=4
+mult=1
+ad=1.74
+as=2.61
+pd=13.16
+ps=19.74
+model=nfet_01v8_lvt
+spiceprefix=X
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 380 320 0 0 {name=lDBg sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 290 2 0 {name=lDBd sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 420 350 2 0 {name=lDBs sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 420 320 2 0 {name=lDBb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 320 0 0 {name=RD1
+L=21
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 290 2 0 {name=lRD1t sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 350 2 0 {name=lRD1b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 320 0 0 {name=lRD1s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 320 0 0 {name=RD2
+L=21
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 290 2 0 {name=lRD2t sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 350 2 0 {name=lRD2b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 320 0 0 {name=lRD2s sig_type=std_logic lab=vss}
 C {devices/title.sym} -1000 680 0 0 {name=l0 author="lvf lab 2 - reference preamp"}

@@ -46,11 +46,11 @@ alter vd dc = 0
 op
 let idd = -i(vdda)
 echo "RESULT idd $&idd"
-let ita = @m.xdut.xta.msky130_fd_pr__nfet_01v8_lvt[id]
+{% if probe_tails %}let ita = @m.xdut.xta.msky130_fd_pr__nfet_01v8_lvt[id]
 let itb = @m.xdut.xtb.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "RESULT ita $&ita"
 echo "RESULT itb $&itb"
-echo "RESULT vbp $&v(vbp)"
+{% endif %}echo "RESULT vbp $&v(vbp)"
 ac lin 1 {{ f_gain }} {{ f_gain }}
 let gac = mag(v(outp) - v(outn))
 echo "RESULT gac $&gac"

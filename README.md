@@ -92,7 +92,7 @@ loads, with PMOS bleed sources that untie the gain from the 0.44-0.5 V left abov
 comparator's input common mode, and an equaliser (a transmission gate across the outputs, pulsed
 for the first 0.3 ns of each track phase) that lets MOS capacitors slow the outputs for less noise
 and still settle. Its bias and clock come from outside the slice, built by the benches: a bias
-diode for the tails (`vbn`), a replica of the cell whose output common mode an ideal loop holds
+diode for the tails (`vbn`), a replica of the cell whose output common mode a sweep of `vbp` puts
 at `vcm_cmp` (`vbp`), and the equalise pulse (`eq`, `eqb`). The grade measures, at tt, ss and ff:
 the gain at all 31 taps' thresholds (DC slope; an AC gain as its second method), the output
 common mode there, every threshold against the ideal tap (the short form is the long form: 31 DC

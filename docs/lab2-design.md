@@ -32,7 +32,7 @@ conductance take another 15-20 % (*measured*: at W 8 L 0.35, 2 gds + gds,p = 13.
 row's 4. The PMOS bleed sources PP and PN (W 4 L 1, gate `vbp`) carry part of the pairs' current,
 so R is larger than the drop alone allows: the gain is gm R and no longer tied to the supply left
 above `vcm_cmp`. `vbp` comes from the replica bias (a copy of the cell with every input at
-`vcm_in`, its output common mode held at `vcm_cmp` by an ideal loop: the converter's shared bias,
+`vcm_in`, its output common mode at `vcm_cmp`, found by a sweep of `vbp`: the converter's shared bias,
 outside the slice, built by the benches); the bleed carries 5 uA a side at ff and 14 uA at ss.
 
 The loads are two `res_high_po_0p69` L 21 in series a side (21.4 kohm, 390 ohm of head in each),

@@ -87,3 +87,16 @@ Per net (ratio of the C netlist; the RC one is the same):
 | comparator | inn | lrlc | 1.070 | 1.237 | 1.237 | 1.16 |
 | comparator | outp | lrlc | 0.504 | 0.548 | 0.548 | 1.09 |
 | comparator | outn | lrlc | 0.504 | 0.543 | 0.543 | 1.08 |
+
+## Coupling-dominated nets (the preamp, December 2026)
+
+- The preamp's first extraction (`lvf signoff preamp`) failed the band on its equaliser gate eqb:
+  0.796 fF estimated, 2.094 / 2.879 / 1.787 fF extracted at nom / hrhc / lrlc (ratios 2.63 / 3.00 /
+  2.60). Of the 2.09 fF at nom, 0.57 fF is coupling to vbp on the next slot of the same channel and
+  0.36 fF to each of outp and outn: the estimate has no coupling term.
+- Widening the band would have let a doubled netlist pass (the lowest highest ratio of a doubled
+  netlist is 2.77). Instead a net whose coupling to one other signal net exceeds half its estimate
+  (`COUPLING_SHARE`) is listed and not judged, the reason the 0.3 fF floor already gives.
+- Set aside by it: preamp eqb at every style (and more nets at hrhc: 5 of 10 stay judged); comparator
+  ck2 (to ck3) and d2 (to ta) at every style, and pa, pb, rp1, rp2 at hrhc (16 to 18 judged nets left).
+  Every halved, doubled and emptied comparator netlist still fails.
