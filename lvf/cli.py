@@ -270,7 +270,8 @@ def _signoff(args) -> int:
           f"over its runs, from start to end, waits for a free core included: {times}")
     verdict = {0: "PASS", 1: "FAIL (a binding figure misses its limit)", 2: "ERROR"}[rep.exit_code]
     print(f"sign-off {args.cell}: {verdict}")
-    rep.meta.update(command="lvf " + " ".join(args.argv), reference=args.gds is None and args.fault is None, n_mc=args.mc, seed=args.seed,
+    rep.meta.update(command="lvf " + " ".join(args.argv), reference=args.gds is None and args.fault is None,
+                    n_mc=None if args.cell == "preamp" else args.mc, seed=args.seed,
                     corners=[c.name for c in corners])
     out = rep.write(build)
     sheet = datasheet.write_markdown(rep, build, extra={"gds": rep.meta.get("layout"),

@@ -208,7 +208,7 @@ def write_markdown(report, folder, extra=None) -> Path:
         ("command", f"`{extra.get('command') or meta.get('command') or '-'}`"),
         ("source revision", f"`{source_revision()}`"),
         ("seed", meta.get("seed", "-")),
-        ("draws", meta.get("n_mc", "-")),
+        ("draws", "-" if meta.get("n_mc") is None else meta["n_mc"]),
         ("corners", ", ".join(corners) if corners else "-"),
     ]
     gds = extra.get("gds")

@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from lvf import kit, spec
+from lvf import cli, kit, spec
 from lvf.signoff import flow
 
 from conftest import ROOT, one_line_error
@@ -58,6 +58,20 @@ def test_gds_without_the_cell_is_an_error(tmp_path):
 
 def test_too_few_monte_carlo_draws_is_an_error():
     one_line_error(*run("signoff", "comparator", "--mc", "1")[::2], "--mc")
+
+
+def test_the_faults_the_command_offers_are_each_generator_s():
+    """--fault offers every planted layout fault of each cell's generator, and only those; a fault of
+    one cell asked of the other is refused in one line before anything runs."""
+    from lvf.blocks.comparator import layout as cmp_layout
+    from lvf.blocks.preamp import layout as pre_layout
+
+    gens = {"comparator": cmp_layout, "preamp": pre_layout}
+    assert set(cli.CELL_FAULTS) == set(gens) == set(cli.SIGNOFF_CELLS)
+    for cell, gen in gens.items():
+        assert set(cli.CELL_FAULTS[cell]) == {f for f in gen.FAULTS if f}, cell
+    assert set(cli.FAULTS) == {f for fs in cli.CELL_FAULTS.values() for f in fs}
+    one_line_error(*run("signoff", "preamp", "--fault", "short")[::2], "not a fault of the preamp")
 
 
 def test_fault_with_gds_is_refused(tmp_path):

@@ -250,18 +250,24 @@ def test_check_band_floor_and_names(test_cell, work):
     both = P.check(f, test_cell, "t", "ngspice()")
     got = {n.name: n.extracted_ff for n in both.nets}
     assert got["G"] == pytest.approx(est["N"] + 0.2 * est["G"]) and got["N"] == pytest.approx(est["N"])
-    # a net coupled to one other signal net by more than COUPLING_SHARE of its estimate is listed, not
-    # judged; coupling to the substrate net is no such coupling
-    def coupled(k, other="M"):
-        _netlist(f, {("N", "B"): (1 - k) * est["N"], ("N", other): k * est["N"], ("G", "B"): est["G"],
-                     ("M", "B"): est["M"]})
+    # a gate's coupling to its own transistor's drain and source is left out of the upper bound only:
+    # G gates X0 (drain M, source S); at hi x its estimate without that coupling it passes, just past fails
+    def gated(ground, to_m, device=True):
+        lines = [".subckt t N G M B S"]
+        if device:
+            lines.append("X0 M G S B sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35")
+        caps = {("N", "B"): est["N"], ("G", "B"): ground * est["G"], ("G", "M"): to_m * est["G"],
+                ("M", "B"): est["M"]}
+        lines += [f"C{i} {a} {b} {v:.12g}f" for i, ((a, b), v) in enumerate(caps.items())]
+        f.write_text("\n".join(lines + [".ends", ""]))
         return {n.name: n for n in P.check(f, test_cell, "t", "ngspice()").nets}
 
-    share = P.COUPLING_SHARE
-    assert coupled(share * 0.999)["N"].ok is True
-    n = coupled(share * 1.001)["N"]
-    assert n.ok is None and n.note.startswith("coupling-dominated") and "fF to M " in n.note, n.note
-    assert coupled(0.9, other="B")["N"].ok is True
+    g = gated(1.0, 2.0)["G"]
+    assert g.ok and g.ratio == pytest.approx(3.0) and g.ratio_hi == pytest.approx(1.0), g
+    assert g.gate_ff == pytest.approx(2.0 * est["G"]) and "left out" in g.note
+    assert gated(hi * 0.999, 2.0)["G"].ok and not gated(hi * 1.001, 2.0)["G"].ok
+    assert not gated(1.0, 2.0, device=False)["G"].ok            # without the device it is no gate
+    assert gated(0.1, lo * 1.001 - 0.1)["G"].ok and not gated(0.1, lo * 0.999 - 0.1)["G"].ok  # lower: total
     # nothing to judge is no pass
     _netlist(f, {})
     none = P.check(f, test_cell, "t", "ngspice()", floor_ff=100.0)
@@ -324,11 +330,9 @@ def test_comparator_true_netlists_pass(comparator):
         assert res.ok, (tag, res.table())
         assert inner <= {n.name for n in res.nets}, (tag, inner - {n.name for n in res.nets})
         small = {n.name for n in res.nets if n.estimate_ff < P.FLOOR_FF}
-        coupled = {n.name for n in res.nets if n.note.startswith("coupling-dominated")}
-        print(tag, "coupling-dominated:", sorted(coupled))
-        assert {n.name for n in res.judged} == inner - {"vdd", "vss"} - small - coupled, tag
-        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"} | small | coupled, tag
-        assert len(res.judged) >= 16 and len(coupled) <= 6, tag
+        assert {n.name for n in res.judged} == inner - {"vdd", "vss"} - small, tag
+        assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"} | small, tag
+        assert len(res.judged) >= 20, tag
 
 
 @pytest.mark.parametrize("factor", [0.0, 0.5, 2.0])

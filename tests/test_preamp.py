@@ -91,23 +91,35 @@ def _rows(rows, rid):
 # ---------------------------------------------------------------- the grades
 
 def test_the_reference_passes_every_row_and_leaves_the_unmet_list(graded):
-    """Every binding row of lab 2 passes at every corner (and draw count) the spec names; the stretch
-    row pre_cin is printed beside the milestone's estimate; the grade is the unmet list's evidence."""
+    """Every binding row of lab 2 that the grade measures passes at every corner (and draw count) the
+    spec names, on the schematic; the stretch row pre_cin is printed beside the milestone's estimate.
+    The rows of the layout and the systematic offset are the sign-off's (lvf signoff preamp,
+    tests/test_preamp_signoff.py), not the grade's. The grade is the unmet list's evidence for the
+    schematic-only rows; a row the spec also names on the extracted view stays in the list until a
+    sign-off measures it there."""
     rc, out, rows, _ = graded
     assert rc == 0, out
-    for rid, row in spec.rows().items():
-        if row.block != "preamp":
-            continue
+    pre = {rid: row for rid, row in spec.rows().items() if row.block == "preamp"}
+    signoff_only = {rid for rid, row in pre.items() if "sch" not in row.views} | {"pre_offset_sys"}
+    for rid, row in pre.items():
         got = _rows(rows, rid)
+        if rid in signoff_only:
+            assert not got, rid
+            continue
         want = {"tt_mm" if row.draws else c for c in row.corners}
         assert set(got) == want, (rid, set(got))
         for c, r in got.items():
+            assert r[2] == "sch", r
             assert r[7] == ("PASS" if row.kind == "binding" else r[7]) and r[7] in ("PASS", "INFO miss"), r
     assert [ln for ln in out.splitlines() if ln.startswith("lab 2:")] == ["lab 2: PASS"]
-    items = {i.id for i in unmet.compute([OUT / "grade"])}
-    lab2 = {r for r, row in spec.rows().items() if row.block == "preamp" and row.kind == "binding"}
-    assert lab2 and not lab2 & items
-    assert lab2 <= {i.id for i in unmet.compute([OUT / "nothing"])}  # without the evidence they stand
+    items = {i.id: i for i in unmet.compute([OUT / "grade"])}
+    binding = {r for r, row in pre.items() if row.kind == "binding"}
+    sch_only = {r for r in binding if pre[r].views == ("sch",)}
+    assert sch_only and not sch_only & set(items)
+    for rid in binding - sch_only:
+        assert rid in items, rid
+        assert "pex" in items[rid].why or "not measured by the current sources" in items[rid].why, items[rid]
+    assert binding <= {i.id for i in unmet.compute([OUT / "nothing"])}  # without the evidence they stand
 
 
 def test_a_larger_input_capacitance_reruns_lab1s_settling(graded):

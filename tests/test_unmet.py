@@ -82,7 +82,8 @@ def test_every_deliverable_of_the_brief_is_listed_until_built():
     assert "cmd_grade" not in items and "cmd_labs" not in items and "fault_poly_spacing" not in items
     assert "lab1" not in items and "blk_ladder" not in items  # built by lab 1
     assert "lab2" not in items and "blk_preamp" not in items  # built by lab 2
-    assert "lab4" in items and "blk_trim" in items and "view_preamp_layout" in items
+    assert "view_preamp_layout" not in items  # built by issue 12
+    assert "lab4" in items and "blk_trim" in items and "view_trim_layout" in items
 
 
 def test_a_fault_is_built_only_when_all_its_tests_exist():

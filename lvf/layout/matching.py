@@ -3,20 +3,26 @@ on a common-centroid pair broken into a plain one, so this check is the only gat
 
 What is matched comes from the schematic: a device marked `match=<group>` (an xschem attribute,
 which the netlist ignores) belongs to the pair <group>, which must hold exactly two devices (A and
-B); a device marked `dummy=<group>` is one of that pair's dummies. Where their fingers lie comes
-from the layout alone: KLayout's netlist extraction (klayout.db.LayoutToNetlist, the sky130 layers
-of lvf.layout.tech) finds every gate (one device per finger: poly over diffusion), its gate net and
-the nets of the diffusion strips on its two sides (probed beside the gate), named by the layout's
-labels. A finger is a schematic device's when its kind (n or p), gate net and its two strips'
-nets are that device's (gate, drain and source, either way round). Nothing is read from the layout
-generator's own records, so the check runs on a layout a student brings (`--gds`) as on ours.
+B); where one side of a pair is several devices (a load of two resistors in series), each is marked
+`match=<group>:a` or `match=<group>:b`. A device marked `dummy=<group>` is one of that pair's
+dummies. Where their units lie comes from the layout alone: KLayout's netlist extraction
+(klayout.db.LayoutToNetlist, the sky130 layers of lvf.layout.tech) finds every gate (one device per
+finger: poly over diffusion), its gate net and the nets of the diffusion strips on its two sides
+(probed beside the gate), and every res_high_po bar (poly under the poly resistor marker, one unit
+per bar) with the nets of its two heads, named by the layout's labels. A finger is a schematic
+device's when its kind (n or p), gate net and its two strips' nets are that device's (gate, drain
+and source, either way round); a bar is a resistor's when its heads' nets are the resistor's two
+ends. Devices with the same kind and nets (dummies) cannot be told apart and are taken as one.
+Nothing is read from the layout generator's own records, so the check runs on a layout a student
+brings (`--gds`) as on ours.
 
-For every marked pair:
+For every marked pair (A and B each one device or a side of several):
 
-- units: A and B have the same number of fingers, each its schematic nf;
+- units: every device has its schematic nf of fingers (a resistor one bar), and A as many as B;
 - centroid: the gates' centroids of A and B coincide: n |centroid(A) - centroid(B)| < one grid step
   in x and in y (n fingers each), so one finger moved by one grid step fails;
-- orientation: as many of A's fingers as of B's have their drain on the right;
+- orientation: as many of A's fingers as of B's have their drain on the right (a bar: its first node
+  at its right or top end);
 - neighbours: the fingers beside A's fingers (A itself, B, a dummy, another device, nothing) are, as
   a multiset, those beside B's, with A and B swapped;
 - dummies: the run of touching fingers that holds the pair's fingers in each row ends in one of
@@ -44,22 +50,24 @@ _MARK = re.compile(r"^(match|dummy)=(\S+)$")
 
 @dataclass(frozen=True)
 class Finger:
-    kind: str  # 'n' or 'p'
-    x: int  # gate centre, dbu
+    kind: str  # 'n' or 'p', or 'r' for a resistor bar
+    x: int  # gate (bar body) centre, dbu
     y: int
-    length: int  # gate length along x (dbu)
-    gate: str
-    left: str  # the net of the diffusion strip left of the gate
+    length: int  # gate length along x (a bar: its body's extent along x), dbu
+    gate: str  # a bar: ''
+    left: str  # the net of the diffusion strip left of the gate (a bar: its left or bottom head)
     right: str
 
 
 @dataclass
 class Pair:
     group: str
-    a: str  # the schematic's device names as the netlist writes them (XM1)
+    a: str  # the schematic's device names as the netlist writes them (XM1; a side: XRP1+XRP2)
     b: str
     dummies: tuple
     problems: list = field(default_factory=list)
+    a_devs: tuple = ()
+    b_devs: tuple = ()
 
     @property
     def ok(self) -> bool:
@@ -68,8 +76,9 @@ class Pair:
 
 def marks(sch) -> dict:
     """{group: (A, B, (dummies...))} from the `match=` and `dummy=` attributes of the schematic's
-    devices (names as the netlist writes them: spiceprefix + name). LvfError when a group does not
-    hold exactly two matched devices."""
+    devices (names as the netlist writes them: spiceprefix + name); A and B are tuples of devices.
+    LvfError when a group marked `match=<group>` does not hold exactly two devices, when a group marked
+    by sides (`match=<group>:a`, `:b`) lacks a side or mixes both forms."""
     text = Path(sch).read_text(errors="replace")
     groups, dummies = {}, {}
     for m in re.finditer(r"^C \{[^}]*\} [-\d.]+ [-\d.]+ \d+ \d+ \{(.*?)\}\s*$", text, re.M | re.S):
@@ -81,11 +90,24 @@ def marks(sch) -> dict:
         for k in ("match", "dummy"):
             if k in attrs:
                 (groups if k == "match" else dummies).setdefault(attrs[k], []).append(name)
-    out = {}
+    out, sided = {}, {}
     for g, devs in groups.items():
+        name, _, side = g.partition(":")
+        if side:
+            if side not in ("a", "b"):
+                raise LvfError(f"{sch}: match={g}: a side is :a or :b")
+            sided.setdefault(name, {}).setdefault(side, []).extend(devs)
+            continue
         if len(devs) != 2:
             raise LvfError(f"{sch}: the matched pair {g!r} marks {len(devs)} devices ({', '.join(devs)}); a pair is two")
-        out[g] = (devs[0], devs[1], tuple(dummies.get(g, ())))
+        out[g] = ((devs[0],), (devs[1],), tuple(dummies.get(g, ())))
+    for name, sides in sided.items():
+        if name in out:
+            raise LvfError(f"{sch}: the matched pair {name!r} is marked both by sides and without")
+        if set(sides) != {"a", "b"}:
+            raise LvfError(f"{sch}: the matched pair {name!r} has only side {''.join(sides)}; it needs :a and :b")
+        out[name] = (tuple(sides["a"]), tuple(sides["b"]), tuple(dummies.get(name, ())))
+    groups = {**groups, **{n: () for n in sided}}
     stray = sorted(set(dummies) - set(groups))
     if stray:
         raise LvfError(f"{sch}: dummies marked for {', '.join(stray)}, which no matched pair names")
@@ -102,6 +124,8 @@ def fingers(gds, cell=None) -> list:
     top = ly.cell(cell) if cell else ly.top_cell()
     if top is None:
         raise LvfError(f"{gds}: no cell {cell!r}")
+    # a student's stream may be hierarchical: the devices of every subcell, placed, in one flat cell
+    top.flatten(True)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     L = {k: l2n.make_layer(ly.layer(*v), k) for k, v in tech.LAYERS.items()}
     # a poly resistor's body (under the poly resistor marker) is a device, not a wire: without it the
@@ -134,6 +158,18 @@ def fingers(gds, cell=None) -> list:
         return None if n is None else n.expanded_name()
 
     out = []
+    # resistor bars: each body (poly under the resistor marker) with the nets of the heads beyond its ends
+    bodies = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["poly"]))) & \
+        kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["polyres"])))
+    reach = tech.dbu(0.05)
+    for poly_ in bodies.merged().each():
+        b = poly_.bbox()
+        xc, yc = (b.left + b.right) // 2, (b.bottom + b.top) // 2
+        if b.height() >= b.width():
+            ends = (net_at(poly, xc, b.bottom - reach), net_at(poly, xc, b.top + reach))
+        else:
+            ends = (net_at(poly, b.left - reach, yc), net_at(poly, b.right + reach, yc))
+        out.append(Finger("r", xc, yc, b.width(), "", *ends))
     c = l2n.netlist().circuit_by_name(top.name)
     for d in c.each_device():
         kind = "n" if d.device_class().name == "N" else "p"
@@ -153,20 +189,31 @@ def _kind(model):
         return "n"
     if model in P_MODELS:
         return "p"
+    if netlist.res_width(model) is not None:
+        return "r"
     return None
 
 
+def _terminals(d):
+    """(kind, gate net, {the two ends}) of a schematic device: a MOS's gate, drain and source; a
+    resistor's '' and its two ends."""
+    k = _kind(d.model)
+    if k == "r":
+        return k, "", {d.nodes[0].lower(), d.nodes[1].lower()}
+    return k, d.nodes[1].lower(), {d.nodes[0].lower(), d.nodes[2].lower()}
+
+
 def assign(fings, sub) -> dict:
-    """{finger index: schematic device name} for the fingers whose kind, gate net and strips' nets
-    are exactly one schematic device's (drain and source either way round)."""
-    devs = [(d.name, _kind(d.model), d.nodes[1].lower(), {d.nodes[0].lower(), d.nodes[2].lower()})
-            for d in sub.devices if _kind(d.model)]
+    """{finger index: schematic device name} for the fingers (and bars) whose kind, gate net and
+    strips' (heads') nets are a schematic device's (drain and source either way round). Devices that
+    agree in all of these (dummies on one net) cannot be told apart: the first of them is named."""
+    devs = [(d.name, *_terminals(d)) for d in sub.devices if _kind(d.model)]
     out = {}
     for i, f in enumerate(fings):
         if f.gate is None or f.left is None or f.right is None:
             continue
         hits = [n for n, k, g, sd in devs if k == f.kind and g == f.gate.lower() and sd == {f.left.lower(), f.right.lower()}]
-        if len(hits) == 1:
+        if hits:
             out[i] = hits[0]
     return out
 
@@ -183,7 +230,8 @@ def _rows(fings):
         for a, b in zip(idx, idx[1:]):
             fa, fb = fings[a], fings[b]
             gap = (fb.x - fb.length // 2) - (fa.x + fa.length // 2)
-            if gap <= TOUCH and fa.right == fb.left:
+            # fingers touch through a shared strip; resistor bars side by side, each on its own heads
+            if gap <= TOUCH and (fa.right == fb.left or fa.kind == "r"):
                 run.append(b)
             else:
                 runs.append(run)
@@ -200,48 +248,56 @@ def check(gds, sch, netlist_path, cell, top=None) -> list:
         raise LvfError(f"{sch}: no device is marked match=<pair>; nothing to check")
     sub = netlist.read_subckt(netlist_path, cell)
     nf = {d.name: d.nf for d in sub.devices}
+    first = {d.name: d.nodes[0].lower() for d in sub.devices}
     fings = fingers(gds, top)
     who = assign(fings, sub)
     runs = _rows(fings)
     place = {i: (r, k) for r in range(len(runs)) for k, i in enumerate(runs[r])}
     grid = tech.GRID
     out = []
-    for g, (a, b, dummies) in sorted(pairs.items()):
-        p = Pair(g, a, b, dummies)
+    for g, (a_devs, b_devs, dummies) in sorted(pairs.items()):
+        p = Pair(g, "+".join(a_devs), "+".join(b_devs), dummies, a_devs=a_devs, b_devs=b_devs)
         out.append(p)
-        for n in (a, b) + dummies:
+        for n in a_devs + b_devs + dummies:
             if n not in nf:
                 p.problems.append(f"{n} is not a device of subckt {cell}")
         if p.problems:
             continue
-        units = {n: [i for i, d in who.items() if d == n] for n in (a, b)}
-        for n in (a, b):
-            if len(units[n]) != nf[n]:
-                p.problems.append(f"{n}: {len(units[n])} fingers found in the layout, the schematic has nf={nf[n]}")
+        for n in a_devs + b_devs:
+            got = sum(1 for d in who.values() if d == n)
+            if got != nf[n]:
+                what = "bars" if _kind(sub.device(n).model) == "r" else "fingers"
+                p.problems.append(f"{n}: {got} {what} found in the layout, the schematic has nf={nf[n]}")
         if p.problems:
             continue
-        k = len(units[a])
+        sides = {"a": set(a_devs), "b": set(b_devs)}
+        units = {s_: [i for i, d in sorted(who.items()) if d in devs] for s_, devs in sides.items()}
+        if len(units["a"]) != len(units["b"]):
+            p.problems.append(f"units: {p.a} has {len(units['a'])}, {p.b} {len(units['b'])}")
+            continue
+        k = len(units["a"])
         for axis in ("x", "y"):
-            sa = sum(getattr(fings[i], axis) for i in units[a])
-            sb = sum(getattr(fings[i], axis) for i in units[b])
+            sa = sum(getattr(fings[i], axis) for i in units["a"])
+            sb = sum(getattr(fings[i], axis) for i in units["b"])
             if abs(sa - sb) >= grid:
                 p.problems.append(f"centroids apart in {axis}: {tech.um(abs(sa - sb)) / k * 1e3:.2f} nm "
                                   f"(n |dc| = {tech.um(abs(sa - sb)) * 1e3:.0f} nm, one grid step is {tech.um(grid) * 1e3:g} nm)")
 
-        def drain_right(i, n):
-            drain = next(d for d in sub.devices if d.name == n).nodes[0].lower()
-            return (fings[i].right or "").lower() == drain
+        def drain_right(i):
+            return (fings[i].right or "").lower() == first[who[i]]
 
-        ra = sum(drain_right(i, a) for i in units[a])
-        rb = sum(drain_right(i, b) for i in units[b])
+        ra = sum(drain_right(i) for i in units["a"])
+        rb = sum(drain_right(i) for i in units["b"])
         if ra != rb:
-            p.problems.append(f"orientation: {ra} of {a}'s fingers have the drain on the right, {rb} of {b}'s")
+            p.problems.append(f"orientation: {ra} of {p.a}'s units have the drain (first node) on the right, "
+                              f"{rb} of {p.b}'s")
 
         def kind_of(i, me, other):
             if i is None:
                 return "none"
             d = who.get(i)
-            return "self" if d == me else "partner" if d == other else "dummy" if d in dummies else "other"
+            return "self" if d in sides[me] else "partner" if d in sides[other] else \
+                "dummy" if d in dummies else "other"
 
         def neighbours(me, other):
             c = Counter()
@@ -252,15 +308,16 @@ def check(gds, sch, netlist_path, cell, top=None) -> list:
                 c[tuple(sorted((kind_of(left, me, other), kind_of(right, me, other))))] += 1
             return c
 
-        if neighbours(a, b) != neighbours(b, a):
-            p.problems.append(f"neighbours differ: {a} {dict(neighbours(a, b))}, {b} {dict(neighbours(b, a))}")
-        for r in sorted({place[i][0] for i in units[a] + units[b]}):
+        if neighbours("a", "b") != neighbours("b", "a"):
+            p.problems.append(f"neighbours differ: {p.a} {dict(neighbours('a', 'b'))}, {p.b} {dict(neighbours('b', 'a'))}")
+        for r in sorted({place[i][0] for i in units["a"] + units["b"]}):
             run = runs[r]
             ends = [who.get(run[0]), who.get(run[-1])]
             if not all(e in dummies for e in ends):
                 f = fings[run[0]]
-                p.problems.append(f"the row of {a}/{b} at y = {tech.um(f.y):.3f} um ends in {ends[0] or 'an unknown finger'} "
-                                  f"and {ends[1] or 'an unknown finger'}, not in dummies of {g}")
+                p.problems.append(f"the row of {p.a}/{p.b} at y = {tech.um(f.y):.3f} um ends in "
+                                  f"{ends[0] or 'an unknown unit'} and {ends[1] or 'an unknown unit'}, "
+                                  f"not in dummies of {g}")
     return out
 
 

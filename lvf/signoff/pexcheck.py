@@ -11,7 +11,11 @@ The per-layer figures are read at run time from the ``extract`` section of the k
 (aF/um) of ``*poly``, ``allli``, ``allm1``, ``allm2`` and ``allm3``, for the variant of the extraction
 style (``ngspice()`` nominal, ``ngspice(hrhc)``, ...). The tech file says the values come from the
 foundry's PEX cap_models document. Only these plate and fringe terms to substrate are used: no coupling,
-shielding or overlap, which is what Magic adds and what makes the two methods differ.
+shielding or overlap, which is what Magic adds and what makes the two methods differ. A net that is a
+transistor's gate carries one coupling the estimate cannot have, its finger's fringe to that device's own
+drain and source contacts: the upper bound leaves it out (read from the extracted netlist's devices and
+capacitors), the lower bound keeps it. A poly resistor's body (under the poly resistor marker) is a
+device, not wiring: its heads are nets of their own.
 """
 import math
 import re
@@ -48,14 +52,6 @@ FLOOR_FF = 0.3
 # hi = 2.5 is 36 % over the highest true ratio and under 2.77, the lowest *highest* net ratio of any
 # netlist with every capacitance doubled. Without capacitors the ratio is 0.
 BAND = (0.7, 2.5)
-# A net whose coupling to one other signal net exceeds this share of its estimate is listed but not
-# judged, for the reason of FLOOR_FF: the estimate leaves coupling out, so there the ratio says little.
-# Measured (docs/notes-pexcheck.md): the preamp's equaliser gate eqb, 0.80 fF estimated, couples 0.57 fF
-# to vbp beside it in one channel, ratio 2.6 to 3.0 over the styles, past the band's 2.5; set aside by
-# this share with it: the comparator's ck2 (to ck3) and d2 (to ta) at every style, pa, pb, rp1, rp2 at
-# hrhc, ratios 1.64 to 2.12. With them set aside every extracted comparator keeps 16 judged nets or more
-# (the preamp 5 to 9), and every netlist with its capacitance halved or doubled still fails.
-COUPLING_SHARE = 0.5
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^({_NUM})(meg|[tgkmunpfa])?f?$", re.I)
@@ -244,6 +240,10 @@ def estimate(gds, cell, style="ngspice()", tech_file=None) -> dict:
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     names = sorted({n for row in CONNECT for n in row})
     reg = {n: l2n.make_layer(ly.layer(*tech.LAYERS[n]), n) for n in names}
+    # a poly resistor's body (under the poly resistor marker) is a device, not wiring: its two heads are
+    # nets of their own, as Magic extracts them
+    reg["poly"] = reg["poly"] - l2n.make_layer(ly.layer(*tech.LAYERS["polyres"]), "polyres")
+    l2n.register(reg["poly"], "poly_wiring")
     for n in names:
         l2n.connect(reg[n])
     for lo, cut, hi in CONNECT:
@@ -283,7 +283,9 @@ def estimate(gds, cell, style="ngspice()", tech_file=None) -> dict:
 
 @dataclass
 class NetCheck:
-    """One labelled net: estimate and extracted total (fF), their ratio, ok (None: not judged, see note)."""
+    """One labelled net: estimate and extracted total (fF), their ratio, ok (None: not judged, see note).
+    gate_ff: the extracted coupling between this net, where it is a transistor's gate, and the signal
+    nets of that transistor's drain and source; the upper bound holds (extracted - gate_ff) / estimate."""
 
     name: str
     estimate_ff: float
@@ -291,6 +293,12 @@ class NetCheck:
     ratio: float
     ok: bool
     note: str = ""
+    gate_ff: float = 0.0
+
+    @property
+    def ratio_hi(self) -> float:
+        """The ratio the upper bound holds: without the gate's coupling to its own device's contacts."""
+        return (self.extracted_ff - self.gate_ff) / self.estimate_ff if self.estimate_ff > 0 else math.inf
 
 
 @dataclass
@@ -323,7 +331,7 @@ class PexCheck:
         if not j:
             return f"pex capacitance {self.style}: no net above {self.floor_ff} fF to judge: FAIL"
         # the net furthest outside the band, or nearest its edge
-        worst = min(j, key=lambda n: min(n.ratio / lo, hi / n.ratio) if n.ratio > 0 else 0.0)
+        worst = min(j, key=lambda n: min(n.ratio / lo, hi / n.ratio_hi) if n.ratio > 0 else 0.0)
         state = "ok" if self.ok else f"FAIL ({', '.join(n.name for n in self.failed)})"
         return (f"pex capacitance {self.style}: {len(j)} nets, extracted/estimate in [{lo}, {hi}]; "
                 f"worst {worst.name} {worst.extracted_ff:.3f}/{worst.estimate_ff:.3f} fF = "
@@ -339,10 +347,10 @@ class PexCheck:
 
 def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> PexCheck:
     """Hold each labelled net's extracted capacitance (:func:`capacitances`, total) to
-    band[0] .. band[1] times its :func:`estimate` from the GDS. style: the extraction style of the netlist
+    band[0] .. band[1] times its :func:`estimate` from the GDS (the upper bound without a gate net's
+    coupling to its own transistors' drains and sources, :func:`_gate_coupling`). style: the extraction style of the netlist
     (default: its ``.style`` attribute, as :func:`lvf.signoff.extract.extract_pex` sets it). Nets that
-    reach a tap, nets estimated below floor_ff and nets whose coupling to one other signal net exceeds
-    COUPLING_SHARE of their estimate are listed but not judged. LvfError for unreadable
+    reach a tap, and nets estimated below floor_ff, are listed but not judged. LvfError for unreadable
     inputs or a missing style."""
     style = style or getattr(pex_netlist, "style", "")
     if not style:
@@ -355,18 +363,7 @@ def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> P
     caps = capacitances(pex_netlist)
     est = estimate(gds, cell, style)
     low = {k.lower(): k for k in caps.total}
-    body = {t.lower() for e in est.values() if e.body for t in e.labels}
-
-    def coupling(key):
-        """(fF, net): the largest capacitance between this net and one other signal net."""
-        best = (0.0, "")
-        for (a, b), v in caps.pairs.items():
-            if key in (a, b):
-                o = b if a == key else a
-                if o.lower() not in body and v > best[0]:
-                    best = (v, o)
-        return best
-
+    gate = _gate_coupling(pex_netlist, cell, caps, {t.lower() for e in est.values() if e.body for t in e.labels})
     nets = []
     for name, e in est.items():
         # the net under any of its labels, exact case first (Magic keeps one name per net)
@@ -377,10 +374,29 @@ def check(pex_netlist, gds, cell, style=None, band=BAND, floor_ff=FLOOR_FF) -> P
             nets.append(NetCheck(name, e.cap_ff, got, ratio, None, "substrate/well net"))
         elif e.cap_ff < floor_ff:
             nets.append(NetCheck(name, e.cap_ff, got, ratio, None, f"below {floor_ff} fF"))
-        elif keys and coupling(keys[0])[0] > COUPLING_SHARE * e.cap_ff:
-            c, o = coupling(keys[0])
-            nets.append(NetCheck(name, e.cap_ff, got, ratio, None,
-                                 f"coupling-dominated: {c:.3f} fF to {o} (over {COUPLING_SHARE:g} x the estimate)"))
         else:
-            nets.append(NetCheck(name, e.cap_ff, got, ratio, lo <= ratio <= hi))
+            g = gate.get(keys[0], 0.0) if keys else 0.0
+            n = NetCheck(name, e.cap_ff, got, ratio, None, "", g)
+            n.ok = lo <= ratio and n.ratio_hi <= hi
+            if g > 0:
+                n.note = f"upper bound on {n.ratio_hi:.2f}: {g:.3f} fF to its devices' drains and sources left out"
+            nets.append(n)
     return PexCheck(str(pex_netlist), style, (lo, hi), floor_ff, nets)
+
+
+def _gate_coupling(pex_netlist, cell, caps, body) -> dict:
+    """{net: fF}: the extracted coupling between a net and the drain and source nets (signal nets, not
+    the body nets) of the transistors whose gate it is. That is the finger's own gate-to-contact fringe,
+    which the estimate (wiring to substrate) has no term for: on a small net that is mostly the gate
+    of a wide device (the preamp's equaliser gate eqb, 8 um wide) it outweighs the wiring."""
+    from ..netlist import read_subckt
+
+    pairs = {}
+    for d in read_subckt(pex_netlist, cell, parasitics=True).devices:
+        if d.kind not in ("nfet", "pfet") or len(d.nodes) < 4:
+            continue
+        g = net_of(d.nodes[1])
+        for sd in (net_of(d.nodes[0]), net_of(d.nodes[2])):
+            if sd != g and sd.lower() not in body:
+                pairs.setdefault(g, set()).add(sd)
+    return {g: sum(caps.pairs.get(tuple(sorted((g, sd))), 0.0) for sd in sds) for g, sds in pairs.items()}

@@ -6,10 +6,12 @@ pair A on the left (devices and nets swapped with their partners: M1/M5, M2/M4, 
 PP/PN, sa/sb, inp/inn, refp/refn, outn/outp)::
 
     ptap   vss
-    R      RD1 RP1 RN1 RN2 RP2 RD2          load resistors in common centroid, dummies at the ends:
-                                              bottom heads vss vdd vdd outn outp vss, top heads vss rp rn rn rp vss
+    R      RD1 RP1 RN1 RD2 RD3 RN2 RP2 RD4  load resistors in common centroid, each half between dummies:
+                                              bottom heads vss vdd vdd vss vss outn outp vss,
+                                              top heads    vss rp  rn  vss vss rn   rp   vss
+    P2     SWP                                the equaliser's p device (gate eqb, in a channel of its own)
     ntap   vdd
-    P1     PP | SWP | PN                      bleed sources (gate vbp), the equaliser's p device (eqb)
+    P1     PP | PN                            bleed sources (gate vbp)
     ptap   vss
     N3     DA M2 M2 M1 M1 DA | DB M5 M5 M4 M4 DB      the two input pairs, each a cross-coupled quad
     N2     DA M1 M1 M2 M2 DA | DB M4 M4 M5 M5 DB      over two rows (common centroid, dummies at the ends)
@@ -20,13 +22,15 @@ Each input pair (A: M1/M2 on sa; B: M5/M4 on sb) is a cross-coupled quad: in eac
 fingers of each device sharing its drain (the sources outside), the order swapped in the other row, so the
 two devices of a pair have one centroid. The dummy fingers at both ends (DA, DB: gate at vss, drain and
 source on the pair's tail node) are devices of the schematic, so LVS compares them too; so are the
-dummy bars RD1 and RD2 at the ends of the resistor row (both ends at vss). The loads are in common
-centroid along their row: RP1 and RP2 (the outp side) at the outer places, RN1 and RN2 (outn) inside.
+dummy bars RD1 to RD4 (both ends at vss). The loads (the pair 'load' of the schematic, by sides: RP1 +
+RP2 against RN1 + RN2) are in common centroid along their row, as two halves P N | N P, each between
+two dummies: one centroid, and each bar of either side has a dummy on one hand and a bar of the other
+side on the other, so the two sides see the same neighbours.
 
 Planted faults (``fault=``), each leaving DRC and LVS clean:
 ``'cc_broken'``: the brief's planted fault: both input pairs broken into plain pairs (all of M1 in one
-row, all of M2 in the other; the same for M4/M5; the same dummies, devices and nets): only the
-matched-pair check (lvf.layout.matching) fails.
+row, all of M2 in the other; the same for M4/M5 by the mirror; the same dummies, devices and nets):
+only the matched-pair check (lvf.layout.matching) fails.
 """
 from pathlib import Path
 
@@ -41,7 +45,6 @@ FAULTS = (None, "cc_broken")
 PAIRS = {
     # devices
     "XM1": "XM5", "XM2": "XM4", "XDA": "XDB", "XTA": "XTB", "XCP": "XCN", "XPP": "XPN",
-    "XRP1": "XRN1", "XRP2": "XRN2", "XRD1": "XRD2",
     # nets
     "sa": "sb", "inp": "inn", "refp": "refn", "outn": "outp", "rp": "rn",
 }
@@ -70,9 +73,11 @@ def floorplan(cc_broken=False) -> rows.Floorplan:
         Row("nfet", "top", m([a_ab]), name="N2"),
         Row("nfet", "bottom", m([a_ba]), name="N3"),
         Tap("ptap", "vss", "T1"),
-        Row("pfet", "bottom", m([_g("XPP", "vdd outp", "bleed")], [_g("XSWP", "outp outn", "eq_p")]), name="P1"),
+        Row("pfet", "bottom", m([_g("XPP", "vdd outp", "bleed")]), name="P1"),
         Tap("ntap", "vdd", "T2"),
-        ResRow.of("XRD1 XRP1 XRN1 XRN2 XRP2 XRD2", "vss vdd vdd outn outp vss", "vss rp rn rn rp vss", "R"),
+        Row("pfet", "bottom", (_g("XSWP", "outp outn", "eq_p"),), name="P2"),
+        ResRow.of("XRD1 XRP1 XRN1 XRD2 XRD3 XRN2 XRP2 XRD4", "vss vdd vdd vss vss outn outp vss",
+                  "vss rp rn vss vss rn rp vss", "R"),
         Tap("ptap", "vss", "T3"),
     ]
     return rows.Floorplan(rows=tuple(R), ports=PORTS, pairs=PAIRS, priority=PRIORITY, quiet=QUIET)

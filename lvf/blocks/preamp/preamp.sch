@@ -22,10 +22,11 @@ C {devices/ipin.sym} -1000 -60 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -1000 -30 0 0 {name=p10 lab=vbp}
 C {devices/ipin.sym} -1000 0 0 0 {name=p11 lab=eq}
 C {devices/ipin.sym} -1000 30 0 0 {name=p12 lab=eqb}
-T {loads: two res_high_po_0p69 in series a side; bleed sources PP/PN (gate vbp) carry part of the pairs' current} -700 -620 0 0 0.3 0.3 {}
+T {loads: two res_high_po_0p69 in series a side (RP1 + RP2, RN1 + RN2: the matched pair 'load', by sides); bleed sources PP/PN (gate vbp) carry part of the pairs' current} -700 -620 0 0 0.3 0.3 {}
 T {pair A: M1 (inp) and M2 (refp) on the tail TA; pair B: M5 (inn) and M4 (refn) on the tail TB} -700 -595 0 0 0.3 0.3 {}
 T {outn collects M1 + M4, outp collects M2 + M5: outp - outn = A ((inp - inn) - (refp - refn))} -700 -570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -600 -420 0 0 {name=RP1
+match=load:a
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -34,6 +35,7 @@ C {devices/lab_pin.sym} -600 -450 2 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 -390 2 0 {name=l2 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -620 -420 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -600 -300 0 0 {name=RP2
+match=load:a
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -42,6 +44,7 @@ C {devices/lab_pin.sym} -600 -330 2 0 {name=l4 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} -600 -270 2 0 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 -420 0 0 {name=RN1
+match=load:b
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -50,6 +53,7 @@ C {devices/lab_pin.sym} -300 -450 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -300 -390 2 0 {name=l8 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -320 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 -300 0 0 {name=RN2
+match=load:b
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -254,7 +258,7 @@ C {devices/lab_pin.sym} -220 100 0 0 {name=l57 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -180 70 2 0 {name=l58 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -180 130 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 100 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {layout dummies: DA and DB end the rows of pair A and pair B (gate at vss, drain and source on the pair's tail node); RD1 and RD2 end the row of load resistors (both ends at vss). They carry no current.} 100 230 0 0 0.3 0.3 {}
+T {layout dummies: DA and DB end the rows of pair A and pair B (gate at vss, drain and source on the pair's tail node); RD1 to RD4 end the two halves of the row of load resistors (both ends at vss). They carry no current.} 100 230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=DA
 dummy=pa
 W=12
@@ -290,6 +294,7 @@ C {devices/lab_pin.sym} 420 290 2 0 {name=lDBd sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 420 350 2 0 {name=lDBs sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 420 320 2 0 {name=lDBb sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 600 320 0 0 {name=RD1
+dummy=load
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -298,6 +303,7 @@ C {devices/lab_pin.sym} 600 290 2 0 {name=lRD1t sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 350 2 0 {name=lRD1b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 320 0 0 {name=lRD1s sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 320 0 0 {name=RD2
+dummy=load
 L=21
 model=res_high_po_0p69
 spiceprefix=X
@@ -305,4 +311,22 @@ mult=1}
 C {devices/lab_pin.sym} 800 290 2 0 {name=lRD2t sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 350 2 0 {name=lRD2b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 320 0 0 {name=lRD2s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 320 0 0 {name=RD3
+dummy=load
+L=21
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 290 2 0 {name=lRD3t sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 350 2 0 {name=lRD3b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 320 0 0 {name=lRD3s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 320 0 0 {name=RD4
+dummy=load
+L=21
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 290 2 0 {name=lRD4t sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 350 2 0 {name=lRD4b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 320 0 0 {name=lRD4s sig_type=std_logic lab=vss}
 C {devices/title.sym} -1000 680 0 0 {name=l0 author="lvf lab 2 - reference preamp"}

@@ -46,7 +46,7 @@ fails with `nokit`.
   `--quiet` stops it. The table fits 120 columns; long figures and notes wrap.
 - **Stopping.** Ctrl-C (SIGINT) or SIGTERM stops every ngspice, magic, netgen and klayout of
   the run, prints one line and exits 2.
-- **Options.** `lvf signoff comparator [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
+- **Options.** `lvf signoff comparator|preamp [--gds FILE] [--corners tt,ss,ff] [--mc N] [--seed S]
   [--jobs N] [--build DIR] [--pex rc|c] [--fault NAME] [--quiet] [--json FILE]`;
   `lvf grade N [--ref] [--corners ...] [--mc M] [--seed S] [--work DIR] [--build DIR] [--quiet]
   [--json FILE]`; `lvf open N [--work DIR]`; `lvf budget [--seed S] [--seeds N] [--markdown]`;
@@ -140,6 +140,8 @@ lvf signoff comparator                      # generated layout, corners tt,ss,ff
 lvf signoff comparator --gds mine.gds       # sign off your own layout of cell 'comparator'
 lvf signoff comparator --mc 30 --seed 11    # a longer offset Monte Carlo
 lvf signoff comparator --fault reset_open   # plant a layout fault and watch its gate fail
+lvf signoff preamp                          # lab 2's preamp: layout, DRC, LVS, matched pairs, sch vs pex
+lvf signoff preamp --fault cc_broken        # its input pairs broken into plain pairs: the matched-pair check fails
 lvf spec                                    # the specification table, corners and conditions
 lvf budget [--seed S] [--seeds N]           # the milestone's budget and its behavioural Monte Carlo
 lvf unmet                                   # binding rows not met, deliverables not built
@@ -194,6 +196,18 @@ supply, temperature, clock, stimuli and load against the corner and conditions t
 included netlist against the step: the schematic, or this run's extraction at the corner's RC
 style.
 
+## The preamp's sign-off
+
+Lab 2's preamp (`lvf/blocks/preamp/preamp.sch`, `docs/lab2-layout.md`). `lvf signoff preamp`
+netlists it, generates its layout (or takes `--gds`) and runs the same chain as the comparator's:
+Magic `drc(full)`, the KLayout deck, the NPC check, the matched-pair check of the schematic's three
+marked groups (the input pairs `pa` and `pb`, the loads `load` by sides), LVS with sizes and pins;
+then at tt, ss and ff, on the schematic and on the netlist extracted at the corner's RC style: the
+replica bias, the DC bench in its short form (taps 1, 16 and 31: `pre_gain` and `pre_thr`) and the
+systematic offset at the mid tap (`pre_offset_sys`, bisection with the transfer curve beside it).
+No Monte Carlo: the offset's is lab 2's grade. About 2 minutes on two cores. Its datasheet is
+committed as `docs/preamp/signoff.md`.
+
 ## Specification as data
 
 `lvf/data/spec.csv` holds every row: the brief's six binding rows and three stretch rows, and
@@ -230,11 +244,11 @@ eased.
 - `lvf/layout/tech.py` — layers and rule values keyed by the kit's rule ids; µm become
   integer database units once, and off-grid values are refused.
 - `lvf/layout/prims.py` — the project's own devices (nfet/pfet with fingers, a row of fingers
-  of several devices sharing one diffusion, taps, contact and via stacks, pins on the pin
-  datatype).
-- `lvf/layout/rows.py` — the placement helper and router that the comparator uses (the preamp
-  and the trim DAC next): a floorplan of rows of diffusions whose fingers and strips the designer
-  names (common-centroid pairs with dummies by `common_centroid()`, mirror-symmetric rows by
+  of several devices sharing one diffusion, the precision poly resistor `res_high_po` of the kit's
+  widths with a contact slot at each end, taps, contact and via stacks, pins on the pin datatype).
+- `lvf/layout/rows.py` — the placement helper and router that the comparator and the preamp use
+  (the trim DAC next): a floorplan of rows of diffusions whose fingers and strips the designer
+  names, and rows of resistor bars whose heads' nets the designer names (common-centroid pairs with dummies by `common_centroid()`, mirror-symmetric rows by
   `mirrored()`, p islands with their own n-tap inside n rows, tap rails), held to the schematic's
   netlist (every device with its nf fingers, each finger between its drain and source, one
   finger width and length per diffusion, bulk at the well); every size comes from that netlist.
@@ -248,11 +262,17 @@ eased.
   mirror-symmetric about the axis, the clock chain and the RS latch in rows of their own; its
   planted faults (`reset_open`, `short`, `open`, `poly_spacing`, `cc_broken`). LVS compares the
   layout with the schematic the benches simulate.
+- `lvf/blocks/preamp/layout.py` — the preamp's floorplan (`docs/lab2-layout.md`): both input pairs
+  as cross-coupled quads over two rows with dummies, mirror-symmetric about the axis; the load
+  resistors in common centroid in one row of bars (P N | N P, each half between dummy bars); its
+  planted fault `cc_broken` (both pairs as plain pairs).
 - `lvf/layout/matching.py` — the project's check of matched pairs, which no kit deck does: the
-  schematic marks a pair (`match=<pair>` on its two devices, `dummy=<pair>` on its dummies; the
-  comparator marks its input pair XM1/XM2 with XDI), KLayout's netlist extraction finds every gate
-  of the layout with its gate net and the nets of the strips beside it (by the layout's labels,
-  nothing from the generator), and each pair must have its nf fingers a device, centroids that
+  schematic marks a pair (`match=<pair>` on its two devices, or `match=<pair>:a` / `:b` on the
+  devices of each side, `dummy=<pair>` on its dummies; the comparator marks its input pair XM1/XM2
+  with XDI, the preamp its two input pairs and its loads), KLayout's netlist extraction finds every
+  gate of the layout with its gate net and the nets of the strips beside it, and every resistor bar
+  with the nets of its heads (by the layout's labels, nothing from the generator; a hierarchical
+  stream is flattened first), and each pair must have its nf fingers a device, centroids that
   coincide (n |dc| under one grid step, so one finger moved by 5 nm fails), as many drains on the
   right, the same neighbours with A and B swapped, and a dummy at both ends of its rows. It is
   the sign-off's `matching` step (`cmp_match`); the brief's planted fault `cc_broken` (the input
@@ -264,8 +284,9 @@ eased.
   parasitic extraction (C, or R+C with a repair of extresist's capacitances) at each corner's
   RC style, and the re-simulation. `pexcheck.py` holds each extracted netlist to the wiring
   capacitance the layout implies (net by net, from KLayout connectivity and the kit's per-layer
-  area and fringe figures, within 0.7-2.5x): a netlist that lost its capacitors is an error,
-  not a re-simulation that passes like the schematic.
+  area and fringe figures, within 0.7-2.5x; the upper bound without a gate net's coupling to its
+  own transistors' contacts, which the estimate has no term for): a netlist that lost its
+  capacitors is an error, not a re-simulation that passes like the schematic.
 - Each step empties its run folder first, so no file of an earlier run can stand in for this
   run's; a layout handed in with `--gds` may not lie inside `build/<cell>/`.
 - `tech.py`'s rule values are checked against the kit's own decks (Magic's `drc(full)`
@@ -287,6 +308,9 @@ planted faults, each a test that passes only when its gate fails:
 | poly spacing cut | layout generator (`poly_spacing`) | Magic and KLayout DRC (`poly.2`) |
 | the input pair's common-centroid quad broken into a plain pair | layout generator (`cc_broken`) | the matched-pair check alone (`cmp_match`; DRC and LVS clean) |
 | one XM1 finger moved by 5 nm (one of each device moved: passes) | the test's layout | the matched-pair check (centroids) |
+| the preamp's input pairs broken into plain pairs | layout generator (`cc_broken`) | the matched-pair check alone (`pre_match`; DRC and LVS clean) |
+| one preamp XM1 finger, or one load bar RP1, moved by 5 nm (one of each side: passes) | the test's layout | the matched-pair check (centroids) |
+| the preamp's layout rewritten as a student's tools would (hierarchical, mirrored, moved) | the test's layout | the check passes it; the broken pairs written the same way fail |
 | a W 2 % off, a pin label missing | the test's own netlist / layout | LVS (property error, unmatched pin) |
 | bias replica XMR 0.42 → 0.70 µm (0.68 passes) | the test's netlist | `fcmp_power` at ff (60.5 µW, limit 60; 59.9 µW passes) |
 | input device XM2 4 % wide (3 % passes) | the test's netlist | `cmp_offset_sys` (2.27 mV, limit 2; 1.71 mV passes) |

@@ -88,15 +88,22 @@ Per net (ratio of the C netlist; the RC one is the same):
 | comparator | outp | lrlc | 0.504 | 0.548 | 0.548 | 1.09 |
 | comparator | outn | lrlc | 0.504 | 0.543 | 0.543 | 1.08 |
 
-## Coupling-dominated nets (the preamp, December 2026)
+## The preamp (December 2026): resistors, and a gate's coupling to its own contacts
 
-- The preamp's first extraction (`lvf signoff preamp`) failed the band on its equaliser gate eqb:
-  0.796 fF estimated, 2.094 / 2.879 / 1.787 fF extracted at nom / hrhc / lrlc (ratios 2.63 / 3.00 /
-  2.60). Of the 2.09 fF at nom, 0.57 fF is coupling to vbp on the next slot of the same channel and
-  0.36 fF to each of outp and outn: the estimate has no coupling term.
-- Widening the band would have let a doubled netlist pass (the lowest highest ratio of a doubled
-  netlist is 2.77). Instead a net whose coupling to one other signal net exceeds half its estimate
-  (`COUPLING_SHARE`) is listed and not judged, the reason the 0.3 fF floor already gives.
-- Set aside by it: preamp eqb at every style (and more nets at hrhc: 5 of 10 stay judged); comparator
-  ck2 (to ck3) and d2 (to ta) at every style, and pa, pb, rp1, rp2 at hrhc (16 to 18 judged nets left).
-  Every halved, doubled and emptied comparator netlist still fails.
+- The estimate's connectivity ran through the load resistors' poly: outp, outn, rp and rn were one
+  net with vdd (a tap net), so none of them was judged. Poly under the poly resistor marker (66/13) is
+  now a device, not wiring, as Magic extracts it: the four nets are judged (ratios 1.04 to 1.71 over
+  the three styles).
+- The equaliser's gate eqb (the gate of an 8 um pfet finger and little wiring) came out at 2.23 / 2.55
+  / 2.11 x its estimate (nom / hrhc / lrlc) with SWP in a row of its own, 2.63 / 3.00 / 2.60 beside vbp
+  in P1. Of its 2.38 fF at hrhc, 1.21 fF is coupling to outp and outn: the finger's gate-to-contact
+  fringe along 8 um on both sides, which the estimate (wiring to substrate) has no term for.
+- The band stays [0.7, 2.5]. The upper bound now holds (extracted - that coupling) / estimate, where
+  the coupling is read from the extracted netlist: the capacitors between a net and the signal nets of
+  the drains and sources of the transistors it gates. The lower bound keeps the total. Under a uniform
+  scaling of the netlist both scale alike, so the halved, doubled and emptied netlists of the inverter
+  and the comparator still fail (tests/test_extract_lvs.py, tests/test_pexcheck.py).
+- The preamp's gate nets on the upper bound: 0.83 to 1.44; eqb 1.24 / 1.25 / 1.33.
+- Tried first and dropped: setting aside nets coupled to one other net by more than half their
+  estimate. It let the inverter's doubled netlist pass (its Y, coupled 0.19 fF to A, was set aside
+  once doubled, and A alone stayed in the band).

@@ -123,3 +123,25 @@ sky130A). They add to `../shared/notes/toolchain-facts.md`; the code that leans 
 - `probe_net(layer, DPoint)` on the S/D layer 50 nm beside a gate gives the strip's net, named by
   the labels (text layers connected to their metal); removing one gate strip merges its two S/D
   strips into one net.
+
+## The precision poly resistor and the preamp's layout (measured 2026-12-17)
+
+- Magic 8.3 (sky130A.tech) reads a res_high_po from GDS as `xhrpoly` = rpm & poly-resistor marker
+  (66/13) & poly & psdm & npc, less its terminals: the terminal `xpc` is (rpm & poly) outside the
+  marker, grown 0.08 um back into it. It extracts `sky130_fd_pr__res_high_po_0p69 l=21` (the model by
+  the width, `l=l+0.16`) for a bar whose marker is 21 um long: the marker's length is the schematic's
+  L. Its drc(full) wants each terminal 2.16 um long past the body (`licon.1c + li.5`), the li1 over
+  the slot 0.35 um wide (`licon.1b + 2 * li.5`).
+- Two bars 0.42 um apart, each with its own npc and psdm (poly + 0.1 / + 0.125 um), fail the KLayout
+  deck's `npc.2` and `psdm.1` (spacings 0.27 / 0.38 um) and pass Magic (which derives its implants):
+  one npc and one psdm over the whole row pass both.
+- netgen (the kit's setup) merges resistors in series and in parallel before comparing: the preamp's
+  20 devices compare as 17 (RP1 + RP2, RN1 + RN2, the four dummies across vss), so LVS alone would
+  not see one bar of a series pair drawn at another length; the test reads the extracted bars.
+- KLayout `LayoutToNetlist` on a hierarchical stream puts a subcell's devices in the subcell's
+  circuit, not the top's: the matched-pair check flattens the top cell first (`Cell.flatten(True)`).
+- ngspice's `op` on the replica bias with an ideal loop (E source, gain 1000) on the preamp's
+  extracted netlist at ss converged to vbp = -25.5 V with the common mode 26 mV low: a false solution
+  of the loop's equations. A DC sweep of vbp (0 to vdd in 5 mV steps, 228 points) and `meas ... when`
+  the common mode crosses vcm_cmp give the schematic's vbp within 0.2 mV and the extracted one
+  without trouble.
