@@ -319,6 +319,19 @@ def _tightest(rid, value, sense="max"):
     return min(value, w) if sense == "max" else max(value, w)
 
 
+def _layout_rows(prefix: str) -> list:
+    """A signed-off block's layout rows, `<prefix>_drc_magic` ... `<prefix>_match`: zero of each."""
+    return [
+        Derived(f"{prefix}_drc_magic", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
+        Derived(f"{prefix}_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
+        Derived(f"{prefix}_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
+        Derived(f"{prefix}_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
+        Derived(f"{prefix}_match", 0, "max", "binding",
+                "the brief's planted fault: a broken common-centroid pair, which DRC and LVS pass, fails the "
+                "project's layout check (lvf.layout.matching)"),
+    ]
+
+
 def derived(brief: dict, cond: dict) -> dict:
     """Every derived row: id -> Derived. brief: the brief's figures by row id (power in mW,
     decisions as a count, cmp_noise in mV); cond: the conditions table (lvf.spec.conditions())."""
@@ -335,13 +348,7 @@ def derived(brief: dict, cond: dict) -> dict:
     out = [
         Derived("cmp_offset_sys", round(SYS_OFFSET_LSB * lsb * 1e3, 6), "max", "binding",
                 f"{SYS_OFFSET_LSB:g} x the {lsb * 1e3:g} mV LSB"),
-        Derived("cmp_drc_magic", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
-        Derived("cmp_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
-        Derived("cmp_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
-        Derived("cmp_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
-        Derived("cmp_match", 0, "max", "binding",
-                "the brief's planted fault: a broken common-centroid pair, which DRC and LVS pass, fails the "
-                "project's layout check (lvf.layout.matching)"),
+        *_layout_rows("cmp"),
         Derived("lad_r", round(LADDER_R * (1 + LADDER_R_TOL), 6), "max", "binding",
                 f"the budget's {LADDER_R:g} ohm + {LADDER_R_TOL:.0%}: kickback (eq. 1) and settling were "
                 "budgeted at it"),
@@ -399,13 +406,7 @@ def derived(brief: dict, cond: dict) -> dict:
         Derived("pre_offset_sys", round(PREAMP_SYS_LSB * lsb * 1e3, 6), "max", "binding",
                 f"pre_thr's {PREAMP_SYS_LSB:g} LSB of the {lsb * 1e3:g} mV LSB at the mid tap, found by bisection: "
                 "the layout's asymmetry must keep the preamp's systematic share"),
-        Derived("pre_drc_magic", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
-        Derived("pre_drc_klayout", 0, "max", "binding", "the brief: zero errors on the kit's full DRC deck"),
-        Derived("pre_npc", 0, "max", "binding", "zero, as the kit's DRC (no kit deck checks NPC on GDS)"),
-        Derived("pre_lvs", 0, "max", "binding", "the brief: matches its schematic with pins and sizes"),
-        Derived("pre_match", 0, "max", "binding",
-                "the brief's planted fault: a broken common-centroid pair, which DRC and LVS pass, fails the "
-                "project's layout check (lvf.layout.matching)"),
+        *_layout_rows("pre"),
         Derived("pre_area", round(SLICE_PITCH_UM * PRE_WIDTH_UM, 6), "max", "stretch",
                 f"{SLICE_PITCH_UM:g} um slice pitch x {PRE_WIDTH_UM:g} um"),
         Derived("fcmp_sat", 0, "max", "binding",

@@ -1344,3 +1344,22 @@ def build(layout, name, sub, fp: Floorplan, omit=()) -> Built:
     b.draw()
     bands = [(x["kind"], x["row"], *b.band_y[i]) for i, x in enumerate(b.bands)]
     return Built(b.top, b.placed, b.terms, b.segs, b.cols, b.rails, bands)
+
+
+def build_gds(netlist_path, gds_path, cell, draw, fault=None) -> dict:
+    """A block's layout from its schematic's netlist: subckt `cell` read from `netlist_path` and its
+    devices checked (lvf.netlist.check_devices), drawn by the block's `draw(layout, sub, fault)`
+    (a :class:`Built`), written as a flat GDS (top cell `cell`) to `gds_path`.
+
+    Returns {'cell', 'gds', 'width_um', 'height_um', 'area_um2' (bounding box), 'fault', 'built'}."""
+    from .. import netlist
+
+    sub = netlist.read_subckt(netlist_path, cell)
+    netlist.check_devices(sub)
+    ly = tech.new_layout()
+    b = draw(ly, sub, fault)
+    path = prims.write_flat_gds(b.top, gds_path)
+    bb = b.top.bbox()
+    w, h = tech.um(bb.width()), tech.um(bb.height())
+    return {"cell": cell, "gds": str(path), "width_um": round(w, 3), "height_um": round(h, 3),
+            "area_um2": round(w * h, 3), "fault": fault, "built": b}

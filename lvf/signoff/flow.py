@@ -75,7 +75,6 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     from ..blocks.comparator import layout as gen
     from ..runs import Progress
     from ..sim import check_draws, check_seed
-    from . import drc, extract, lvs
 
     build = Path(build).resolve()
     build.mkdir(parents=True, exist_ok=True)
@@ -102,57 +101,10 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
     fb._ports(net, CELL)
 
     # 1. the layout (generated or given) and its checks: area, DRC (Magic full, KLayout deck, the
-    # project's NPC check) and LVS against the schematic the benches simulate
-    layout_gds = None
-    try:
-        if gds is None:
-            info = _timed(rep, "layout", gen.build, net, step("layout") / f"{CELL}.gds", fault=fault)
-            layout_gds = Path(info["gds"])
-        else:
-            layout_gds = gds
-        rep.add_row("cmp_area", _timed(rep, "layout", area_um2, layout_gds, CELL), step="layout")
-        rep.meta["layout"] = str(layout_gds)
-    except LvfError as e:
-        rep.add_error("layout", str(e))
-    progress.done("layout")
-    ports_ok = False
-    lvs_ok = False
-    if layout_gds is not None:
-        for rid, name, check in (("cmp_drc_magic", "drc_magic", drc.magic_drc),
-                                 ("cmp_drc_klayout", "drc_klayout", drc.klayout_drc),
-                                 ("cmp_npc", "layout_check", drc.npc_check)):
-            try:
-                d = _timed(rep, "drc", check, layout_gds, CELL, step(name))
-                rep.add_row(rid, d.count, step=name, note=drc.brief(d) if d.count else "")
-            except LvfError as e:
-                rep.add_error(name, str(e))
-            progress.done(name)
-        try:  # the project's check of the schematic's matched pairs, on the layout alone
-            from ..layout import matching
-
-            pairs = _timed(rep, "drc", matching.check, layout_gds, schematic or SCHEMATIC, net, CELL)
-            rep.add_row("cmp_match", sum(not p.ok for p in pairs), step="matching",
-                        note=matching.summary(pairs).replace("\n", "; "))
-        except LvfError as e:
-            rep.add_error("matching", str(e))
-        progress.done("matching")
-        try:
-            lvsdir = step("lvs")
-            ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, CELL, lvsdir)
-            res = _timed(rep, "lvs", lvs.netgen_lvs, ext, CELL, net, CELL, lvsdir)
-            lvs_ok = rep.add_row("cmp_lvs", res.faults, step="lvs", note=lvs.brief(res))
-            ports_ok = ext.ports_match and sorted(p.lower() for p in ext.ports) == \
-                sorted(p.lower() for p in sub.ports)
-        except extract.NoSubckt:
-            # a layout without pins (an empty cell, for example): nothing of the schematic is there
-            rep.add_row("cmp_lvs", len(sub.devices) + len(sub.ports), step="lvs",
-                        note=f"the layout has no pins, so Magic extracts no .subckt: none of the "
-                             f"{len(sub.devices)} devices and {len(sub.ports)} pins matches")
-        except LvfError as e:
-            rep.add_error("lvs", str(e))
-        progress.done("lvs")
-    else:
-        rep.add_error("drc/lvs/pex", "not run: no layout")
+    # project's NPC check), the matched pairs and LVS against the schematic the benches simulate
+    layout_gds = layout_step(rep, gds, gen.build, net, step, CELL, fault, "cmp_area", progress)
+    lvs_ok, ports_ok = layout_checks(rep, layout_gds, CELL, schematic or SCHEMATIC, net, sub, step, progress,
+                                     "cmp")
     if not ports_ok:
         progress.total -= len(corners)  # no extracted re-simulation to wait for
 
@@ -240,6 +192,70 @@ def signoff_comparator(build: Path, corners, n_mc=5, seed=11, gds=None, jobs=Non
                     note=f"of {', '.join(h.must_sat)}: {', '.join(h.unsat) or 'all saturated'}")
     _plots(rep, build, layout_gds, sch, mc)
     return rep
+
+
+def layout_step(rep, gds, build, net, step, cell, fault, area_row, progress):
+    """The layout of a sign-off: the block's generator `build` run on the netlist (or the stream `gds` a
+    student handed in) and its area row; the stream's path, or None (an ERROR line) when there is none."""
+    layout_gds = None
+    try:
+        if gds is None:
+            info = _timed(rep, "layout", build, net, step("layout") / f"{cell}.gds", fault=fault)
+            layout_gds = Path(info["gds"])
+        else:
+            layout_gds = gds
+        rep.add_row(area_row, _timed(rep, "layout", area_um2, layout_gds, cell), step="layout")
+        rep.meta["layout"] = str(layout_gds)
+    except LvfError as e:
+        rep.add_error("layout", str(e))
+    progress.done("layout")
+    return layout_gds
+
+
+def layout_checks(rep, layout_gds, cell, marks_sch, net, sub, step, progress, prefix):
+    """The layout's checks, each a row `<prefix>_...` in a run folder of its own: Magic drc(full), the
+    KLayout deck, the NPC check, the project's matched-pair check of the pairs `marks_sch` marks, and
+    LVS with sizes and pins against the netlist `net` (subckt `sub`). Returns (LVS clean, the extracted
+    ports are the schematic's)."""
+    from ..layout import matching
+    from . import drc, extract, lvs
+
+    if layout_gds is None:
+        rep.add_error("drc/lvs/pex", "not run: no layout")
+        return False, False
+    for rid, name, check in ((f"{prefix}_drc_magic", "drc_magic", drc.magic_drc),
+                             (f"{prefix}_drc_klayout", "drc_klayout", drc.klayout_drc),
+                             (f"{prefix}_npc", "layout_check", drc.npc_check)):
+        try:
+            d = _timed(rep, "drc", check, layout_gds, cell, step(name))
+            rep.add_row(rid, d.count, step=name, note=drc.brief(d) if d.count else "")
+        except LvfError as e:
+            rep.add_error(name, str(e))
+        progress.done(name)
+    try:  # the project's check of the schematic's matched pairs, on the layout alone
+        pairs = _timed(rep, "drc", matching.check, layout_gds, marks_sch, net, cell)
+        rep.add_row(f"{prefix}_match", sum(not p.ok for p in pairs), step="matching",
+                    note=matching.summary(pairs).replace("\n", "; "))
+    except LvfError as e:
+        rep.add_error("matching", str(e))
+    progress.done("matching")
+    lvs_ok = ports_ok = False
+    try:
+        lvsdir = step("lvs")
+        ext = _timed(rep, "lvs", extract.extract_lvs, layout_gds, cell, lvsdir)
+        res = _timed(rep, "lvs", lvs.netgen_lvs, ext, cell, net, cell, lvsdir)
+        lvs_ok = rep.add_row(f"{prefix}_lvs", res.faults, step="lvs", note=lvs.brief(res))
+        ports_ok = ext.ports_match and sorted(p.lower() for p in ext.ports) == \
+            sorted(p.lower() for p in sub.ports)
+    except extract.NoSubckt:
+        # a layout without pins (an empty cell, for example): nothing of the schematic is there
+        rep.add_row(f"{prefix}_lvs", len(sub.devices) + len(sub.ports), step="lvs",
+                    note=f"the layout has no pins, so Magic extracts no .subckt: none of the "
+                         f"{len(sub.devices)} devices and {len(sub.ports)} pins matches")
+    except LvfError as e:
+        rep.add_error("lvs", str(e))
+    progress.done("lvs")
+    return lvs_ok, ports_ok
 
 
 def static_unfit(dec):

@@ -34,7 +34,6 @@ Planted faults (``fault=``), each leaving the rest DRC-clean:
 ``'open'``: the latch pair's tb strips in row N5 left unconnected (half of M4/M5 cut off the latch switch);
 ``'poly_spacing'``: a poly stub from XM0's gate bar towards its neighbour's, 0.18 um short of it (poly.2).
 """
-from pathlib import Path
 
 import klayout.db as kdb
 
@@ -155,19 +154,7 @@ def _poly_spacing(layout, b):
 
 
 def build(netlist_path, gds_path, fault=None) -> dict:
-    """Read subckt 'comparator' from `netlist_path` (the xschem netlist of comparator.sch), check its
-    devices, draw it and write a flat GDS (top cell 'comparator') to `gds_path`.
-
-    Returns {'cell', 'gds', 'width_um', 'height_um', 'area_um2' (bounding box), 'fault', 'built' (the
-    lvf.layout.rows.Built record: groups, terminals, segments, columns, rails)}."""
-    from ... import netlist
-
-    sub = netlist.read_subckt(netlist_path, CELL)
-    netlist.check_devices(sub)
-    ly = tech.new_layout()
-    b = draw(ly, sub, fault)
-    path = prims.write_flat_gds(b.top, gds_path)
-    bb = b.top.bbox()
-    w, h = tech.um(bb.width()), tech.um(bb.height())
-    return {"cell": CELL, "gds": str(Path(path)), "width_um": round(w, 3), "height_um": round(h, 3),
-            "area_um2": round(w * h, 3), "fault": fault, "built": b}
+    """Read subckt 'comparator' from `netlist_path` (the xschem netlist of comparator.sch), check its devices,
+    draw it and write a flat GDS (top cell 'comparator') to `gds_path` (lvf.layout.rows.build_gds: the
+    cell, the stream, its size and area, the fault and the Built record)."""
+    return rows.build_gds(netlist_path, gds_path, CELL, draw, fault)

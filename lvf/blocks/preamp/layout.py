@@ -32,10 +32,9 @@ Planted faults (``fault=``), each leaving DRC and LVS clean:
 row, all of M2 in the other; the same for M4/M5 by the mirror; the same dummies, devices and nets):
 only the matched-pair check (lvf.layout.matching) fails.
 """
-from pathlib import Path
 
 from ...errors import LvfError
-from ...layout import prims, rows, tech
+from ...layout import rows
 from ...layout.rows import Group, ResRow, Row, Tap
 
 CELL = "preamp"
@@ -92,17 +91,6 @@ def draw(layout, sub, fault=None) -> rows.Built:
 
 def build(netlist_path, gds_path, fault=None) -> dict:
     """Read subckt 'preamp' from `netlist_path` (the xschem netlist of preamp.sch), check its devices,
-    draw it and write a flat GDS (top cell 'preamp') to `gds_path`.
-
-    Returns {'cell', 'gds', 'width_um', 'height_um', 'area_um2' (bounding box), 'fault', 'built'}."""
-    from ... import netlist
-
-    sub = netlist.read_subckt(netlist_path, CELL)
-    netlist.check_devices(sub)
-    ly = tech.new_layout()
-    b = draw(ly, sub, fault)
-    path = prims.write_flat_gds(b.top, gds_path)
-    bb = b.top.bbox()
-    w, h = tech.um(bb.width()), tech.um(bb.height())
-    return {"cell": CELL, "gds": str(Path(path)), "width_um": round(w, 3), "height_um": round(h, 3),
-            "area_um2": round(w * h, 3), "fault": fault, "built": b}
+    draw it and write a flat GDS (top cell 'preamp') to `gds_path` (lvf.layout.rows.build_gds: the
+    cell, the stream, its size and area, the fault and the Built record)."""
+    return rows.build_gds(netlist_path, gds_path, CELL, draw, fault)

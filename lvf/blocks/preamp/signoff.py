@@ -44,8 +44,6 @@ def signoff_preamp(build: Path, corners, seed=11, gds=None, jobs=None, pex_mode=
     (lvf.blocks.preamp.layout.FAULTS); schematic: the .sch (default the block's) or a SPICE netlist of
     subckt 'preamp'."""
     from . import layout as gen
-    from ...layout import matching
-    from ...signoff import drc, extract, lvs
 
     del seed  # no Monte Carlo in this sign-off: the offset Monte Carlo is lab 2's grade
     build = Path(build).resolve()
@@ -71,54 +69,11 @@ def signoff_preamp(build: Path, corners, seed=11, gds=None, jobs=None, pex_mode=
     netlist.check_devices(sub)
     pb._ports(net, CELL)
 
-    # 1. the layout and its checks
-    layout_gds = None
-    try:
-        if gds is None:
-            info = flow._timed(rep, "layout", gen.build, net, step("layout") / f"{CELL}.gds", fault=fault)
-            layout_gds = Path(info["gds"])
-        else:
-            layout_gds = gds
-        rep.add_row("pre_area", flow._timed(rep, "layout", flow.area_um2, layout_gds, CELL), step="layout")
-        rep.meta["layout"] = str(layout_gds)
-    except LvfError as e:
-        rep.add_error("layout", str(e))
-    progress.done("layout")
-    ports_ok = lvs_ok = False
-    if layout_gds is not None:
-        for rid, name, check in (("pre_drc_magic", "drc_magic", drc.magic_drc),
-                                 ("pre_drc_klayout", "drc_klayout", drc.klayout_drc),
-                                 ("pre_npc", "layout_check", drc.npc_check)):
-            try:
-                d = flow._timed(rep, "drc", check, layout_gds, CELL, step(name))
-                rep.add_row(rid, d.count, step=name, note=drc.brief(d) if d.count else "")
-            except LvfError as e:
-                rep.add_error(name, str(e))
-            progress.done(name)
-        try:  # the schematic's marked pairs, checked on the layout alone
-            pairs = flow._timed(rep, "drc", matching.check, layout_gds, sch if sch.suffix == ".sch" else SCHEMATIC,
-                                net, CELL)
-            rep.add_row("pre_match", sum(not p.ok for p in pairs), step="matching",
-                        note=matching.summary(pairs).replace("\n", "; "))
-        except LvfError as e:
-            rep.add_error("matching", str(e))
-        progress.done("matching")
-        try:
-            lvsdir = step("lvs")
-            ext = flow._timed(rep, "lvs", extract.extract_lvs, layout_gds, CELL, lvsdir)
-            res = flow._timed(rep, "lvs", lvs.netgen_lvs, ext, CELL, net, CELL, lvsdir)
-            lvs_ok = rep.add_row("pre_lvs", res.faults, step="lvs", note=lvs.brief(res))
-            ports_ok = ext.ports_match and sorted(p.lower() for p in ext.ports) == \
-                sorted(p.lower() for p in sub.ports)
-        except extract.NoSubckt:
-            rep.add_row("pre_lvs", len(sub.devices) + len(sub.ports), step="lvs",
-                        note=f"the layout has no pins, so Magic extracts no .subckt: none of the "
-                             f"{len(sub.devices)} devices and {len(sub.ports)} pins matches")
-        except LvfError as e:
-            rep.add_error("lvs", str(e))
-        progress.done("lvs")
-    else:
-        rep.add_error("drc/lvs/pex", "not run: no layout")
+    # 1. the layout and its checks (the schematic's marked pairs: the block's own marks where the
+    # schematic handed in is a SPICE netlist, which has none)
+    layout_gds = flow.layout_step(rep, gds, gen.build, net, step, CELL, fault, "pre_area", progress)
+    lvs_ok, ports_ok = flow.layout_checks(rep, layout_gds, CELL, sch if sch.suffix == ".sch" else SCHEMATIC,
+                                          net, sub, step, progress, "pre")
     if not ports_ok:
         progress.total -= len(corners)
 

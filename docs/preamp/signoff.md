@@ -3,18 +3,18 @@
 | | |
 |---|---|
 | command | `lvf signoff preamp --jobs 2 --build /work/main/build/tests/preamp_signoff/run --quiet` |
-| source revision | `63d42d0-dirty` |
+| source revision | `1958eb2-dirty` |
 | seed | 11 |
 | draws | - |
 | corners | tt, ss, ff |
-| layout stream | `/work/main/build/tests/preamp_signoff/run/preamp/run-0004/layout/preamp.gds` |
-| layout sha256 | `1aaa858aedb3cd6ec3990eb79c4c6eb90adf8bfb4cf65b19036496ee57122ac9` |
+| layout stream | `/work/main/build/tests/preamp_signoff/run/preamp/run-0005/layout/preamp.gds` |
+| layout sha256 | `b36781945913fd43924561b6a59839dda0a61f311caecf61e4021911ccba8cd7` |
 | ngspice | 45 |
 | magic | 8.3.629 |
 | netgen | 1.5.321 |
 | klayout | 0.30.8 |
 | xschem | 3.4.7 |
-| date | 2026-12-17 18:02:38 UTC |
+| date | 2026-12-17 18:07:39 UTC |
 | verdict | **PASS** |
 
 ## Figures
@@ -28,7 +28,7 @@ Margin: how far the value lies inside its limit (negative: outside), in the row'
 | drc_klayout | - | - | preamp: KLayout sky130A_mr.drc items (FEOL BEOL off-grid) | 0 | count | <= 0 (brief: none) | +0 count | - | PASS |  |
 | layout_check | - | - | preamp: poly contacts without NPC enclosure | 0 | count | <= 0 (brief: none) | +0 count | - | PASS |  |
 | matching | - | - | preamp: matched pairs failing the layout check (units, centroids, orientation, neighbours, dummies) | 0 | count | <= 0 (brief: none) | +0 count | - | PASS | load (XRP1+XRP2, XRN1+XRN2): matched; pa (XM1, XM2): matched; pb (XM4, XM5): matched |
-| lvs | - | - | preamp: LVS faults (devices, nets, pins, properties) | 0 | count | <= 0 (brief: none) | +0 count | - | PASS | LVS ok: 14/14 nets, 17/17 devices, 12 pins match uniquely; report build/tests/preamp_signoff/run/preamp/run-0004/lvs/preamp.lvs.out |
+| lvs | - | - | preamp: LVS faults (devices, nets, pins, properties) | 0 | count | <= 0 (brief: none) | +0 count | - | PASS | LVS ok: 14/14 nets, 17/17 devices, 12 pins match uniquely; report build/tests/preamp_signoff/run/preamp/run-0005/lvs/preamp.lvs.out |
 | dc | tt | sch | preamp: smallest differential gain at a tap's threshold | 5.159 | V/V | >= 4 (brief: none) | +1.159 V/V | +29.0 % | PASS | smallest of taps 1, 16, 31 at tap 1; mid tap 5.303, AC 5.303 at 1 MHz |
 | dc | tt | pex rc | preamp: smallest differential gain at a tap's threshold | 5.158 | V/V | >= 4 (brief: none) | +1.158 V/V | +28.9 % | PASS | smallest of taps 1, 16, 31 at tap 1; mid tap 5.303, AC 5.303 at 1 MHz; sch 5.159 |
 | dc | ss | sch | preamp: smallest differential gain at a tap's threshold | 4.446 | V/V | >= 4 (brief: none) | +0.4458 V/V | +11.1 % | PASS | smallest of taps 1, 16, 31 at tap 1; mid tap 4.616, AC 4.616 at 1 MHz |
