@@ -7,6 +7,7 @@ threshold at the mid tap beside the bisected systematic offset, the output's sig
 threshold, the transfer curve beside the bisection)."""
 import contextlib
 import io
+import json
 import re
 
 import pytest
@@ -170,6 +171,24 @@ def test_the_extractions_carry_their_capacitance_with_the_loads_as_devices(signe
         assert {n.name for n in res.nets if n.ok is None} == {"vdd", "vss"}
         e = next(n for n in res.nets if n.name == "eqb")
         assert e.gate_ff > 0 and e.ratio_hi < e.ratio
+
+
+def test_the_area_is_the_layout_s_own_extent(signed):
+    """pre_area (a stretch row) is the bounding box of every shape of the stream, read back here shape by
+    shape over all layers, not the cell's stored box."""
+    import klayout.db as kdb
+
+    _, out, run = signed
+    ly = kdb.Layout()
+    ly.read(str(run / "layout" / "preamp.gds"))
+    top = ly.cell("preamp")
+    bb = kdb.Box()
+    for li in ly.layer_indexes():
+        bb += kdb.Region(top.begin_shapes_rec(li)).bbox()
+    want = bb.width() * bb.height() * ly.dbu ** 2
+    rec = json.loads((run / "results.json").read_text())
+    assert [ln["value"] for ln in rec["lines"] if ln["row"] == "pre_area"] == [pytest.approx(want, rel=1e-9)]
+    assert _values(out)[("pre_area", "-", "-")] == pytest.approx(want, rel=1e-3)  # as printed, 4 digits
 
 
 def test_extracted_lines_name_the_schematic_figure(signed):

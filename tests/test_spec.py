@@ -222,7 +222,7 @@ def test_every_gate_fails_just_past_its_limit_and_passes_at_it(rid):
 
 def test_count_gates_fail_on_one_item():
     for rid in ("cmp_drc_magic", "cmp_drc_klayout", "cmp_npc", "cmp_match", "cmp_lvs", "decisions", "fcmp_sat",
-                "pre_sat"):
+                "pre_sat", "pre_drc_magic", "pre_drc_klayout", "pre_npc", "pre_match", "pre_lvs"):
         assert spec.row(rid).passes(0) and not spec.row(rid).passes(1), rid
 
 

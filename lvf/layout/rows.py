@@ -1,5 +1,5 @@
-"""Placement and routing of a cell drawn as rows of devices: the helper behind the comparator's layout
-(and, next, the preamp's and the trim DAC's).
+"""Placement and routing of a cell drawn as rows of devices: the helper behind the comparator's and the
+preamp's layouts (and, next, the trim DAC's).
 
 The designer writes a floorplan (:class:`Floorplan`): rows from bottom to top, each a list of
 :class:`Group` left to right; a group is one diffusion whose fingers belong to one or more devices of
@@ -9,6 +9,10 @@ netlist (finger width W/nf, L) and everything is checked against it: every devic
 fingers, each finger's strips are its drain and source, its gate group is its gate net, its bulk the
 row's well. :func:`mirrored` builds a mirror-symmetric row from its left half (devices and nets swapped
 by the floorplan's pairs); :func:`common_centroid` writes the finger and strip order of a matched pair.
+A :class:`ResRow` is a row of vertical res_high_po bars (prims.hrpoly), each named by its resistor and
+the nets of its two heads, held to the netlist the same way (every resistor one bar between its two
+ends, one width and length a row, the body on the substrate's net); its bottom heads route in the
+channel below it, its top heads in the channel above.
 
 Routing is by construction, in three layers:
 
@@ -138,7 +142,7 @@ class ResRow:
     gap: float = None
     name: str = ""
     share: bool = True
-    gate_side: str = "bottom"   # none: the bars are placed from their bottom ends, as a gate-bottom row
+    gate_side: str = "bottom"   # no gates: the bars are placed from their bottom ends, as a gate-bottom row is
 
     def __post_init__(self):
         for k in ("devices", "bottom", "top"):

@@ -14,6 +14,9 @@ on the schematic and on the extracted netlist of each corner at that corner's RC
 noise on (half-LSB decisions, recovery from full scale both ways, each decision held through the
 next track phase), the sense of the outputs, delay and power, and the systematic offset; on the
 schematic also the offset Monte Carlo and the headroom at the rows' corners.
+
+The layout step and the layout's checks (layout_step, layout_checks) and the extraction with its
+capacitance check (pex_netlist) serve the preamp's sign-off too (lvf/blocks/preamp/signoff.py).
 """
 import math
 import os

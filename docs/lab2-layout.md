@@ -75,11 +75,12 @@ matched.
 | row | limit | tt sch / pex | ss sch / pex | ff sch / pex |
 |---|---|---|---|---|
 | gain, smallest of taps 1, 16, 31 | ≥ 4 | 5.159 / 5.158 | 4.446 / 4.432 | 5.844 / 5.858 |
-| threshold error, taps 1, 16, 31 | ≤ 0.025 LSB | 1e-7 / 0.0002 | 6e-7 / 0.0006 | 1e-12 / 0.00005 |
-| systematic offset, mid tap | ≤ 0.5 mV | 0.000002 / 0.0040 | 0.000013 / 0.0107 | 0.000002 / 0.0008 |
+| threshold error, taps 1, 16, 31 | ≤ 0.025 LSB | 1e-7 / 0.00015 | 6e-7 / 0.00048 | 1e-12 / 0.0001 |
+| systematic offset, mid tap | ≤ 0.5 mV | 0.000002 / 0.0030 | 0.000013 / 0.0095 | 0.000002 / 0.0017 |
 
-The extracted layout costs at most 0.3 % of gain and 11 µV of offset: the loads are resistors of
-about 10 kΩ, and the wiring adds a few ohms to each side alike.
+(`docs/preamp/signoff.md`, the run of `tests/test_preamp_signoff.py`.) The extracted layout costs at
+most 0.3 % of gain and 10 µV of offset: the loads are resistors of about 10 kΩ, and the wiring adds a
+few ohms to each side alike.
 
 ## What went wrong on the way, and the fixes
 

@@ -81,3 +81,22 @@ Each figure is printed beside its limit:
 `lvf grade` exits 0 when every binding row passes, 1 when one misses, 2 on an error. Each run
 leaves its decks beside their results in `build/lab2/work/run-NNNN/` (`ngspice -b bench.cir`
 reruns one).
+
+## Laying it out (after the grade passes)
+
+The reference is laid out and signed off by `lvf signoff preamp` (`docs/lab2-layout.md`): both
+pairs as cross-coupled quads over two rows with dummies, the loads in common centroid in one row of
+poly-resistor bars between dummy bars. To sign off a layout of your own, draw cell `preamp` with
+the schematic's pins and run
+
+```sh
+lvf signoff preamp --gds mine.gds
+```
+
+It runs Magic's and KLayout's DRC, the NPC check, LVS against the reference schematic, and the
+project's matched-pair check: the schematic marks the pairs (`match=pa` on M1 and M2, `match=pb` on
+M4 and M5, `match=load:a` / `match=load:b` on the two sides of the loads; `dummy=` on their
+dummies), and the check finds their fingers and bars in your stream alone. A pair drawn as a plain
+AABB pair is DRC- and LVS-clean and fails this check. Then gain, threshold accuracy (taps 1, 16,
+31) and systematic offset are re-run on your layout extracted at each corner, beside the
+schematic's.
