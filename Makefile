@@ -42,7 +42,7 @@ test: setup
 	rm -rf build/ci-work
 	$(BIN)/lvf open 1 --work build/ci-work
 	$(BIN)/lvf grade 1 --work build/ci-work --mc 5; test $$? -eq 1  # the untouched template must fail
-	$(BIN)/python -m pytest -q -p no:cacheprovider tests; rc=$$?; $(BIN)/lvf unmet; exit $$rc
+	$(BIN)/python -m pytest -q -p no:cacheprovider --durations=20 tests; rc=$$?; $(BIN)/lvf unmet; exit $$rc
 
 clean:
 	rm -rf build

@@ -45,6 +45,22 @@ def show(title, text):
     SHOWN.append((title, text))
 
 
+def run_shown(args, title):
+    """`lvf <args>` run in this process, its output shown after the tests as 'lvf <title> (exit N)':
+    (exit code, what it printed on stdout)."""
+    import contextlib
+    import io
+
+    from lvf import cli
+
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = cli.main(list(args))
+    out = buf.getvalue()
+    show(f"lvf {title} (exit {rc})", out)
+    return rc, out
+
+
 def pytest_terminal_summary(terminalreporter):
     for title, text in SHOWN:
         terminalreporter.section(title)

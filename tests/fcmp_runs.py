@@ -41,19 +41,12 @@ def grade_ref():
     shown after the tests, into build/tests/fcmp_shared/grade: (exit code, output, the run folder).
     test_labs.py reads its table and test_comparator_block.py its run folder."""
     def make():
-        import contextlib
-        import io
         import re
 
-        from lvf import cli
-        from conftest import show
+        from conftest import run_shown
 
-        buf = io.StringIO()
-        with contextlib.redirect_stdout(buf):
-            rc = cli.main(["grade", "3", "--ref", "--mc", str(N_MC), "--seed", str(SEED), "--quiet",
-                           "--build", str(OUT / "grade")])
-        out = buf.getvalue()
-        show(f"lvf grade 3 --ref --mc {N_MC} --seed {SEED} (exit {rc})", out)
+        rc, out = run_shown(["grade", "3", "--ref", "--mc", str(N_MC), "--seed", str(SEED), "--quiet",
+                             "--build", str(OUT / "grade")], f"grade 3 --ref --mc {N_MC} --seed {SEED}")
         run = re.search(r"^results: (\S+)/results\.json$", out, re.M)
         return rc, out, None if run is None else Path(run.group(1))
     return _once("grade_ref", make)

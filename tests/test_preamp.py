@@ -19,8 +19,6 @@ reference and on the untouched template, and each figure of the grade held to a 
 The grade of the reference runs once (30 draws, seed 11) into build/tests/preamp/grade and is shown
 after the tests; it is the unmet list's evidence for lab 2's rows.
 """
-import contextlib
-import io
 import math
 import re
 import shutil
@@ -30,11 +28,11 @@ import sys
 import numpy as np
 import pytest
 
-from lvf import cli, kit, netlist, sim, spec, unmet, xschem
+from lvf import kit, netlist, sim, spec, unmet, xschem
 from lvf.blocks.preamp import benches as pb
 from lvf.errors import LvfError
 
-from conftest import BUILD, ROOT, one_line_error, show
+from conftest import BUILD, ROOT, one_line_error, run_shown, show
 from tables import parse_table
 
 OUT = BUILD / "preamp"
@@ -53,12 +51,8 @@ def _run(*args, cwd):
 def graded(kit_ok):
     """lvf grade 2 --ref --mc 30 --seed 11, in this process: (exit code, output, rows, GradeRows)."""
     shutil.rmtree(OUT, ignore_errors=True)
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf):
-        rc = cli.main(["grade", "2", "--ref", "--mc", str(N_MC), "--seed", str(SEED), "--quiet",
-                       "--build", str(OUT / "grade")])
-    out = buf.getvalue()
-    show(f"lvf grade 2 --ref --mc {N_MC} --seed {SEED} (exit {rc})", out)
+    rc, out = run_shown(["grade", "2", "--ref", "--mc", str(N_MC), "--seed", str(SEED), "--quiet",
+                         "--build", str(OUT / "grade")], f"grade 2 --ref --mc {N_MC} --seed {SEED}")
     run = re.search(r"^results: (\S+)/results\.json$", out, re.M)
     assert run, out
     return rc, out, parse_table(out), run.group(1)

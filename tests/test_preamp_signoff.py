@@ -17,7 +17,7 @@ from lvf.blocks.preamp import benches as pb
 from lvf.blocks.preamp import signoff as so
 from lvf.signoff import flow
 
-from conftest import BUILD, show
+from conftest import BUILD, run_shown
 from tables import MISSING, parse_table
 
 OUT = BUILD / "preamp_signoff"
@@ -29,11 +29,8 @@ VIEWS = ("sch", "pex rc")
 def signed(kit_ok):
     """lvf signoff preamp --jobs 2 (tt, ss, ff), the layout generated from the schematic. Its table is
     shown after the tests."""
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf):
-        rc = cli.main(["signoff", "preamp", "--jobs", "2", "--build", str(OUT / "run"), "--quiet"])
-    out = buf.getvalue()
-    show(f"lvf signoff preamp --jobs 2 (exit {rc})", out)
+    rc, out = run_shown(["signoff", "preamp", "--jobs", "2", "--build", str(OUT / "run"), "--quiet"],
+                        "signoff preamp --jobs 2")
     return rc, out, (OUT / "run" / "preamp" / "latest").resolve()
 
 

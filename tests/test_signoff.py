@@ -5,22 +5,20 @@ an independent reading of the waveforms, and the planted faults that need extrac
 re-simulation. ff is the one corner where the extracted comparator decides in time today
 (docs/lab3-layout.md): the extracted figures are read there. A layout handed in with --gds goes
 through the same flow (tests/test_runs.py signs off an empty one)."""
-import contextlib
-import io
 import re
 import statistics
 
 import numpy as np
 import pytest
 
-from lvf import cli, netlist, sim, spec, xschem
+from lvf import netlist, sim, spec, xschem
 from lvf.blocks.comparator import benches as fb
 from lvf.blocks.comparator import core
 from lvf.blocks.comparator import layout as gen
 from lvf.signoff import extract, flow, lvs
 
 import deckcheck
-from conftest import BUILD, show
+from conftest import BUILD, run_shown
 from tables import MISSING, parse_table
 
 OUT = BUILD / "signoff"
@@ -40,12 +38,8 @@ def sch(kit_ok):
 def signed(sch):
     """The comparator signed off through the command line, its layout generated from the schematic:
     lvf signoff comparator --mc 30 --seed 11 --jobs 2 (tt, ss, ff). Its table is shown after the tests."""
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf):
-        rc = cli.main(["signoff", "comparator", "--mc", str(N_MC), "--seed", "11", "--jobs", "2",
-                       "--build", str(OUT / "run"), "--quiet"])
-    out = buf.getvalue()
-    show(f"lvf signoff comparator --mc {N_MC} --seed 11 --jobs 2 (exit {rc})", out)
+    rc, out = run_shown(["signoff", "comparator", "--mc", str(N_MC), "--seed", "11", "--jobs", "2",
+                         "--build", str(OUT / "run"), "--quiet"], f"signoff comparator --mc {N_MC} --seed 11 --jobs 2")
     return rc, out, (OUT / "run" / "comparator" / "latest").resolve()
 
 
